@@ -1,26 +1,34 @@
-* tilref_core: Widlar-Widlar core with its upper-mirror replica
-* first-cut sizes, to be replaced by the design code's seed and the tuning runs
+* tilref_core: Widlar-Widlar core, I1 in branch 1, I2 = m*I1 in branch 2, replica sums It at itot
 .subckt tilref_core vdd vss vgn vgp itot
 
 * lower loop
-XM1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM5 vgn vgn n1 n1 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 vgp vgn nr1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR1 nr1 vss vss sky130_fd_pr__res_high_po w=1 l=700
+* M1, M5: narrow and long so vgn carries two VGS with a large VT share
+XM1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* own p-well in deep n-well, body on its source, so no body effect adds to D
+XM5 vgn vgn n1 n1 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a2/a1 = 4, body on vss so its body effect lowers D at equal vgn
+XM2 vgp vgn nr1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 228 kOhm, D = I2*R1 from the first-order condition
+XR1 nr1 vss vss sky130_fd_pr__res_high_po w=1 l=750
 
 * upper mirror
-XM4 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM3 vgn vgp ns3 ns3 sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* wide lvt diode keeps VSG4 near its threshold for branch-2 headroom
+XM4 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+* sigma = a3/a4 = 2, own n-well tied to its source
+XM3 vgn vgp ns3 ns3 sky130_fd_pr__pfet_01v8_lvt w=200 l=10 ad=58 as=58 pd=400.58 ps=400.58
+* 26 kOhm sets k_m < 0 through sqrt(sigma*m) - 1
 XR3 vdd ns3 vss sky130_fd_pr__res_high_po w=1 l=80
 
-* replica of the upper mirror
-XM4r itot vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM3r itot vgp ns3r ns3r sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* replica of the upper mirror, drains summed at itot
+XM4r itot vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+XM3r itot vgp ns3r ns3r sky130_fd_pr__pfet_01v8_lvt w=200 l=10 ad=58 as=58 pd=400.58 ps=400.58
 XR3r vdd ns3r vss sky130_fd_pr__res_high_po w=1 l=80
 
 * estimated wire loads
-Cw1 vgn vss 5f
-Cw2 vgp vss 5f
-Cw3 n1 vss 2f
-Cw4 nr1 vss 5f
+Cvgn vgn vss 10f
+Cvgp vgp vss 20f
+Cn1 n1 vss 3f
+Cnr1 nr1 vss 8f
+Cns3 ns3 vss 5f
+Cns3r ns3r vss 5f
 .ends tilref_core
