@@ -1,0 +1,1 @@
+"""tilref core design code."""

@@ -1,0 +1,144 @@
+"""Temperature coefficients of the core devices, fitted from ngspice sweeps."""
+
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SWEEP_DECK = ROOT / "design" / "sweeps" / "devices.sp"
+T0 = 27.0
+COLUMNS = ["vgs1a", "vgs1b", "vgs2a", "vgs2b", "vsg4a", "vsg4b", "vsg3a", "vsg3b", "vr1", "vr3", "vdsat2", "vdsat3"]
+
+RESCAP = {"nom": "res_typical__cap_typical", "low": "res_low__cap_low", "high": "res_high__cap_high"}
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def corner_header(process, res):
+    lib = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {lib}/continuous/parameters_fet_{process}.spice",
+             f".include {lib}/continuous/parameters_res_{res}.spice",
+             f".include {lib}/continuous/parameters_cap_{res}.spice"]
+    for part in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
+        lines.append(f".include {lib}/continuous/models_{part}.spice")
+    lines += [f".include {lib}/corners/{process}.spice",
+              f".include {lib}/corners/{process}/specialized_cells.spice",
+              f".include {lib}/rescap/{RESCAP[res]}.spice",
+              f".include {lib}/rescap/{RESCAP[res]}__lin.spice"]
+    return "\n".join(lines) + "\n"
+
+
+def run_sweep(sizes, process, res, folder):
+    """Run the committed sweep deck at one corner and return its parsed table."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(corner_header(process, res))
+    (folder / "sizes.spice").write_text(
+        "".join(f".param {name}={value:.6g}\n" for name, value in sizes.items()))
+    shutil.copy(SWEEP_DECK, folder / "devices.sp")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+        raise SweepError(f"sweep at {process}/{res} failed, see {folder}")
+    return read_sweep(folder / "sweep.txt")
+
+
+def read_sweep(path):
+    """Parse wrdata output: temperature and the ten columns, each after its own copy of the sweep."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SweepError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise SweepError(f"{path}:{number}: not a number row")
+        if len(values) != 2 * len(COLUMNS):
+            raise SweepError(f"{path}:{number}: {len(values)} fields, expected {2 * len(COLUMNS)}")
+        rows.append(values)
+    if len(rows) < 5:
+        raise SweepError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SweepError(f"{path}: non-finite value")
+    temperature = data[:, 0]
+    if np.any(np.diff(temperature) <= 0) or np.any(data[:, 0::2] != temperature[:, None]):
+        raise SweepError(f"{path}: temperature column is not one rising sweep")
+    table = {"temp": temperature}
+    for index, name in enumerate(COLUMNS):
+        table[name] = data[:, 2 * index + 1]
+    return table
+
+
+def square_law(vgs_a, vgs_b, current):
+    """Threshold and gain factor beta*a (I = beta*a*(VGS - VT)^2 / 2) from readings at I/2 and 2I."""
+    current_a, current_b = current / 2, 2 * current
+    step = vgs_b - vgs_a
+    if np.any(step <= 0):
+        raise SweepError("gate voltage does not rise with current")
+    beta_a = 2 * (math.sqrt(current_b) - math.sqrt(current_a)) ** 2 / step ** 2
+    threshold = vgs_a - np.sqrt(2 * current_a / beta_a)
+    return threshold, beta_a
+
+
+def coefficients(temperature, value):
+    """First and second-order coefficients at T0: k_v = dv/(v dT) and k_vv = dk_v/dT."""
+    delta = temperature - T0
+    c2, c1, c0 = np.polyfit(delta, value, 2)
+    k1 = c1 / c0
+    k2 = 2 * c2 / c0 - k1 ** 2
+    return c0, k1, k2
+
+
+def fit(table, sizes):
+    """Fit table of the core devices: value at T0 and k, kk for each quantity."""
+    temperature = table["temp"]
+    result = {}
+    for device, a, b, current in [("M1", "vgs1a", "vgs1b", sizes["i1"]),
+                                  ("M2", "vgs2a", "vgs2b", sizes["i2"]),
+                                  ("M4", "vsg4a", "vsg4b", sizes["i2"]),
+                                  ("M3", "vsg3a", "vsg3b", sizes["i1"])]:
+        threshold, beta_a = square_law(table[a], table[b], current)
+        result[f"VT_{device}"] = coefficients(temperature, threshold)
+        result[f"betaa_{device}"] = coefficients(temperature, beta_a)
+    result["VT_M5"] = result["VT_M1"]
+    result["betaa_M5"] = result["betaa_M1"]
+    result["R1"] = coefficients(temperature, table["vr1"] / sizes["i2"])
+    result["R3"] = coefficients(temperature, table["vr3"] / sizes["i1"])
+    return result
+
+
+def value_at(table, sizes, temp):
+    """Square-law parameters of every device at one temperature, for the headroom sums."""
+    temperature = table["temp"]
+    if not temperature[0] <= temp <= temperature[-1]:
+        raise SweepError(f"{temp} C is outside the sweep")
+
+    def at(name):
+        return float(np.interp(temp, temperature, table[name]))
+
+    out = {}
+    for device, a, b, current in [("M1", "vgs1a", "vgs1b", sizes["i1"]),
+                                  ("M2", "vgs2a", "vgs2b", sizes["i2"]),
+                                  ("M4", "vsg4a", "vsg4b", sizes["i2"]),
+                                  ("M3", "vsg3a", "vsg3b", sizes["i1"])]:
+        threshold, beta_a = square_law(at(a), at(b), current)
+        out[device] = (float(threshold), float(beta_a))
+    out["M5"] = out["M1"]
+    out["R1"] = at("vr1") / sizes["i2"]
+    out["R3"] = at("vr3") / sizes["i1"]
+    out["vdsat2"] = at("vdsat2")
+    out["vdsat3"] = at("vdsat3")
+    return out
