@@ -213,6 +213,19 @@ def main(argv=None):
     lines.append(f"Headroom at ss_cold (ss, 1.62 V, -40 C, low resistors): I1 {I1 * 1e6:.3f} uA, I2 {I2 * 1e6:.3f} uA")
     lines.append(f"  branch 1  I1*R3 + VSD3,sat + VGS5 + VGS1 = {sums['branch1']:.3f} V")
     lines.append(f"  branch 2  VSG4 + VDS2,sat + D = {sums['branch2']:.3f} V (D {sums['D']:.3f} V)")
+    lines.append("Simulated core alone (schematic), box drift of It over -40 to 125 C")
+    lines.append("  corner               It(27 C)  box ppm/C  slope ppm/C  VSG4  VDS2  VSD3 at the coldest point")
+    for label, process, res, vdd in [("tt, nominal R", "tt", "nom", 1.8), ("tt, low R", "tt", "low", 1.8),
+                                     ("tt, high R", "tt", "high", 1.8), ("ss_cold", "ss", "low", 1.62),
+                                     ("ff_hot", "ff", "high", 1.98)]:
+        core = fits.run_core(netlist, process, res, vdd, BUILD / f"core_{process}_{res}")
+        it = core["itot"]
+        box = (it.max() - it.min()) / it.mean() / (core["temp"][-1] - core["temp"][0]) * 1e6
+        vsg4 = vdd - core["vgp"][0]
+        vds2 = core["vgp"][0] - core["nr1"][0]
+        vsd3 = core["ns3"][0] - core["vgn"][0]
+        lines.append(f"  {label:18s} {np.interp(27, core['temp'], it) * 1e6:8.3f} uA {box:8.0f} "
+                     f"{slope_ppm(core['temp'], it):+11.0f} {vsg4:7.3f} {vds2:5.3f} {vsd3:5.3f}")
     text = "\n".join(lines)
     print(text)
     (BUILD / "report.txt").write_text(text + "\n")

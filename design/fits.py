@@ -142,3 +142,34 @@ def value_at(table, sizes, temp):
     out["vdsat2"] = at("vdsat2")
     out["vdsat3"] = at("vdsat3")
     return out
+
+
+CORE_DECK = ROOT / "design" / "sweeps" / "core.sp"
+CORE_COLUMNS = ["itot", "vgn", "vgp", "nr1", "ns3", "idd"]
+
+
+def run_core(netlist, process, res, vdd, folder):
+    """Simulate the core alone over temperature; returns its parsed table."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(corner_header(process, res))
+    (folder / "supply.spice").write_text(f".param vdd={vdd}\n")
+    shutil.copy(netlist, folder / "core.spice")
+    shutil.copy(CORE_DECK, folder / "core.sp")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+        raise SweepError(f"core sweep at {process}/{res} failed, see {folder}")
+    path = folder / "core.txt"
+    if not path.exists():
+        raise SweepError(f"{path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(CORE_COLUMNS) or not np.all(np.isfinite(data)):
+        raise SweepError(f"{path} is garbled")
+    table = {"temp": data[:, 0]}
+    for index, name in enumerate(CORE_COLUMNS):
+        table[name] = data[:, 2 * index + 1]
+    table["itot"] = abs(table["itot"])
+    table["idd"] = abs(table["idd"])
+    return table

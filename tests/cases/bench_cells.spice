@@ -1,0 +1,15 @@
+* stand-in leaf cells: behavioural trim law, 1% sink gain, +1000 ppm/C
+.subckt tilref_core vdd vss vgn vgp itot
+.ends tilref_core
+.subckt tilref_startup vdd vss vgn vgp pd
+.ends tilref_startup
+.subckt tilref_mirror vdd vss pd vgp itot ngate ncasc tsum isrc isnk
+Vsum tsum vss 0
+Fsrc vdd isrc Vsum 1
+Fsnk isnk vss Vsum 1.01
+.ends tilref_mirror
+.subckt tilref_trim vdd vss pd ngate ncasc tsum trim0 trim1 trim2 trim3 trim4 trim5
+Bword word vss v = (v(trim0)>0.8) + 2*(v(trim1)>0.8) + 4*(v(trim2)>0.8) + 8*(v(trim3)>0.8) + 16*(v(trim4)>0.8) + 32*(v(trim5)>0.8)
+Rword word vss 1meg
+Btrim vdd tsum i = 8.5u * (40 + (v(word) < 31.5 ? v(word) + 32 : v(word) - 32)) / 72 * (1 + 1e-3*(temper - 27))
+.ends tilref_trim

@@ -1,0 +1,164 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from tilref.benches import BenchError, read_sweep
+
+PROJECT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+HEADER = CASES / "bench_header.sp"
+CELLS = CASES / "bench_cells.spice"
+
+# Stand-in cells: 8.5 uA at mid-scale and 27 C, sink 1% high, +1000 ppm/C
+UNIT_A = 8.5e-6
+SINK_GAIN = 1.01
+SLOPE = 1e-3
+READ_A = UNIT_A * SINK_GAIN
+OFFSET = 44
+SWEEP = np.arange(-40.0, 125.0 + 2.5, 5.0)
+
+
+def run_bench(bench, folder, cells=CELLS, **overrides):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(HEADER), SIGNOFF_NETLIST=str(cells),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="ss_cold",
+                       SIGNOFF_VDD="1.62", SIGNOFF_TEMP="-40", SIGNOFF_SEED="1")
+    for name, value in overrides.items():
+        if value is None:
+            environment.pop(name, None)
+        else:
+            environment[name] = value
+    return subprocess.run(
+        [sys.executable, "-m", "tilref.benches", bench], cwd=PROJECT, env=environment,
+        capture_output=True, text=True, timeout=120)
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, value = line.split("=")
+        values[name.strip()] = float(value)
+    return values
+
+
+class CommandBenches(unittest.TestCase):
+
+    def setUp(self):
+        self.directory = tempfile.TemporaryDirectory()
+        self.folder = Path(self.directory.name)
+
+    def tearDown(self):
+        self.directory.cleanup()
+
+    def test_trim_known_answer(self):
+        result = run_bench("trim", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result.stdout)
+
+        # the reading is taken at 27 C although the header sets -40 C
+        self.assertAlmostEqual(values["read_ua"], READ_A * 1e6, places=4)
+        self.assertEqual(values["trim_code"], OFFSET)
+        trimmed = UNIT_A * (40 + OFFSET) / 72
+        self.assertAlmostEqual(
+            values["sink_error_pct"], (trimmed * SINK_GAIN / 10e-6 - 1) * 100, places=3)
+        self.assertAlmostEqual(
+            values["source_error_pct"], (trimmed / 10e-6 - 1) * 100, places=3)
+
+    def test_drift_known_answer(self):
+        result = run_bench("drift", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result.stdout)
+
+        expected = SLOPE * 1e6 / (1 + SLOPE * (SWEEP.mean() - 27))
+        self.assertAlmostEqual(values["sink_ppm_per_c"], expected, places=1)
+        self.assertAlmostEqual(values["source_ppm_per_c"], expected, places=1)
+
+        # lowest isnk at 125 C: 10 kOhm load and 10 Ohm supply resistance at 1.62 V
+        hot = UNIT_A * (40 + OFFSET) / 72 * (1 + SLOPE * 98)
+        isnk_v = 1.62 - 10 * (2 + SINK_GAIN) * hot - 10e3 * SINK_GAIN * hot
+        self.assertAlmostEqual(values["isnk_v"], isnk_v, places=4)
+
+    def test_dead_circuit_is_refused(self):
+        dead = self.folder / "dead_cells.spice"
+        dead.write_text(CELLS.read_text().replace("8.5u *", "0 *"))
+        for bench in ("trim", "drift"):
+            with self.subTest(bench):
+                result = run_bench(bench, self.folder, cells=dead)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn("refused", result.stderr)
+                self.assertNotIn("error_pct", result.stdout)
+
+    def test_high_reading_is_refused(self):
+        high = self.folder / "high_cells.spice"
+        high.write_text(CELLS.read_text().replace("8.5u *", "20u *"))
+        result = run_bench("trim", self.folder, cells=high)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("refused", result.stderr)
+
+    def test_simulation_failure(self):
+        broken = self.folder / "broken_cells.spice"
+        broken.write_text(CELLS.read_text().split(".subckt tilref_trim")[0])
+        for bench in ("trim", "drift"):
+            with self.subTest(bench):
+                result = run_bench(bench, self.folder, cells=broken)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertEqual(result.stdout.strip(), "")
+
+    def test_missing_environment(self):
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            with self.subTest(name):
+                result = run_bench("trim", self.folder, **{name: None})
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn(name, result.stderr)
+        result = run_bench("drift", self.folder, SIGNOFF_VDD=None)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("SIGNOFF_VDD", result.stderr)
+
+    def test_missing_header_file(self):
+        result = run_bench("trim", self.folder, SIGNOFF_HEADER=str(self.folder / "none.sp"))
+        self.assertNotEqual(result.returncode, 0)
+
+
+class SweepFile(unittest.TestCase):
+
+    def setUp(self):
+        self.directory = tempfile.TemporaryDirectory()
+        self.path = Path(self.directory.name) / "drift_sweep.txt"
+        current = 1e-5 * (1 + 1e-4 * (SWEEP - 27))
+        self.table = np.column_stack([SWEEP, current, SWEEP, current, SWEEP,
+                                      np.full(SWEEP.size, 1.2)])
+
+    def tearDown(self):
+        self.directory.cleanup()
+
+    def test_columns(self):
+        np.savetxt(self.path, self.table)
+        temperature, sink, source, isnk_v = read_sweep(self.path)
+        np.testing.assert_array_equal(temperature, SWEEP)
+        np.testing.assert_array_equal(sink, self.table[:, 1])
+        np.testing.assert_array_equal(source, self.table[:, 3])
+        np.testing.assert_array_equal(isnk_v, self.table[:, 5])
+
+    def test_garbled(self):
+        with_nan = self.table.copy()
+        with_nan[4, 3] = np.nan
+        shifted = self.table.copy()
+        shifted[:, 2] += 1.0
+        for name, rows in (("short", self.table[:-1]), ("five columns", self.table[:, :5]),
+                           ("nan", with_nan), ("wrong temperatures", shifted)):
+            with self.subTest(name):
+                np.savetxt(self.path, rows)
+                with self.assertRaises(BenchError):
+                    read_sweep(self.path)
+        with self.subTest("missing"):
+            self.path.unlink()
+            with self.assertRaises(BenchError):
+                read_sweep(self.path)
+
+
+if __name__ == "__main__":
+    unittest.main()

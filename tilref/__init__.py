@@ -1,0 +1,1 @@
+"""tilref current reference: design and measurement scripts."""

@@ -1,0 +1,301 @@
+"""Trim and drift command benches, each in one ngspice session."""
+
+import argparse
+import os
+import queue
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from tilref.measure import (TARGET_A, TRIM_BITS, MeasureError, TrimRefused,
+                            box_drift_ppm_per_c, trim_bits, trim_code)
+
+PROJECT = Path(__file__).resolve().parent.parent
+TOP_NETLIST = PROJECT / "netlist" / "tilref.spice"
+DECK = "tilref_bench.sp"
+LOG = "ngspice.log"
+SWEEP_FILE = "drift_sweep.txt"
+LEAVES = ("tilref_core", "tilref_startup", "tilref_mirror", "tilref_trim")
+
+READ_VDD = 1.8
+READ_TEMP = 27.0
+MID_SCALE = 32
+SWEEP_START = -40.0
+SWEEP_STOP = 125.0
+SWEEP_STEP = 5.0
+COMMAND_TIMEOUT_S = 300
+
+DECK_TEXT = """\
+* tilref {bench}: one mid-scale reading, trimmed outputs into their loads
+.include {header}
+.include {netlist}
+.include {top}
+
+* supply through its source resistance
+Vsup vsup 0 dc {vdd}
+Rsup vsup vdd 10
+
+* pins through 1 kOhm
+Vpd pdin 0 dc 0
+Rpd pdin pd 1k
+{trim_pins}
+
+Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
+
+* loads: NMOS diode on isrc, pfet_01v8_lvt diode feeding isnk
+Vmsrc isrc nsrc 0
+XLn nsrc nsrc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vmsnk nsnk isnk 0
+XLp nsnk nsnk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.end
+"""
+
+# ngspice reports most failures on lines of its own, not through its exit code
+FAILURE = re.compile(
+    r"^(error|fatal)|aborted|doanalyses|timestep too small|no such vector",
+    re.IGNORECASE)
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def require_environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def trim_pin_lines():
+    lines = []
+    for bit in range(TRIM_BITS):
+        lines.append(f"Vt{bit} tin{bit} 0 dc 0")
+        lines.append(f"Rt{bit} tin{bit} t{bit} 1k")
+    return "\n".join(lines)
+
+
+def write_deck(bench, folder):
+    header = Path(require_environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(require_environment("SIGNOFF_NETLIST")).resolve()
+    for path in (header, netlist, TOP_NETLIST):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+
+    # signoff puts only the bench's listed cells in SIGNOFF_NETLIST
+    defined = {name.lower() for name in SUBCKT.findall(netlist.read_text())}
+    missing = [leaf for leaf in LEAVES if leaf not in defined]
+    if missing:
+        raise BenchError(
+            f"SIGNOFF_NETLIST lacks {', '.join(missing)}, so the bench's cell "
+            "must list every leaf of tilref")
+
+    deck = folder / DECK
+    deck.write_text(DECK_TEXT.format(
+        bench=bench, header=header, netlist=netlist, top=TOP_NETLIST,
+        vdd=READ_VDD, trim_pins=trim_pin_lines()))
+    return deck
+
+
+class Ngspice:
+    """An interactive ngspice on a pipe, one command batch at a time."""
+
+    def __init__(self, deck, folder):
+        environment = dict(os.environ)
+        # Use the project's .spiceinit (one thread, hsa) unless signoff gave its own.
+        environment.setdefault("SPICE_USERINIT_DIR", str(PROJECT))
+        environment["OMP_NUM_THREADS"] = "1"
+
+        self.log = open(folder / LOG, "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck)], cwd=folder, env=environment,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.lines = queue.Queue()
+        self.batch = 0
+        threading.Thread(target=self._pump, daemon=True).start()
+
+    def _pump(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def run(self, *commands):
+        """Send commands and return their output once ngspice has done them."""
+        self.batch += 1
+        marker = f"@@tilref_batch_{self.batch}"
+        try:
+            self.process.stdin.write(
+                "".join(f"{command}\n" for command in commands)
+                + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError("ngspice has exited") from None
+
+        output = []
+        while True:
+            try:
+                line = self.lines.get(timeout=COMMAND_TIMEOUT_S)
+            except queue.Empty:
+                raise BenchError(
+                    f"ngspice gave no answer within {COMMAND_TIMEOUT_S} s "
+                    f"to {'; '.join(commands)}") from None
+            if line is None:
+                raise BenchError("ngspice has exited")
+            self.log.write(line)
+            line = line.rstrip("\n")
+            if line.strip() == marker:
+                break
+            output.append(line)
+
+        for line in output:
+            if FAILURE.search(PROMPT.sub("", line).strip()):
+                raise BenchError(f"ngspice: {line.strip()}")
+        return output
+
+    def values(self, *names):
+        """Print named vectors and return them as floats."""
+        found = {}
+        for line in self.run("print " + " ".join(names)):
+            fields = PROMPT.sub("", line).split("=")
+            if len(fields) == 2:
+                found[fields[0].strip().lower()] = fields[1].strip()
+
+        values = []
+        for name in names:
+            if name.lower() not in found:
+                raise BenchError(f"ngspice printed no value for {name}")
+            try:
+                values.append(float(found[name.lower()]))
+            except ValueError:
+                raise BenchError(
+                    f"ngspice printed {found[name.lower()]!r} for {name}") from None
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"ngspice printed {values} for {names}")
+        return values
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+def set_trim(session, offset, high_v):
+    session.run(*(f"alter vt{bit} dc = {high_v * level}"
+                  for bit, level in enumerate(trim_bits(offset))))
+
+
+def operating_point(session):
+    """Sink and source currents in amperes at the present settings."""
+    session.run("destroy all", "op")
+    return session.values("i(vmsnk)", "i(vmsrc)")
+
+
+def trim(session):
+    session.run("set num_threads=1", f"option temp={READ_TEMP}",
+                f"alter vsup dc = {READ_VDD}")
+    set_trim(session, MID_SCALE, READ_VDD)
+    reading, _ = operating_point(session)
+
+    offset = trim_code(reading)
+    set_trim(session, offset, READ_VDD)
+    sink, source = operating_point(session)
+    return {
+        "trim_code": offset,
+        "read_ua": reading * 1e6,
+        "sink_error_pct": (sink / TARGET_A - 1) * 100,
+        "source_error_pct": (source / TARGET_A - 1) * 100,
+    }
+
+
+def read_sweep(path):
+    expected = np.arange(SWEEP_START, SWEEP_STOP + SWEEP_STEP / 2, SWEEP_STEP)
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path.name} is unreadable: {error}") from None
+    if table.shape != (expected.size, 6):
+        raise BenchError(
+            f"{path.name} has shape {table.shape}, expected ({expected.size}, 6)")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path.name} holds a value that is not finite")
+    for column in (0, 2, 4):
+        if not np.allclose(table[:, column], expected, atol=1e-6):
+            raise BenchError(f"{path.name} does not hold the expected temperatures")
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+
+
+def drift(session, folder):
+    figures = trim(session)
+    offset = figures["trim_code"]
+    vdd = float(require_environment("SIGNOFF_VDD"))
+
+    session.run(f"alter vsup dc = {vdd}")
+    set_trim(session, offset, vdd)
+    sweep = folder / SWEEP_FILE
+    sweep.unlink(missing_ok=True)
+    session.run("destroy all",
+                f"dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
+                f"wrdata {SWEEP_FILE} i(vmsnk) i(vmsrc) v(isnk)")
+
+    temperature, sink, source, isnk_v = read_sweep(sweep)
+    return {
+        "trim_code": offset,
+        "sink_ppm_per_c": box_drift_ppm_per_c(temperature, sink),
+        "source_ppm_per_c": box_drift_ppm_per_c(temperature, source),
+        "isnk_v": float(np.min(isnk_v)),
+    }
+
+
+def trim_bench(session, folder):
+    return trim(session)
+
+
+BENCHES = {"trim": trim_bench, "drift": drift}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tilref.benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+
+    session = None
+    try:
+        folder = Path(require_environment("SIGNOFF_DIR")).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = write_deck(args.bench, folder)
+        session = Ngspice(deck, folder)
+        figures = BENCHES[args.bench](session, folder)
+    except TrimRefused as refusal:
+        print(f"tilref.benches {args.bench}: trim refused, {refusal}",
+              file=sys.stderr)
+        return 1
+    except (BenchError, MeasureError, OSError, ValueError) as error:
+        print(f"tilref.benches {args.bench}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if session is not None:
+            session.close()
+
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
