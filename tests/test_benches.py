@@ -99,13 +99,22 @@ class CommandBenches(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("refused", result.stderr)
 
+    def test_missing_leaf(self):
+        partial = self.folder / "partial_cells.spice"
+        partial.write_text(CELLS.read_text().split(".subckt tilref_trim")[0])
+        result = run_bench("trim", self.folder, cells=partial)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("lacks tilref_trim", result.stderr)
+
     def test_simulation_failure(self):
         broken = self.folder / "broken_cells.spice"
-        broken.write_text(CELLS.read_text().split(".subckt tilref_trim")[0])
+        broken.write_text(CELLS.read_text().replace(
+            ".ends tilref_core", "Xstray vdd vss nokit_cell\n.ends tilref_core"))
         for bench in ("trim", "drift"):
             with self.subTest(bench):
                 result = run_bench(bench, self.folder, cells=broken)
                 self.assertNotEqual(result.returncode, 0)
+                self.assertIn("ngspice", result.stderr)
                 self.assertEqual(result.stdout.strip(), "")
 
     def test_missing_environment(self):

@@ -199,7 +199,11 @@ def set_trim(session, offset, high_v):
 
 def operating_point(session):
     """Sink and source currents in amperes at the present settings."""
-    session.run("destroy all", "op")
+    output = session.run("destroy all", "op")
+    # A fallback transient op is kept but reported, since it can land in the zero-current state.
+    if any("Transient op started" in line for line in output):
+        print("tilref.benches: note: the operating point needed a transient op",
+              file=sys.stderr)
     return session.values("i(vmsnk)", "i(vmsrc)")
 
 
