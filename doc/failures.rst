@@ -42,3 +42,42 @@ Probing a port net
 The first function bench probed ``v(xdut.xcore.vgp)`` and ngspice found no such vector. A net
 that is a port of a leaf takes the name of the net it connects to one level up, so the probe
 is ``v(xdut.vgp)``.
+
+Static start-up pull-down
+-------------------------
+
+The plan's start-up detector compared an lvt copy of M4 with a static long-channel
+pull-down. Holding that pull-down to 0.08 uA at ff, 1.98 V, -40 C takes about 1400 um of
+minimum-width channel in series, and its current relative to the nominal I2 still moves by
+about 3.3 times between ss_cold and the fast cold crossing. A trip point at 30% of I2 at
+ss_cold then lands near 100% at ff cold. A near-static version with its trip at 145% of the
+nominal I2 at ff cold hung with the injector half on (det at 0.58 V, 13.5 uA of start-up
+current). The detector is now latched. Once det rises, the inverted det turns the pull-down
+off, so the idle draw is leakage and the trip point may sit high, because the injector lifts
+I2 past it. The price is that a core that collapses later is not restarted until vdd or pd
+is cycled.
+
+False start on a fast ramp
+--------------------------
+
+On the 1 us supply ramp the detector node followed vdd through the copy's drain
+capacitance and set the latch before the core ran, leaving vgn at 0.27 V. A 200 fF MIM
+capacitor on det and a latch inverter whose PMOS is stronger than its NMOS fixed it.
+
+Narrow long nfet_01v8 at ss
+---------------------------
+
+An nfet_01v8 of w=0.42 l=20 gave NaN in the ss_cold operating point and 3 mA at ss, 125 C.
+The pull-down stack uses w=0.5 instead.
+
+Copy ratio after the core change
+--------------------------------
+
+When M4 went from w=100 to w=200 the start-up copy, still at w=100 l=10, fell from half to a
+quarter of M4, and the fast cold crossing hung. The copy was re-checked at the new size.
+
+Trapezoidal ringing on the supply node
+--------------------------------------
+
+With the 10 Ohm supply resistance, trapezoidal integration made the output meters alternate
+by about 3% every step. The start-up benches use Gear integration.

@@ -120,6 +120,7 @@ class Ngspice:
         self.lines = queue.Queue()
         self.batch = 0
         threading.Thread(target=self._pump, daemon=True).start()
+        self.run("set num_threads=1")
 
     def _pump(self):
         for line in self.process.stdout:
@@ -208,8 +209,7 @@ def operating_point(session):
 
 
 def trim(session):
-    session.run("set num_threads=1", f"option temp={READ_TEMP}",
-                f"alter vsup dc = {READ_VDD}")
+    session.run(f"option temp={READ_TEMP}", f"alter vsup dc = {READ_VDD}")
     set_trim(session, MID_SCALE, READ_VDD)
     reading, _ = operating_point(session)
 
