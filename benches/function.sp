@@ -24,6 +24,10 @@ XLn nsrc nsrc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.5
 Vmsnk nsnk isnk 0
 XLp nsnk nsnk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* Gear integration, because the trapezoidal rule leaves a point-to-point
+* ringing of about 2% in the meter currents after the ramp.
+.option method=gear
+
 .control
 tran 0.2u 150u
 meas tran isrc_a avg i(Vmsrc) from=130u to=150u

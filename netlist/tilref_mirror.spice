@@ -1,3 +1,71 @@
-* tilref_mirror: placeholder
+* tilref_mirror: wide-swing cascoded output mirrors
 .subckt tilref_mirror vdd vss pd vgp itot ngate ncasc tsum isrc isnk
+
+* itot into the NMOS master MN0
+* wide, body on its source, so itot sits near vgp and the replica drain tracks M4
+XMPC ngate itotcasc itot itot sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* 72 units of 2/2, same unit as the trim cascodes
+XMNC0 ngate ncasc mn0d vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=72 ad=41.76 as=41.76 pd=288.58 ps=288.58
+* B = 72 units of 4/16, one unit per finger like every trim segment
+XMN0 mn0d ngate vss vss sky130_fd_pr__nfet_01v8 w=288 l=16 nf=72 ad=83.52 as=83.52 pd=576.58 ps=576.58
+
+* PMOS master MP0, diode at tsum
+* W/L 4 keeps VSG above VSD(MP0) plus the cascode's saturation at ff_hot
+XMP0 mp0d tsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* l=4 holds the lvt cascode's DIBL error to 0.1% over the supply range
+XMPC0 tsum pcasc mp0d vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* source output, twice MP0
+XMPO mpod tsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMPCO isrc pcasc mpod vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
+
+* MP0 copy into the sink master MN1
+XMP1 mp1d tsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPC1 n1gate pcasc mp1d vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* same units as MN0
+XMNC1 n1gate ncasc mn1d vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=72 ad=41.76 as=41.76 pd=288.58 ps=288.58
+XMN1 mn1d n1gate vss vss sky130_fd_pr__nfet_01v8 w=288 l=16 nf=72 ad=83.52 as=83.52 pd=576.58 ps=576.58
+
+* sink output, twice MN1
+XMNO mnod n1gate vss vss sky130_fd_pr__nfet_01v8 w=576 l=16 nf=144 ad=167.04 as=167.04 pd=1152.58 ps=1152.58
+XMNCO isnk ncasc mnod vss sky130_fd_pr__nfet_01v8 w=288 l=2 nf=144 ad=83.52 as=83.52 pd=576.58 ps=576.58
+
+* cascode bias legs
+* The legs draw from an lvt copy on vgp, not from MN0. A leg fed from MN0
+* has its own zero-current state, with the itot cascode off and MN0 dead.
+* uncascoded, M4 density at 0.15 of I2, about 0.4 uA at tt
+XMB1 ncasc vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 60 times the NMOS cascode density, sets VDS of the NMOS mirrors near 0.17 V
+XMB2 ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* itot cascode gate, two diodes below vdd
+* copy of XMB2
+XMB3 itotcasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* M4 density, so itotbias follows vgp
+XMB4 itotbias itotbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* XMPC density, body on its source as in XMPC
+XMB5 itotcasc itotcasc itotbias itotbias sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS cascode gate
+* copy of XMB2
+XMB6 pcasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 13 times the PMOS cascode density, sets VSD of the PMOS mirrors near 0.25 V
+XMB7 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down
+XPDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* l=1 keeps the off leakage into the mirror gates below 0.01% at 125 C
+XOFFN0 ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFFN1 n1gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFFP0 tsum pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+Citot itot vss 10f
+Cngate ngate vss 30f
+Cncasc ncasc vss 30f
+Ctsum tsum vss 30f
+Cpcasc pcasc vss 20f
+Cn1gate n1gate vss 20f
+Citotcasc itotcasc vss 5f
 .ends tilref_mirror

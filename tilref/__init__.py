@@ -1,1 +1,1 @@
-"""tilref current reference: design and measurement scripts."""
+"""tilref measurements, trim script and command benches."""
