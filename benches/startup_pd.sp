@@ -43,6 +43,10 @@ let op_source_ua = op_source*1e6
 print op_sink_ua op_source_ua
 
 * event and record
+* The dc values would also seed the transient's initial point, so they are set
+* to the power-up state and the circuit starts discharged with pd high.
+alter vsup dc=0
+alter vpd dc=1.8
 tran 0.1u 145u
 meas tran vsnk_v find v(isnk) at=145u
 let isnk_v = vsnk_v

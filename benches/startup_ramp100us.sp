@@ -41,6 +41,9 @@ let op_source_ua = op_source*1e6
 print op_sink_ua op_source_ua
 
 * event and record
+* The dc value would also seed the transient's initial point, so it is set
+* back to zero and the ramp starts from a discharged circuit.
+alter vsup dc=0
 tran 0.1u 205u
 meas tran vsnk_v find v(isnk) at=205u
 let isnk_v = vsnk_v
