@@ -6,8 +6,8 @@
 XM1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * own p-well in deep n-well, body on its source, so no body effect adds to D
 XM5 vgn vgn n1 n1 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a2/a1 = 6, body on vss so its body effect lowers D at equal vgn
-XM2 vgp vgn nr1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* a2/a1 = 8, body on vss so its body effect lowers D at equal vgn
+XM2 vgp vgn nr1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * 244 kOhm, D = I2*R1 from the first-order condition
 XR1 nr1 vss vss sky130_fd_pr__res_high_po w=1 l=750
 
