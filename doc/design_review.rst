@@ -75,9 +75,11 @@ it. Figures quoted here come from the runs named in the README's results table.
    * - L3
      - The start-up pull-down peaks at ff, 1.98 V, -40 C, which no locked corner visits.
      - medium
-     - The pull-down is sized for at most 0.08 uA at that crossing.
-     - Not yet covered in CI. startup_idle runs at the three corners, and the crossing
-       run belongs to the corner work that follows.
+     - The detector is latched. Once it trips, the inverted detector node turns the
+       pull-down off, so the idle draw is leakage at every crossing. One schematic run at
+       ff, 1.98 V, -40 C read 4.5e-05 uA.
+     - startup_idle at the three corners in CI. The crossing run is not yet part of CI
+       and stands in signoff/pending.
    * - L4
      - The trim script clips a reading of a part that did not start, or one that no
        code can bring to 10 uA.
