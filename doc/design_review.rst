@@ -65,7 +65,9 @@ it. Figures quoted here come from the runs named in the README's results table.
      - A start-up detector copy of pfet_01v8 on an lvt vgp never beats its pull-down,
        so the injector never releases.
      - high
-     - Every PMOS on vgp, in the start-up and in the mirror bias, is pfet_01v8_lvt.
+     - Every PMOS on vgp, in the start-up and in the mirror bias, is pfet_01v8_lvt. The
+       detector compares copies of both branches, so its release does not rest on one
+       device type's threshold against a fixed sink.
      - The start-up rows at ss_cold, and ``vds2`` from the function bench.
    * - L2
      - A pfet_01v8 diode as the bench's sink load pulls isnk below 0.4 V at ss_cold.
@@ -75,9 +77,9 @@ it. Figures quoted here come from the runs named in the README's results table.
    * - L3
      - The start-up pull-down peaks at ff, 1.98 V, -40 C, which no locked corner visits.
      - medium
-     - The detector is latched. Once it trips, the inverted detector node turns the
-       pull-down off, so the idle draw is leakage at every crossing. One schematic run at
-       ff, 1.98 V, -40 C read 4.5e-05 uA.
+     - The detector has no fixed pull-down. It compares a PMOS copy of I2 with an NMOS
+       copy of I1, and its idle draw is the NMOS copy, about 30 to 45 nA. A schematic run
+       at ff, 1.98 V, -40 C read 0.031 uA.
      - startup_idle at the three corners in CI. The crossing run is not yet part of CI
        and stands in signoff/pending.
    * - L4

@@ -54,8 +54,8 @@ ss_cold then lands near 100% at ff cold. A near-static version with its trip at 
 nominal I2 at ff cold hung with the injector half on (det at 0.58 V, 13.5 uA of start-up
 current). The detector is now latched. Once det rises, the inverted det turns the pull-down
 off, so the idle draw is leakage and the trip point may sit high, because the injector lifts
-I2 past it. The price is that a core that collapses later is not restarted until vdd or pd
-is cycled.
+I2 past it. The price was that a core that collapses later is not restarted until vdd or pd
+is cycled. The next notes replace this latch.
 
 False start on a fast ramp
 --------------------------
@@ -81,3 +81,31 @@ Trapezoidal ringing on the supply node
 
 With the 10 Ohm supply resistance, trapezoidal integration made the output meters alternate
 by about 3% every step. The start-up benches use Gear integration.
+
+Latch set by leakage on a slow ramp
+-----------------------------------
+
+At ff_hot on the 100 us supply ramp the latched detector node followed vdd through the copy's
+leakage from the first 100 mV, set the latch, and the injector never fired. The core still
+started, from junction leakage, and the rows were met, but nothing in the design guaranteed
+it. The same bench needed 42 s at ff_hot because of the stiff latch during the ramp. The
+latch was removed (see the next two notes).
+
+Injection into vgn locks itself on
+----------------------------------
+
+The first unlatched detector compared a PMOS copy of I2 on vgp with an NMOS copy of the M5
+and M1 stack on vgn, with the injector still feeding vgn. Injected current flows in M5 and
+M1, so it raised the NMOS copy and held det low. At ff_hot the circuit settled with 8.9 uA
+of start-up current and the outputs at 13.3 uA. The injector now pulls vgp instead. Its
+current then flows in M4 and raises the PMOS copy, so injection releases itself.
+
+NMOS copy that does not track I1
+--------------------------------
+
+The NMOS copy is built from 0.45 um wide devices, three of L = 16 in series for each of M5
+and M1, because the lvt models stop at L = 20. Its current stays near 30 nA at every corner
+while I1 moves from 1.9 to 2.8 uA, so the ratio of the two copies at the running point ranges
+from 1.8 (ff_hot) to 3.1 (ss_cold) instead of staying near 1.5. Series devices of L = 8 gave
+the same spread, which points at the narrow width. The margin for release is ample at every
+corner, but the trip point in terms of I1 is well below the plan's 30% (see signoff/pending).
