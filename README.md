@@ -5,7 +5,7 @@ built at transistor level on the PDK's 1.8 V devices. It delivers one sourced an
 10 uA output from a 1.62 to 1.98 V supply over -40 to 125 C. The current comes from a
 Widlar-Widlar core whose total current It = I1 + I2 is compensated to second order, after
 Chapter 4 of "The design of reference current sources for CMOS integrated circuits"
-(Mihaescu). A latched start-up circuit starts the core, wide-swing cascoded mirrors copy its
+(Mihaescu). A start-up circuit injects current until copies of both branches show the core running, wide-swing cascoded mirrors copy its
 current to the outputs, and a 6-bit two's-complement trim inside the mirror sets the output
 to 10 uA at 27 C.
 
