@@ -36,19 +36,26 @@ def corner_header(process, res):
     return "\n".join(lines) + "\n"
 
 
-def run_sweep(sizes, process, res, folder):
-    """Run the committed sweep deck at one corner and return its parsed table."""
+def simulate(deck, folder, process, res, files):
+    """Run one committed deck in its own folder with the corner header and extra include files."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_header(process, res))
-    (folder / "sizes.spice").write_text(
-        "".join(f".param {name}={value:.6g}\n" for name, value in sizes.items()))
-    shutil.copy(SWEEP_DECK, folder / "devices.sp")
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    shutil.copy(deck, folder / deck.name)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=folder,
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True, timeout=300)
     if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-        raise SweepError(f"sweep at {process}/{res} failed, see {folder}")
+        raise SweepError(f"{deck.name} at {process}/{res} failed, see {folder}")
+    return folder
+
+
+def run_sweep(sizes, process, res, folder):
+    """Run the committed sweep deck at one corner and return its parsed table."""
+    sizes_text = "".join(f".param {name}={value:.6g}\n" for name, value in sizes.items())
+    folder = simulate(SWEEP_DECK, folder, process, res, {"sizes.spice": sizes_text})
     return read_sweep(folder / "sweep.txt")
 
 
@@ -150,17 +157,8 @@ CORE_COLUMNS = ["itot", "vgn", "vgp", "nr1", "ns3", "idd"]
 
 def run_core(netlist, process, res, vdd, folder):
     """Simulate the core alone over temperature; returns its parsed table."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(corner_header(process, res))
-    (folder / "supply.spice").write_text(f".param vdd={vdd}\n")
-    shutil.copy(netlist, folder / "core.spice")
-    shutil.copy(CORE_DECK, folder / "core.sp")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=300)
-    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-        raise SweepError(f"core sweep at {process}/{res} failed, see {folder}")
+    files = {"supply.spice": f".param vdd={vdd}\n", "core.spice": pathlib.Path(netlist).read_text()}
+    folder = simulate(CORE_DECK, folder, process, res, files)
     path = folder / "core.txt"
     if not path.exists():
         raise SweepError(f"{path} is missing")

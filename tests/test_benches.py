@@ -9,6 +9,8 @@ import numpy as np
 
 from tilref.benches import BenchError, read_sweep
 
+from tests.helpers import figures
+
 PROJECT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 HEADER = CASES / "bench_header.sp"
@@ -35,14 +37,6 @@ def run_bench(bench, folder, cells=CELLS, **overrides):
     return subprocess.run(
         [sys.executable, "-m", "tilref.benches", bench], cwd=PROJECT, env=environment,
         capture_output=True, text=True, timeout=120)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, value = line.split("=")
-        values[name.strip()] = float(value)
-    return values
 
 
 class CommandBenches(unittest.TestCase):

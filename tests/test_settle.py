@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tests.helpers import figures
+
 PROJECT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -20,14 +22,6 @@ def run_settle(folder):
     return subprocess.run(
         [sys.executable, "-m", "tilref.settle"], cwd=PROJECT, env=environment,
         capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, value = line.split("=")
-        values[name.strip()] = float(value)
-    return values
 
 
 def exponential(time, final, tau):
