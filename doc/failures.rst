@@ -13,10 +13,11 @@ sits at 1.44 V in the design code's sum.
 Branch 2 over 1.50 V at ss_cold
 -------------------------------
 
-With M4 and M4r at 100/10 the design code summed branch 2 to 1.511 V at ss_cold, although the
-simulated VDS2 was still 0.19 V. The upper diode carried too much overdrive at -40 C. M4 and
+With M4 and M4r at 100/10 the design code summed branch 2 to 1.511 V at ss_cold, although
+VDS2 of the schematic core was still 0.19 V. The upper diode carried too much overdrive at -40 C. M4 and
 M4r went to 200/10, M3 and M3r to 400/10 so that sigma stayed at 2, and R3 was shortened from
-80 to 70 squares to hold It near 5 uA. Branch 2 is now 1.470 V and the simulated VDS2 0.23 V.
+80 to 70 squares to hold It near 5 uA. Branch 2 came to 1.470 V and VDS2 to 0.23 V. After M2
+later went to 32/8 they read 1.479 V and 0.216 V in the design code run.
 The larger M4 also meets the replica matching area.
 
 Square-law saturation voltage
@@ -109,3 +110,37 @@ while I1 moves from 1.9 to 2.8 uA, so the ratio of the two copies at the running
 from 1.8 (ff_hot) to 3.1 (ss_cold) instead of staying near 1.5. Series devices of L = 8 gave
 the same spread, which points at the narrow width. The margin for release is ample at every
 corner, but the trip point in terms of I1 is well below the plan's 30% (see signoff/pending).
+
+Narrow trim segments
+--------------------
+
+With plain widths, a 1 um trim segment copied 30% low against the 72 um master and a 4 um one
+12% low, from narrow-width effects. MN0 and every segment are now one device with one 4/16
+unit per finger (nf equal to the unit count), which is exact at tt. The corner threshold shift
+follows the total width, so at ss and ff the smallest segment is still off by about 3% of one
+unit.
+
+PMOS master at ff_hot
+---------------------
+
+With MP0 at W/L 64, VSG of MP0 fell to 0.19 V at ff_hot and its cascode went into triode
+(VSD of 6 mV). MP0 is now 32/8, which gives 0.46 V at ff_hot.
+
+Short lvt cascodes
+------------------
+
+At L = 0.5 the lvt cascodes' DIBL cost 2 to 3% of copy error. They are now L = 4, which also
+brought the mirrors' share of the line figure from 0.34 to about 0.25 %/V.
+
+PMOS mirrors in triode
+----------------------
+
+After the cascodes grew, the PMOS cascode bias diode left the PMOS mirrors at 14 to 60 mV.
+The bias diode XMB7 went to 1/10.
+
+Leakage at 125 C
+----------------
+
+At ff_hot MP0 carries 0.29% more than MN0, about 0.1% from a drain-voltage difference and
+0.2% from junction leakage on tsum. It is not fixed. It stays inside the leakage line of the
+drift budget.

@@ -25,7 +25,45 @@ to 10 uA at 27 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and comes from one CI run,
+`.ci/run` on a clean clone of commit affdf1d, whose `signoff run` ended `SIGNOFF OPEN` with
+only model_agreement failing, as listed in `signoff/pending`. The whole CI run took 141 s on
+8 cores, 133 s of it in the specification rows. The locked rows hold their 30 mismatch
+samples at tt, so each also has a row of ours at ss_cold and ff_hot with the same limit.
+
+| Row | Limit | Unit | tt, 30 mismatch samples | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_sink | 7 to 14 | uA | 9.80 to 10.1 | 12.0 | 7.91 |
+| function_source | 7 to 14 | uA | 9.83 to 10.1 | 12.0 | 7.90 |
+| untrimmed_sink | 7 to 14 | uA | 9.80 to 10.1 | 12.5 | 8.19 |
+| untrimmed_source | 7 to 14 | uA | 9.83 to 10.1 | 12.5 | 8.18 |
+| trimmed_sink | -2 to 2 | % | -0.637 to 0.672 | 0.25 | 0.221 |
+| trimmed_source | -2 to 2 | % | -1.37 to 1.4 | 0.258 | 0.078 |
+| drift_sink | at most 250 | ppm/C | 143 to 164 | 198 | 230 |
+| drift_source | at most 250 | ppm/C | 141 to 164 | 196 | 229 |
+| line_sink | at most 3 | %/V | 1.38 to 1.42 | 1.52 | 1.50 |
+| line_source | at most 3 | %/V | 1.31 to 1.36 | 1.43 | 1.45 |
+| sink_compliance | at most 1 | % | 0.0841 to 0.0888 | 0.0967 | 0.0725 |
+| startup_ramp1us_sink | at most 50 | us | 15.3 to 15.8 | 15.4 | 12.6 |
+| startup_ramp1us_source | at most 50 | us | 14.3 to 14.8 | 14.5 | 13.6 |
+| startup_ramp100us_sink | at most 50 | us | 0 to 0 | 0 | 0 |
+| startup_ramp100us_source | at most 50 | us | 0 to 0 | 0 | 0 |
+| startup_pd_sink | at most 50 | us | 15.5 to 16 | 15.5 | 12.7 |
+| startup_pd_source | at most 50 | us | 14.5 to 15 | 14.7 | 13.8 |
+| startup_idle | at most 0.1 | uA | 0.0327 to 0.034 | 0.0315 | 0.0441 |
+| supply | at most 40 | uA | 20.9 to 21.3 | tt, 27 C only | tt, 27 C only |
+| model_agreement | at most 0.5 | % | not built yet | not built yet | not built yet |
+
+The typical-corner function rows, function_sink_tt and function_source_tt, read 9.91 uA.
+The function bench of the same run printed VDS2 of the core and the isnk node voltage.
+
+| Corner | VDS2 (V) | isnk (V) |
+|---|---|---|
+| tt | 0.640 | 1.018 |
+| ss_cold | 0.215 | 0.652 |
+| ff_hot | 1.134 | 1.441 |
+
+The drift stretch rows (at most 100 ppm/C) are missed at tt, with 141 to 164 ppm/C.
 
 ## Ports
 
