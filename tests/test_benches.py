@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -75,6 +76,17 @@ class CommandBenches(unittest.TestCase):
         hot = UNIT_A * (40 + OFFSET) / 72 * (1 + SLOPE * 98)
         isnk_v = 1.62 - 10 * (2 + SINK_GAIN) * hot - 10e3 * SINK_GAIN * hot
         self.assertAlmostEqual(values["isnk_v"], isnk_v, places=4)
+
+    def test_drift_drives_trim_pins_from_corner_supply(self):
+        result = run_bench("drift", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        log = (self.folder / "ngspice.log").read_text()
+        sweep = log[log.rindex("alter vsup dc = 1.62"):]
+        levels = {int(bit): float(value)
+                  for bit, value in re.findall(r"alter vt(\d) dc = ([-+0-9.e]+)", sweep)}
+
+        # e = 44 is pin word 001100, so trim2 and trim3 sit at the corner's 1.62 V
+        self.assertEqual(levels, {0: 0.0, 1: 0.0, 2: 1.62, 3: 1.62, 4: 0.0, 5: 0.0})
 
     def test_dead_circuit_is_refused(self):
         dead = self.folder / "dead_cells.spice"
