@@ -1,4 +1,4 @@
-* tilref start-up: idle current once the core runs
+* tilref start-up: idle current once the core runs, and the core's replica ratio
 .include netlist/tilref.spice
 
 * supply, ramped through its source resistance
@@ -11,12 +11,14 @@ Vmsu vdd vddstart 0
 Vpd pdin 0 0
 Rpd pdin pd 1k
 
-Xcore vdd 0 vgn vgp itot tilref_core
+* core on its own supply node, so It + It' is measured apart
+Vmcore vdd vddcore 0
+Xcore vddcore 0 vgn vgp itot tilref_core
 Xstartup vddstart 0 vgn vgp pd tilref_startup
 
-* itot into an NMOS diode, as at the mirror's input
+* itot held at vgp, where the mirror's input cascode keeps it
+Eit nt 0 vgp 0 1
 Vmit itot nt 0
-XLt nt nt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gear integration, because trapezoidal steps ring on the stiff supply node.
 .option method=gear
@@ -25,8 +27,10 @@ XLt nt nt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 tran 0.1u 100u
 meas tran idle_a avg i(Vmsu) from=80u to=100u
 meas tran itot_a avg i(Vmit) from=80u to=100u
+meas tran icore_a avg i(Vmcore) from=80u to=100u
 let idle_ua = idle_a*1e6
 let itot_ua = itot_a*1e6
-print idle_ua itot_ua
+let replica_pct = (itot_a/(icore_a - itot_a) - 1)*100
+print idle_ua itot_ua replica_pct
 .endc
 .end

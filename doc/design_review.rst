@@ -47,8 +47,11 @@ it. Figures quoted here come from the runs named in the README's results table.
        inversion and does not trim out.
      - medium
      - M4 and M4r are 200/10 (2000 um2 each), above the 1000 um2 the plan asks for.
-     - Not yet covered. The mismatch work that follows runs drift_sink and
-       drift_source on the 30 samples and tabulates It'/It.
+     - replica_match, our own row on the startup_idle bench: the spread of It'/It over
+       the 30 samples at tt must stay within 0.5% (one sigma). drift_sink and
+       drift_source run on the same samples. The corner and mismatch work that follows
+       still has to weigh the systematic part, which reads +0.56% at ss_cold and -0.84%
+       at ff_hot (schematic).
    * - R5
      - The sink compliance budget taken at the wrong corner.
      - medium
@@ -81,8 +84,8 @@ it. Figures quoted here come from the runs named in the README's results table.
      - The detector has no fixed pull-down. It compares a PMOS copy of I2 with an NMOS
        copy of I1, and its idle draw is the NMOS copy, about 30 to 45 nA. A schematic run
        at ff, 1.98 V, -40 C read 0.031 uA.
-     - startup_idle at the three corners in CI. The crossing run is not yet part of CI
-       and stands in signoff/pending.
+     - startup_idle at the three corners, and startup_idle_crossing, our own row at
+       ff_hot with the temperature at -40 C, both in CI.
    * - L4
      - The trim script clips a reading of a part that did not start, or one that no
        code can bring to 10 uA.
