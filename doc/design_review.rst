@@ -63,7 +63,7 @@ it. Figures quoted here come from the runs named in the README's results table.
      - medium
      - Every bench stays under 30 s of one core at ss_cold. The trim search and the
        temperature sweep each run in one ngspice session.
-     - The time of the whole CI run, stated in the README (141 s on 8 cores). The
+     - The time of the whole CI run, stated in the README (136 s on 8 cores). The
        slowest bench at ss_cold, compliance, takes about 12 s.
    * - L1
      - A start-up detector copy of pfet_01v8 on an lvt vgp never beats its pull-down,

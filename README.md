@@ -26,9 +26,9 @@ to 10 uA at 27 C.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and comes from one CI run,
-`.ci/run` on a clean clone of commit affdf1d, whose `signoff run` ended `SIGNOFF OPEN` with
-only model_agreement failing, as listed in `signoff/pending`. The whole CI run took 141 s on
-8 cores, 133 s of it in the specification rows. The locked rows hold their 30 mismatch
+`.ci/run` on a clean clone of commit 4cc9358, whose `signoff run` ended `SIGNOFF OPEN` with
+only model_agreement failing, as listed in `signoff/pending`. The whole CI run took 136 s on
+8 cores, 127 s of it in the specification rows. The locked rows hold their 30 mismatch
 samples at tt, so each also has a row of ours at ss_cold and ff_hot with the same limit.
 
 | Row | Limit | Unit | tt, 30 mismatch samples | ss_cold | ff_hot |
@@ -53,6 +53,11 @@ samples at tt, so each also has a row of ours at ss_cold and ff_hot with the sam
 | startup_idle | at most 0.1 | uA | 0.0327 to 0.034 | 0.0315 | 0.0441 |
 | supply | at most 40 | uA | 20.9 to 21.3 | tt, 27 C only | tt, 27 C only |
 | model_agreement | at most 0.5 | % | not built yet | not built yet | not built yet |
+
+Two rows of ours add checks that no locked corner reaches. startup_idle_crossing reads
+0.0308 uA (at most 0.1) at ff, 1.98 V, -40 C, where the start-up draw is largest, and
+replica_match reads a spread of 0.244% (one sigma, at most 0.5) in It'/It between the core
+and its replica over the 30 samples at tt.
 
 The typical-corner function rows, function_sink_tt and function_source_tt, read 9.91 uA.
 The function bench of the same run printed VDS2 of the core and the isnk node voltage.
