@@ -10,6 +10,7 @@ from scipy import optimize
 from design import fits
 from design import relations as rel
 from design.relations import DesignRefused
+from tilref.measure import box_drift_ppm_per_c
 
 ROOT = fits.ROOT
 BUILD = ROOT / "build" / "design"
@@ -220,7 +221,7 @@ def main(argv=None):
                                      ("ff_hot", "ff", "high", 1.98)]:
         core = fits.run_core(netlist, process, res, vdd, BUILD / f"core_{process}_{res}")
         it = core["itot"]
-        box = (it.max() - it.min()) / it.mean() / (core["temp"][-1] - core["temp"][0]) * 1e6
+        box = box_drift_ppm_per_c(core["temp"], it)
         vsg4 = vdd - core["vgp"][0]
         vds2 = core["vgp"][0] - core["nr1"][0]
         vsd3 = core["ns3"][0] - core["vgn"][0]

@@ -13,6 +13,10 @@ SWEEP_DECK = ROOT / "design" / "sweeps" / "devices.sp"
 T0 = 27.0
 COLUMNS = ["vgs1a", "vgs1b", "vgs2a", "vgs2b", "vsg4a", "vsg4b", "vsg3a", "vsg3b", "vr1", "vr3", "vdsat2", "vdsat3"]
 
+# device, its two sweep columns (at half and twice its current), and the current it carries
+DEVICES = [("M1", "vgs1a", "vgs1b", "i1"), ("M2", "vgs2a", "vgs2b", "i2"),
+           ("M4", "vsg4a", "vsg4b", "i2"), ("M3", "vsg3a", "vsg3b", "i1")]
+
 RESCAP = {"nom": "res_typical__cap_typical", "low": "res_low__cap_low", "high": "res_high__cap_high"}
 
 
@@ -60,7 +64,12 @@ def run_sweep(sizes, process, res, folder):
 
 
 def read_sweep(path):
-    """Parse wrdata output: temperature and the ten columns, each after its own copy of the sweep."""
+    """The device sweep's table: temperature and one entry per column of COLUMNS."""
+    return read_table(path, COLUMNS)
+
+
+def read_table(path, columns):
+    """Parse wrdata output of a temperature sweep, each column after its own copy of the sweep."""
     path = pathlib.Path(path)
     if not path.exists():
         raise SweepError(f"{path} is missing")
@@ -72,8 +81,8 @@ def read_sweep(path):
             values = [float(field) for field in line.split()]
         except ValueError:
             raise SweepError(f"{path}:{number}: not a number row")
-        if len(values) != 2 * len(COLUMNS):
-            raise SweepError(f"{path}:{number}: {len(values)} fields, expected {2 * len(COLUMNS)}")
+        if len(values) != 2 * len(columns):
+            raise SweepError(f"{path}:{number}: {len(values)} fields, expected {2 * len(columns)}")
         rows.append(values)
     if len(rows) < 5:
         raise SweepError(f"{path}: only {len(rows)} rows")
@@ -84,7 +93,7 @@ def read_sweep(path):
     if np.any(np.diff(temperature) <= 0) or np.any(data[:, 0::2] != temperature[:, None]):
         raise SweepError(f"{path}: temperature column is not one rising sweep")
     table = {"temp": temperature}
-    for index, name in enumerate(COLUMNS):
+    for index, name in enumerate(columns):
         table[name] = data[:, 2 * index + 1]
     return table
 
@@ -113,11 +122,8 @@ def fit(table, sizes):
     """Fit table of the core devices: value at T0 and k, kk for each quantity."""
     temperature = table["temp"]
     result = {}
-    for device, a, b, current in [("M1", "vgs1a", "vgs1b", sizes["i1"]),
-                                  ("M2", "vgs2a", "vgs2b", sizes["i2"]),
-                                  ("M4", "vsg4a", "vsg4b", sizes["i2"]),
-                                  ("M3", "vsg3a", "vsg3b", sizes["i1"])]:
-        threshold, beta_a = square_law(table[a], table[b], current)
+    for device, a, b, current in DEVICES:
+        threshold, beta_a = square_law(table[a], table[b], sizes[current])
         result[f"VT_{device}"] = coefficients(temperature, threshold)
         result[f"betaa_{device}"] = coefficients(temperature, beta_a)
     result["VT_M5"] = result["VT_M1"]
@@ -137,11 +143,8 @@ def value_at(table, sizes, temp):
         return float(np.interp(temp, temperature, table[name]))
 
     out = {}
-    for device, a, b, current in [("M1", "vgs1a", "vgs1b", sizes["i1"]),
-                                  ("M2", "vgs2a", "vgs2b", sizes["i2"]),
-                                  ("M4", "vsg4a", "vsg4b", sizes["i2"]),
-                                  ("M3", "vsg3a", "vsg3b", sizes["i1"])]:
-        threshold, beta_a = square_law(at(a), at(b), current)
+    for device, a, b, current in DEVICES:
+        threshold, beta_a = square_law(at(a), at(b), sizes[current])
         out[device] = (float(threshold), float(beta_a))
     out["M5"] = out["M1"]
     out["R1"] = at("vr1") / sizes["i2"]
@@ -159,15 +162,7 @@ def run_core(netlist, process, res, vdd, folder):
     """Simulate the core alone over temperature; returns its parsed table."""
     files = {"supply.spice": f".param vdd={vdd}\n", "core.spice": pathlib.Path(netlist).read_text()}
     folder = simulate(CORE_DECK, folder, process, res, files)
-    path = folder / "core.txt"
-    if not path.exists():
-        raise SweepError(f"{path} is missing")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(CORE_COLUMNS) or not np.all(np.isfinite(data)):
-        raise SweepError(f"{path} is garbled")
-    table = {"temp": data[:, 0]}
-    for index, name in enumerate(CORE_COLUMNS):
-        table[name] = data[:, 2 * index + 1]
+    table = read_table(folder / "core.txt", CORE_COLUMNS)
     table["itot"] = abs(table["itot"])
     table["idd"] = abs(table["idd"])
     return table
