@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix, in the order they were met.
+Each note gives what failed, its cause and the fix, in the order they were met. The figures
+in these notes come from schematic simulations made while designing (one bench at one corner
+with signoff sim, the design code, or decks of our own), not from the CI run.
 
 Narrow lower-loop diodes
 ------------------------
@@ -144,3 +146,12 @@ Leakage at 125 C
 At ff_hot MP0 carries 0.29% more than MN0, about 0.1% from a drain-voltage difference and
 0.2% from junction leakage on tsum. It is not fixed. It stays inside the leakage line of the
 drift budget.
+
+Ramp benches that started charged
+---------------------------------
+
+The start-up decks give the supply source a dc value for the separate operating point. In
+this ngspice the dc value also seeds the transient's initial point, so the supply ramps began
+from a running circuit that collapsed at the first step rather than from a discharged one.
+Each deck now sets the dc value back to zero (and pd high in startup_pd) with alter before the
+transient.
