@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/tilref.toml
 
-.PHONY: main design function unit signoff pending test clean
+.PHONY: main design function layout unit signoff pending test clean
 
 main: design function
 
@@ -12,6 +12,16 @@ design:
 
 function:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
+
+# drawn blocks, built from their Magic scripts into build/layout
+LAYOUT_CELLS = tilref_core tilref_startup
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
