@@ -63,6 +63,9 @@ class CommandBenches(unittest.TestCase):
         self.assertAlmostEqual(
             values["source_error_pct"], (trimmed / 10e-6 - 1) * 100, places=3)
 
+        # source against sink: 1/1.01 - 1, so -0.990%, not +1%
+        self.assertAlmostEqual(values["source_sink_pct"], (1 / SINK_GAIN - 1) * 100, places=4)
+
     def test_drift_known_answer(self):
         result = run_bench("drift", self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -97,6 +100,15 @@ class CommandBenches(unittest.TestCase):
                 self.assertNotEqual(result.returncode, 0)
                 self.assertIn("refused", result.stderr)
                 self.assertNotIn("error_pct", result.stdout)
+
+    def test_dead_after_trim_fails(self):
+        # a stand-in that only runs at mid-scale, so the trimmed sink reads zero
+        dead = self.folder / "mid_only_cells.spice"
+        dead.write_text(CELLS.read_text().replace("8.5u * (40", "(v(word) < 0.5 ? 8.5u : 0) * (40"))
+        result = run_bench("trim", self.folder, cells=dead)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("trimmed sink reads", result.stderr)
+        self.assertNotIn("source_sink_pct", result.stdout)
 
     def test_high_reading_is_refused(self):
         high = self.folder / "high_cells.spice"

@@ -216,11 +216,14 @@ def trim(session):
     offset = trim_code(reading)
     set_trim(session, offset, READ_VDD)
     sink, source = operating_point(session)
+    if not sink > 0:
+        raise BenchError(f"the trimmed sink reads {sink:.4g} A")
     return {
         "trim_code": offset,
         "read_ua": reading * 1e6,
         "sink_error_pct": (sink / TARGET_A - 1) * 100,
         "source_error_pct": (source / TARGET_A - 1) * 100,
+        "source_sink_pct": (source / sink - 1) * 100,
     }
 
 
