@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -19,49 +20,123 @@ CORE_NETLIST = ROOT / "netlist" / "tilref_core.spice"
 
 # branch currents and M2 source voltage of the core at tt, 27 C, where the devices are fitted
 FIT_POINT = dict(i1=2.2e-6, i2=2.7e-6, vsb2=0.636)
-SHEET_OHM = 325.0
 IT_TARGET = 5e-6
 SIGMA = 2.0
 HEADROOM_V = 1.50
 SS_COLD = dict(process="ss", res="low", temp=-40.0, vdd=1.62)
 
 
+# fixed-width res_high_po devices, as drawn
+RESISTOR_WIDTHS = {"sky130_fd_pr__res_high_po_0p35": 0.35, "sky130_fd_pr__res_high_po_0p69": 0.69,
+                   "sky130_fd_pr__res_high_po_1p41": 1.41, "sky130_fd_pr__res_high_po_2p85": 2.85,
+                   "sky130_fd_pr__res_high_po_5p73": 5.73}
+SCALABLE_RESISTOR = "sky130_fd_pr__res_high_po"
+# end nets of each resistor chain
+CHAINS = {"R1": ("nr1", "vss"), "R3": ("vdd", "ns3"), "R3r": ("vdd", "ns3r")}
+INSTANCE = re.compile(r"^X(?P<name>M[1-4]|R1|R3r?)(?:_(?P<segment>\d+))?$")
+
+
 def netlist_sizes(path=CORE_NETLIST):
-    """Device sizes read from the core netlist, so the fits follow the circuit."""
+    """Device sizes read from the core netlist, so the fits follow the circuit.
+
+    A resistor is one device (XR1) or a series chain of equal segments (XR1_1 to XR1_N).
+    Its sizes are the total length, the segment count and the width.
+    """
     sizes = {}
+    segments = {name: {} for name in CHAINS}
     for line in pathlib.Path(path).read_text().splitlines():
         fields = line.split()
-        if not fields or not fields[0].startswith("X"):
+        match = INSTANCE.match(fields[0]) if fields else None
+        if not match:
             continue
         values = dict(field.split("=", 1) for field in fields if "=" in field)
-        name = fields[0][1:]
-        if name in ("M1", "M2", "M3", "M4"):
+        name = match.group("name")
+        if name.startswith("M"):
+            if match.group("segment"):
+                raise DesignRefused(f"{path}: {fields[0]} is not a core device name")
             sizes["w" + name[1]] = float(values["w"])
             sizes["l" + name[1]] = float(values["l"])
-        elif name in ("R1", "R3"):
-            sizes["lr" + name[1]] = float(values["l"])
+        else:
+            number = int(match.group("segment") or 0)
+            if number in segments[name]:
+                raise DesignRefused(f"{path}: {fields[0]} appears twice")
+            segments[name][number] = resistor_segment(fields, values, path)
+
+    chains = {name: chain_sizes(name, found, path) for name, found in segments.items() if found}
+    if "R3r" in chains and chains["R3r"] != chains.get("R3"):
+        raise DesignRefused(f"{path}: R3r {chains['R3r']} differs from R3 {chains.get('R3')}")
+    for name in ("R1", "R3"):
+        if name in chains:
+            total, count, width = chains[name]
+            key = name[1:].lower()
+            sizes.update({"lr" + key: total, "nr" + key: count, "wr" + key: width})
+
     missing = {"w1", "l1", "w2", "l2", "w3", "l3", "w4", "l4", "lr1", "lr3"} - set(sizes)
     if missing:
         raise DesignRefused(f"{path} lacks {sorted(missing)}")
     return sizes
 
 
+def resistor_segment(fields, values, path):
+    """Terminals, width and length of one res_high_po instance."""
+    if len(fields) < 5:
+        raise DesignRefused(f"{path}: {fields[0]} has too few fields")
+    device = fields[4]
+    if device in RESISTOR_WIDTHS:
+        width = RESISTOR_WIDTHS[device]
+    elif device == SCALABLE_RESISTOR and "w" in values:
+        width = float(values["w"])
+    else:
+        raise DesignRefused(f"{path}: {fields[0]} is {device}, not a res_high_po the fits know")
+    if "l" not in values:
+        raise DesignRefused(f"{path}: {fields[0]} has no length")
+    return fields[1], fields[2], width, float(values["l"])
+
+
+def chain_sizes(name, found, path):
+    """Total length, segment count and width of one resistor chain, checked end to end."""
+    if 0 in found and len(found) > 1:
+        raise DesignRefused(f"{path}: X{name} and X{name}_N segments together")
+    count = len(found)
+    if 0 not in found and sorted(found) != list(range(1, count + 1)):
+        raise DesignRefused(f"{path}: {name} segments are not numbered 1 to {count}")
+
+    shapes = {(width, length) for _, _, width, length in found.values()}
+    if len(shapes) != 1:
+        raise DesignRefused(f"{path}: {name} segments are not equal: {sorted(shapes)}")
+    (width, length), = shapes
+
+    # walk the chain from one end net to the other
+    start, finish = CHAINS[name]
+    links = {}
+    for number, (a, b, _, _) in found.items():
+        links.setdefault(a, []).append((number, b))
+        links.setdefault(b, []).append((number, a))
+    node, used = start, set()
+    while node != finish:
+        onward = [(number, other) for number, other in links.get(node, []) if number not in used]
+        if len(onward) != 1:
+            raise DesignRefused(f"{path}: {name} is not one series chain from {start} to {finish}")
+        number, node = onward[0]
+        used.add(number)
+    if len(used) != count:
+        raise DesignRefused(f"{path}: {name} has segments off its chain from {start} to {finish}")
+    return count * length, count, width
+
+
 def thesis_coefficients(fit):
     """Collect the coefficients that (4.13), (4.22), (4.35) and (4.36) use."""
-    vt1, k1, kk1 = fit["VT_M1"]
-    vt5, k5, kk5 = fit["VT_M5"]
-    vt2, k2, kk2 = fit["VT_M2"]
-    VTn = vt1 + vt5 - vt2
+    VTn, k_VTn, kk_VTn = fit["VTn"]
     return dict(
-        VTn=VTn,
-        k_VTn=(vt1 * k1 + vt5 * k5 - vt2 * k2) / VTn,
+        VTn=VTn, k_VTn=k_VTn, kk_VTn=kk_VTn,
         k_mun=fit["betaa_M1"][1], k_munmun=fit["betaa_M1"][2],
         k_mup=fit["betaa_M3"][1], k_mupmup=fit["betaa_M3"][2],
-        k_R1=fit["R1"][1], k_R3=fit["R3"][1], k_R3R3=fit["R3"][2])
+        k_R1=fit["R1"][1], kk_R1=fit["R1"][2], k_R3=fit["R3"][1], k_R3R3=fit["R3"][2])
 
 
 def seed(fit, It=IT_TARGET, sigma=SIGMA, a1=0.5, a5=0.5, a3=40.0):
-    """Solve (4.4) and (4.13) for a2 and R1 at each m, then (4.22) for m, then R3 from (4.26)."""
+    """Solve (4.4) and (4.13) for a2 and R1 at each m, take m at the least residual of the
+    completed (4.22), then R3 from (4.26)."""
     c = thesis_coefficients(fit)
     mu_n_cox = fit["betaa_M1"][0] / a1
     beta_p = fit["betaa_M3"][0] / (2 * a3)
@@ -85,35 +160,46 @@ def seed(fit, It=IT_TARGET, sigma=SIGMA, a1=0.5, a5=0.5, a3=40.0):
         R1 = rel.r1_first_order(m, It, c["VTn"], x, a2, c["k_mun"], c["k_VTn"], c["k_R1"], km)
         return a2, x, R1, km
 
-    def residual(m):
+    def condition(m):
+        """Residual of (4.22), k_ItIt and D = VTn A/B at one m, or None."""
         solved = first_order(m)
         if solved is None:
-            return math.nan
+            return None
         a2, x, R1, km = solved
         kmm = rel.k_mm(sigma, m, c["k_mup"], c["k_R3"], c["k_mupmup"], c["k_R3R3"])
-        return rel.second_order(m, x, a2, c["k_mun"], c["k_munmun"], c["k_VTn"], c["k_R1"], km, kmm)
+        residual = rel.second_order(m, x, a2, c["k_mun"], c["k_munmun"], c["k_VTn"], c["kk_VTn"],
+                                    c["k_R1"], c["kk_R1"], km, kmm)
+        top, bottom = rel.first_order_factors(m, x, a2, c["k_mun"], c["k_VTn"], c["k_R1"], km)
+        return residual, rel.k_itit(residual, top, bottom), c["VTn"] * top / bottom, top, bottom, kmm
 
+    def magnitude(m):
+        found = condition(m)
+        return math.inf if found is None else abs(found[0])
+
+    # On this kit the completed residual keeps one sign, so we search for its least
+    # magnitude rather than a root, and report the curvature it leaves.
     grid = np.linspace(1 / sigma + 0.05, 4.0, 80)
-    values = np.array([residual(m) for m in grid])
-    if not np.any(np.isfinite(values)):
+    search = [(m, condition(m)) for m in grid]
+    search = [(m, found[0], found[1], found[2]) for m, found in search if found is not None]
+    if not search:
         raise DesignRefused("no branch ratio m meets the first-order condition")
-    roots = [optimize.brentq(residual, grid[i], grid[i + 1])
-             for i in range(len(grid) - 1)
-             if math.isfinite(values[i] * values[i + 1]) and values[i] * values[i + 1] < 0]
-    exact = bool(roots)
-    if exact:
-        m = roots[0]
-    else:
-        # With these fits the residual of (4.22) can keep one sign, so we take the
-        # m of least second-order coefficient and report that the condition is not met.
-        best = int(np.nanargmin(abs(values)))
-        span = (grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)])
-        m = optimize.minimize_scalar(lambda v: abs(residual(v)), bounds=span, method="bounded").x
+    best = int(np.argmin([abs(residual) for _, residual, _, _ in search]))
+    span = (search[max(best - 1, 0)][0], search[min(best + 1, len(search) - 1)][0])
+    m = optimize.minimize_scalar(magnitude, bounds=span, method="bounded", options=dict(xatol=1e-6)).x
+
     a2, x, R1, km = first_order(m)
-    kmm = rel.k_mm(sigma, m, c["k_mup"], c["k_R3"], c["k_mupmup"], c["k_R3R3"])
+    residual, k_ItIt, D, top, bottom, kmm = condition(m)
     R3 = rel.r3_upper(sigma, m, It / (1 + m), beta_p, a3)
-    return dict(m=m, exact=exact, residual=residual(m), sigma=sigma, a1=a1, a5=a5, a2=a2, a3=a3, a4=a3 / sigma, x=x,
-                R1=R1, R3=R3, k_m=km, k_mm=kmm, It=It, **c)
+    return dict(m=m, residual=residual, k_ItIt=k_ItIt, D=D, search=search,
+                term_VTn=2 * c["kk_VTn"], term_R1=-top / bottom * 2 * c["kk_R1"], A=top, B=bottom,
+                sigma=sigma, a1=a1, a5=a5, a2=a2, a3=a3, a4=a3 / sigma,
+                x=x, R1=R1, R3=R3, k_m=km, k_mm=kmm, It=It, **c)
+
+
+def curvature_box_ppm(k_itit, peak):
+    """Box drift of It = It0 (1 + k_ItIt (T - peak)^2 / 2) over the drift sweep."""
+    temperatures = np.arange(-40.0, 125.1, 5.0)
+    return box_drift_ppm_per_c(temperatures, 1 + 0.5 * k_itit * (temperatures - peak) ** 2)
 
 
 def operating_point(params):
@@ -191,22 +277,46 @@ def main(argv=None):
         lines.append(f"  {name:9s} {value:11.4g}  k {k1 * 1e6:9.1f} ppm/C  kk {k2 * 1e6:8.3f} ppm/C^2")
 
     design = seed(fit)
-    lines.append("Seed from (4.4), (4.13), (4.22), (4.26)")
-    for name in ["m", "sigma", "a2", "x", "R1", "R3", "k_m", "k_mm", "VTn", "k_VTn"]:
+    lines.append("Seed from (4.4), (4.13), (4.22) with kk_VTn and kk_R1, (4.26)")
+    for name in ["m", "sigma", "a2", "x", "R1", "R3", "k_m", "k_mm", "VTn", "k_VTn", "A", "B"]:
         lines.append(f"  {name:6s} {design[name]:.4g}")
-    if not design["exact"]:
-        lines.append(f"  (4.22) has no root for these fits; m is taken at its least residual {design['residual']:.3g}")
-    seed_w2 = design["a2"] * sizes["l2"]
-    lines.append("Seed against final sizes")
-    lines.append(f"  W2/L2   seed {seed_w2:7.1f}/{sizes['l2']}  final {sizes['w2']}/{sizes['l2']}")
-    lines.append(f"  R1 kOhm seed {design['R1'] / 1e3:7.1f}  final {sizes['lr1'] * SHEET_OHM / 1e3:.1f}")
-    lines.append(f"  R3 kOhm seed {design['R3'] / 1e3:7.1f}  final {sizes['lr3'] * SHEET_OHM / 1e3:.1f}")
+    search = design["search"]
+    lines.append(f"Second-order condition (4.22), least residual over m = {search[0][0]:.2f} to {search[-1][0]:.2f}")
+    lines.append(f"  terms added to the thesis: 2 kk_VTn {design['term_VTn'] * 1e6:+.2f},"
+                 f" -(A/B) 2 kk_R1 {design['term_R1'] * 1e6:+.2f} ppm/C^2")
+    lines.append(f"  least residual {design['residual'] * 1e6:+.2f} ppm/C^2 at m = {design['m']:.3f},"
+                 f" where D = VTn A/B = {design['D']:.3f} V at 27 C")
+    lines.append(f"  curvature left k_ItIt {design['k_ItIt'] * 1e6:+.2f} ppm/C^2, box drift"
+                 f" {curvature_box_ppm(design['k_ItIt'], 27.0):.0f} ppm/C with k_It = 0 at 27 C,"
+                 f" {curvature_box_ppm(design['k_ItIt'], 42.5):.0f} ppm/C centred")
 
-    lines.append("It slope of the final sizes, square-law core with fitted devices")
+    # D of the final sizes is what the headroom at ss_cold leaves room for
+    params = fits.value_at(tables[("tt", "nom")], sizes, 27.0)
+    I1, I2 = operating_point(params)
+    D_final = I2 * params["R1"]
+    within = [entry for entry in search if entry[3] <= D_final]
+    if within:
+        m_within, residual_within, k_within, D_within = min(within, key=lambda entry: abs(entry[1]))
+        lines.append(f"  with D at most the final sizes' {D_final:.3f} V: least residual {residual_within * 1e6:+.2f}"
+                     f" ppm/C^2 at m = {m_within:.2f} (D {D_within:.3f} V), k_ItIt {k_within * 1e6:+.2f} ppm/C^2,"
+                     f" box drift {curvature_box_ppm(k_within, 27.0):.0f} ppm/C with k_It = 0 at 27 C,"
+                     f" {curvature_box_ppm(k_within, 42.5):.0f} ppm/C centred")
+    else:
+        lines.append(f"  no m of the search keeps D at most the final sizes' {D_final:.3f} V")
+    seed_w2 = design["a2"] * sizes["l2"]
+    lines.append("Seed against final sizes (final resistors from the sweep at 27 C)")
+    lines.append(f"  W2/L2   seed {seed_w2:7.1f}/{sizes['l2']}  final {sizes['w2']}/{sizes['l2']}")
+    lines.append(f"  R1 kOhm seed {design['R1'] / 1e3:7.1f}  final {fit['R1'][0] / 1e3:.1f}"
+                 f" ({sizes['nr1']} x {sizes['lr1'] / sizes['nr1']:g}/{sizes['wr1']:g} um)")
+    lines.append(f"  R3 kOhm seed {design['R3'] / 1e3:7.1f}  final {fit['R3'][0] / 1e3:.1f}"
+                 f" ({sizes['nr3']} x {sizes['lr3'] / sizes['nr3']:g}/{sizes['wr3']:g} um)")
+
+    lines.append("It slope and curvature of the final sizes, square-law core with fitted devices")
     for res in ["nom", "low", "high"]:
         temperatures, totals = drift_curve(tables[("tt", res)], sizes)
         lines.append(f"  tt, {res:4s} resistors: It(27 C) {np.interp(27, temperatures, totals) * 1e6:.3f} uA,"
-                     f" slope {slope_ppm(temperatures, totals):+.1f} ppm/C")
+                     f" slope {slope_ppm(temperatures, totals):+.1f} ppm/C,"
+                     f" k_ItIt {fits.coefficients(temperatures, totals)[2] * 1e6:+.2f} ppm/C^2")
 
     params = fits.value_at(tables[("ss", "low")], sizes, SS_COLD["temp"])
     I1, I2 = operating_point(params)
@@ -215,7 +325,8 @@ def main(argv=None):
     lines.append(f"  branch 1  I1*R3 + VSD3,sat + VGS5 + VGS1 = {sums['branch1']:.3f} V")
     lines.append(f"  branch 2  VSG4 + VDS2,sat + D = {sums['branch2']:.3f} V (D {sums['D']:.3f} V)")
     lines.append("Simulated core alone (schematic), box drift of It over -40 to 125 C")
-    lines.append("  corner               It(27 C)  box ppm/C  slope ppm/C  VSG4  VDS2  VSD3 at the coldest point")
+    lines.append("  corner               It(27 C)  box ppm/C  slope ppm/C  k_ItIt ppm/C^2"
+                 "  VSG4  VDS2  VSD3 at the coldest point")
     for label, process, res, vdd in [("tt, nominal R", "tt", "nom", 1.8), ("tt, low R", "tt", "low", 1.8),
                                      ("tt, high R", "tt", "high", 1.8), ("ss_cold", "ss", "low", 1.62),
                                      ("ff_hot", "ff", "high", 1.98)]:
@@ -225,8 +336,10 @@ def main(argv=None):
         vsg4 = vdd - core["vgp"][0]
         vds2 = core["vgp"][0] - core["nr1"][0]
         vsd3 = core["ns3"][0] - core["vgn"][0]
+        curvature = fits.coefficients(core["temp"], it)[2]
         lines.append(f"  {label:18s} {np.interp(27, core['temp'], it) * 1e6:8.3f} uA {box:8.0f} "
-                     f"{slope_ppm(core['temp'], it):+11.0f} {vsg4:7.3f} {vds2:5.3f} {vsd3:5.3f}")
+                     f"{slope_ppm(core['temp'], it):+11.0f} {curvature * 1e6:+14.2f} "
+                     f"{vsg4:7.3f} {vds2:5.3f} {vsd3:5.3f}")
     text = "\n".join(lines)
     print(text)
     (BUILD / "report.txt").write_text(text + "\n")

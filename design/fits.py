@@ -122,15 +122,27 @@ def fit(table, sizes):
     """Fit table of the core devices: value at T0 and k, kk for each quantity."""
     temperature = table["temp"]
     result = {}
+    thresholds = {}
     for device, a, b, current in DEVICES:
         threshold, beta_a = square_law(table[a], table[b], sizes[current])
+        thresholds[device] = threshold
         result[f"VT_{device}"] = coefficients(temperature, threshold)
         result[f"betaa_{device}"] = coefficients(temperature, beta_a)
     result["VT_M5"] = result["VT_M1"]
     result["betaa_M5"] = result["betaa_M1"]
-    result["R1"] = coefficients(temperature, table["vr1"] / sizes["i2"])
-    result["R3"] = coefficients(temperature, table["vr3"] / sizes["i1"])
+
+    # VTn = VT1 + VT5 - VT2 as one curve, for its second-order coefficient
+    result["VTn"] = coefficients(temperature, 2 * thresholds["M1"] - thresholds["M2"])
+
+    result["R1"] = coefficients(temperature, resistance(table, sizes, "r1"))
+    result["R3"] = coefficients(temperature, resistance(table, sizes, "r3"))
     return result
+
+
+def resistance(table, sizes, name):
+    """Chain resistance from the sweep of one segment, which carries the branch current."""
+    current = sizes["i2"] if name == "r1" else sizes["i1"]
+    return sizes["n" + name] * table["v" + name] / current
 
 
 def value_at(table, sizes, temp):
@@ -147,8 +159,8 @@ def value_at(table, sizes, temp):
         threshold, beta_a = square_law(at(a), at(b), sizes[current])
         out[device] = (float(threshold), float(beta_a))
     out["M5"] = out["M1"]
-    out["R1"] = at("vr1") / sizes["i2"]
-    out["R3"] = at("vr3") / sizes["i1"]
+    out["R1"] = sizes["nr1"] * at("vr1") / sizes["i2"]
+    out["R3"] = sizes["nr3"] * at("vr3") / sizes["i1"]
     out["vdsat2"] = at("vdsat2")
     out["vdsat3"] = at("vdsat3")
     return out

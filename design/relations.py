@@ -76,12 +76,30 @@ def r1_first_order(m, It, VTn, x, a2, k_mun, k_VTn, k_R1, k_m_value):
     return (1 + m) / m * VTn / It * numerator / denominator
 
 
-def second_order(m, x, a2, k_mun, k_munmun, k_VTn, k_R1, k_m_value, k_mm_value):
-    """Residual of the second-order condition (4.22); zero for k_ItIt = 0."""
+def first_order_factors(m, x, a2, k_mun, k_VTn, k_R1, k_m_value):
+    """Upper and lower factors A and B of the first-order condition (4.13), D/VTn = A/B."""
+    y, z = y_z(m, x, a2)
+    return k_mun + 2 * k_VTn + y * k_m_value, k_mun + 2 * k_R1 + z * k_m_value
+
+
+def second_order(m, x, a2, k_mun, k_munmun, k_VTn, kk_VTn, k_R1, kk_R1, k_m_value, k_mm_value):
+    """Residual of the second-order condition (4.22), completed; zero for k_ItIt = 0.
+
+    The thesis takes VTn and R1 without a second-order coefficient. With them the
+    condition gains +2 kk_VTn on the upper side and -(A/B) 2 kk_R1 from the lower.
+    """
     y, z = y_z(m, x, a2)
     u, w = u_w(m, x, a2)
-    top = k_mun + 2 * k_VTn + y * k_m_value
-    bottom = k_mun + 2 * k_R1 + z * k_m_value
-    return (top * k_VTn + k_munmun + u * k_m_value ** 2 + y * k_mm_value
-            - top / bottom * (bottom * k_m_value / (1 + m) + k_munmun + w * k_m_value ** 2
-                              + z * k_mm_value + bottom * k_R1))
+    top, bottom = first_order_factors(m, x, a2, k_mun, k_VTn, k_R1, k_m_value)
+    return (top * k_VTn + k_munmun + 2 * kk_VTn + u * k_m_value ** 2 + y * k_mm_value
+            - top / bottom * (bottom * k_m_value / (1 + m) + k_munmun + 2 * kk_R1
+                              + w * k_m_value ** 2 + z * k_mm_value + bottom * k_R1))
+
+
+def k_itit(residual, top, bottom):
+    """Curvature dk_It/dT left where k_It = 0: the residual of (4.22) scaled by B/(A + B).
+
+    From (4.4), k_It (D + VTn) = VTn A - D B, and the residual is d(VTn A - D B)/dT over VTn.
+    """
+    return residual * bottom / (top + bottom)
+

@@ -35,11 +35,13 @@ I3b g3b 0 {2*i1}
 XM3a g3a g3a vp vp sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3}
 XM3b g3b g3b vp vp sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3}
 
-* R1 and R3 at their branch currents
+* one segment of R1 and of R3 at its branch current
+* Every segment of a chain is equal and the model has no voltage coefficient, so the
+* design code scales this drop by the segment count. Each segment keeps its own head.
 Ir1 0 r1 {i2}
-XR1 r1 0 0 sky130_fd_pr__res_high_po w=1 l={lr1}
+XR1 r1 0 0 sky130_fd_pr__res_high_po w={wr1} l={lr1/nr1}
 Ir3 0 r3 {i1}
-XR3 r3 0 0 sky130_fd_pr__res_high_po w=1 l={lr3}
+XR3 r3 0 0 sky130_fd_pr__res_high_po w={wr3} l={lr3/nr3}
 
 .save all @m.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
