@@ -1,28 +1,27 @@
 * tilref start-up: idle current once the core runs, and the core's replica ratio
-.include netlist/tilref.spice
+.include benches/bench.inc
 
 * supply, ramped through its source resistance
 Vsup vsup 0 pwl(0 0 10u {vdd})
-Rsup vsup vdd 10
 
-* start-up on its own supply node
-Vmsu vdd vddstart 0
-
+* power-down pin, low
 Vpd pdin 0 0
-Rpd pdin pd 1k
 
-* core on its own supply node, so It + It' is measured apart
+* tilref wired leaf by leaf, with meters on the start-up supply, the core
+* supply and itot, so that the idle draw, It + It' and It' are read apart
+Vmsu vdd vddstart 0
 Vmcore vdd vddcore 0
-Xcore vddcore 0 vgn vgp itot tilref_core
+Vmit itotcore itot 0
+Xcore vddcore 0 vgn vgp itotcore tilref_core
 Xstartup vddstart 0 vgn vgp pd tilref_startup
-
-* itot held at vgp, where the mirror's input cascode keeps it
-Eit nt 0 vgp 0 1
-Vmit itot nt 0
+Xmirror vdd 0 pd vgp itot ngate ncasc tsum isrc isnk tilref_mirror
+Xtrim vdd 0 pd ngate ncasc tsum t0 t1 t2 t3 t4 t5 tilref_trim
+Xsinkload nsnk vdd bench_sink_load
 
 * Gear integration, because trapezoidal steps ring on the stiff supply node.
 .option method=gear
 
+.save i(Vmsu) i(Vmcore) i(Vmit)
 .control
 tran 0.1u 100u
 meas tran idle_a avg i(Vmsu) from=80u to=100u

@@ -1,31 +1,17 @@
 * tilref start-up: outputs settling after power-down release
 .include netlist/tilref.spice
+.include benches/bench.inc
 
 * supply, ramped through its source resistance
 * The dc value gives the operating point the started supply.
 Vsup vsup 0 dc {vdd} pwl(0 0 10u {vdd})
-Rsup vsup vdd 10
 
-* pins through 1 kOhm
 * Power-down is held for 30 us after the ramp so every clamped node,
 * cascode bias included, settles at its rail before the release at 40 us.
 Vpd pdin 0 dc 0 pwl(0 1.8 40u 1.8 40.001u 0)
-Rpd pdin pd 1k
-Vtrim tin 0 0
-Rt0 tin t0 1k
-Rt1 tin t1 1k
-Rt2 tin t2 1k
-Rt3 tin t3 1k
-Rt4 tin t4 1k
-Rt5 tin t5 1k
 
 Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
-
-* loads: NMOS diode on isrc, pfet_01v8_lvt diode feeding isnk
-Vmsrc isrc nsrc 0
-XLn nsrc nsrc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vmsnk nsnk isnk 0
-XLp nsnk nsnk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsinkload nsnk vdd bench_sink_load
 
 * Gear integration, because trapezoidal steps ring on the stiff supply node
 * and show up as an alternating 3% error on the outputs.

@@ -11,11 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from tilref.measure import (TARGET_A, TRIM_BITS, MeasureError, TrimRefused,
+from tilref.measure import (TARGET_A, MeasureError, TrimRefused,
                             box_drift_ppm_per_c, trim_bits, trim_code)
 
 PROJECT = Path(__file__).resolve().parent.parent
 TOP_NETLIST = PROJECT / "netlist" / "tilref.spice"
+BENCH_PINS = PROJECT / "benches" / "bench.inc"
 DECK = "tilref_bench.sp"
 LOG = "ngspice.log"
 SWEEP_FILE = "drift_sweep.txt"
@@ -34,23 +35,16 @@ DECK_TEXT = """\
 .include {header}
 .include {netlist}
 .include {top}
+.include {pins}
 
 * supply through its source resistance
 Vsup vsup 0 dc {vdd}
-Rsup vsup vdd 10
 
-* pins through 1 kOhm
+* power-down pin, low
 Vpd pdin 0 dc 0
-Rpd pdin pd 1k
-{trim_pins}
 
 Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
-
-* loads: NMOS diode on isrc, pfet_01v8_lvt diode feeding isnk
-Vmsrc isrc nsrc 0
-XLn nsrc nsrc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vmsnk nsnk isnk 0
-XLp nsnk nsnk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsinkload nsnk vdd bench_sink_load
 .end
 """
 
@@ -73,18 +67,10 @@ def require_environment(name):
     return value
 
 
-def trim_pin_lines():
-    lines = []
-    for bit in range(TRIM_BITS):
-        lines.append(f"Vt{bit} tin{bit} 0 dc 0")
-        lines.append(f"Rt{bit} tin{bit} t{bit} 1k")
-    return "\n".join(lines)
-
-
 def write_deck(bench, folder):
     header = Path(require_environment("SIGNOFF_HEADER")).resolve()
     netlist = Path(require_environment("SIGNOFF_NETLIST")).resolve()
-    for path in (header, netlist, TOP_NETLIST):
+    for path in (header, netlist, TOP_NETLIST, BENCH_PINS):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
 
@@ -99,7 +85,7 @@ def write_deck(bench, folder):
     deck = folder / DECK
     deck.write_text(DECK_TEXT.format(
         bench=bench, header=header, netlist=netlist, top=TOP_NETLIST,
-        vdd=READ_VDD, trim_pins=trim_pin_lines()))
+        pins=BENCH_PINS, vdd=READ_VDD))
     return deck
 
 
