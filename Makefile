@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/tilref.toml
 
-.PHONY: main design function layout unit signoff pending test clean
+.PHONY: main design function layout pictures unit signoff pending test clean
 
 main: design function
 
@@ -22,6 +22,14 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+
+# layout pictures for the docs, KLayout in batch
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+pictures: $(LAYOUT_CELLS:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py $< $@ --width 800
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
