@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/tilref.toml
 
-.PHONY: main design function layout pictures unit signoff pending test clean
+.PHONY: main design function layout pictures crossings drift-split unit signoff pending test clean
 
 main: design function
 
@@ -30,6 +30,19 @@ pictures: $(LAYOUT_CELLS:%=doc/%.png)
 
 doc/%.png: build/layout/%.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< $@ --width 800
+
+# records outside CI, written to build/ and quoted in doc/corners.rst
+CROSSING_CORNERS = ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr
+CROSSING_BENCHES = function trim drift compliance startup_ramp1us startup_collapse startup_idle
+
+crossings:
+	mkdir -p build
+	$(SIGNOFF) sim design/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
+		--out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
+
+drift-split:
+	mkdir -p build
+	$(PYTHON) -m design.drift_split > build/drift_split.txt 2>&1; status=$$?; cat build/drift_split.txt; exit $$status
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
