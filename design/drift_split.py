@@ -116,7 +116,7 @@ def figures(attached, detached):
     def box(values):
         return box_drift_ppm_per_c(temp, values)
 
-    at27 = int(np.argmin(np.abs(temp - 27.0)))
+    replica = attached["itot"] / core
     return {
         "core alone": box(core_alone),
         "core with start-up": box(core),
@@ -124,12 +124,12 @@ def figures(attached, detached):
         "trim output": box(attached["itsum"]),
         "sink": box(attached["isnk"]),
         "source": box(attached["isrc"]),
-        "It'/It": box(attached["itot"] / core),
+        "It'/It": box(replica),
         "trim/It'": box(attached["itsum"] / attached["itot"]),
         "sink/trim": box(attached["isnk"] / attached["itsum"]),
         "source/trim": box(attached["isrc"] / attached["itsum"]),
-        "replica error at 27 C (%)": (attached["itot"][at27] / core[at27] - 1) * 100,
-        "replica error span (%)": float(np.ptp(attached["itot"] / core) * 100),
+        "replica error at 27 C (%)": (float(np.interp(27.0, temp, replica)) - 1) * 100,
+        "replica error span (%)": float(np.ptp(replica) * 100),
     }
 
 
