@@ -8,8 +8,9 @@ XM1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps
 XM5 vgn vgn n1 n1 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * a2/a1 = 8, body on vss so its body effect lowers D at equal vgn
 XM2 vgp vgn nr1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 241.8 kOhm, D = I2*R1 from the first-order condition: 40 unit segments of
-* res_high_po_1p41 l=25 (6.045 kOhm each, 221 Ohm of it the zero-TC head), as drawn
+* 253.9 kOhm, D = I2*R1 from the first-order condition: 42 unit segments of
+* res_high_po_1p41 l=25 (6.045 kOhm each, 221 Ohm of it the zero-TC head), as drawn.
+* 42 rather than 40 centres the trimmed drift between ss_cold and the fast corners.
 XR1_1 nr1 nr1_1 vss sky130_fd_pr__res_high_po_1p41 l=25
 XR1_2 nr1_1 nr1_2 vss sky130_fd_pr__res_high_po_1p41 l=25
 XR1_3 nr1_2 nr1_3 vss sky130_fd_pr__res_high_po_1p41 l=25
@@ -49,7 +50,9 @@ XR1_36 nr1_35 nr1_36 vss sky130_fd_pr__res_high_po_1p41 l=25
 XR1_37 nr1_36 nr1_37 vss sky130_fd_pr__res_high_po_1p41 l=25
 XR1_38 nr1_37 nr1_38 vss sky130_fd_pr__res_high_po_1p41 l=25
 XR1_39 nr1_38 nr1_39 vss sky130_fd_pr__res_high_po_1p41 l=25
-XR1_40 nr1_39 vss vss sky130_fd_pr__res_high_po_1p41 l=25
+XR1_40 nr1_39 nr1_40 vss sky130_fd_pr__res_high_po_1p41 l=25
+XR1_41 nr1_40 nr1_41 vss sky130_fd_pr__res_high_po_1p41 l=25
+XR1_42 nr1_41 vss vss sky130_fd_pr__res_high_po_1p41 l=25
 
 * upper mirror
 * 2000 um2 lvt diode: VSG4 near threshold for branch-2 headroom, and 0.5% replica matching

@@ -2,8 +2,11 @@
 .subckt tilref_mirror vdd vss pd vgp itot ngate ncasc tsum isrc isnk
 
 * itot into the NMOS master MN0
-* wide, body on its source, so itot sits near vgp and the replica drain tracks M4
-XMPC ngate itotcasc itot itot sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* body on its source, five times wider than its bias diode XMB5's density
+* This holds itot about 60 mV below vgp, growing with temperature, so the
+* replica's drain-voltage error splits between M4r and M3r (whose core twin
+* M3 sits at vgn) and its drift share falls from 25-42 to 9-22 ppm/C.
+XMPC ngate itotcasc itot itot sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=50 ad=116 as=116 pd=800.58 ps=800.58
 * 72 units of 2/2, same unit as the trim cascodes
 XMNC0 ngate ncasc mn0d vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=72 ad=41.76 as=41.76 pd=288.58 ps=288.58
 * B = 72 units of 4/16, one unit per finger like every trim segment
@@ -43,7 +46,7 @@ XMB2 ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.5
 XMB3 itotcasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * M4 density, so itotbias follows vgp
 XMB4 itotbias itotbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* XMPC density, body on its source as in XMPC
+* body on its source as in XMPC, at five times its density
 XMB5 itotcasc itotcasc itotbias itotbias sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS cascode gate
