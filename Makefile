@@ -51,8 +51,13 @@ pending:
 	@echo "signoff/pending (open rows):"
 	@cat signoff/pending
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/, the drawn blocks' included; all run before the verdict
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # unit tests, the open list, then the whole sign-off, whose verdict is the last line
 test: unit pending signoff
