@@ -108,8 +108,12 @@ class SecondOrder(unittest.TestCase):
 
 class NetlistSizes(unittest.TestCase):
     def test_single_resistors(self):
+        sizes = core_design.netlist_sizes(CASES / "core_single.spice")
+        self.assertEqual((sizes["lr1"], sizes["nr1"], sizes["wr1"]), (750.0, 1, 1.0))
+        self.assertEqual((sizes["lr3"], sizes["nr3"], sizes["wr3"]), (70.0, 1, 1.0))
+
+    def test_committed_core(self):
         sizes = core_design.netlist_sizes(core_design.CORE_NETLIST)
-        self.assertEqual((sizes["nr1"], sizes["nr3"]), (1, 1))
         self.assertGreater(sizes["lr1"], sizes["lr3"])
 
     def test_chains(self):
