@@ -42,9 +42,10 @@ Results
 -------
 
 All figures below come from one run of ``make design`` (tt, ss and ff as listed in each
-table) on the committed core netlist, whose R1 and R3 are single res_high_po devices of
-w = 1. The fits, the seed, the curvature and the headroom sums are from the square-law
-model with fitted devices, and the last table is from the schematic core alone.
+table) on the committed core netlist, whose R1 is a chain of 42 and R3 a chain of 4
+res_high_po_1p41 segments of l = 25. The fits, the seed, the curvature and the headroom
+sums are from the square-law model with fitted devices, and the last table is from the
+schematic core alone.
 
 .. list-table:: Fits at tt, nominal resistors
    :header-rows: 1
@@ -81,14 +82,14 @@ model with fitted devices, and the last table is from the schematic core alone.
      - 0.347 V
      - -2368
      - -2.00
-   * - R1 (750 squares)
-     - 244 kOhm
-     - +507
-     - 2.18
-   * - R3 (70 squares)
-     - 23.1 kOhm
-     - +501
-     - 2.16
+   * - R1 (42 segments)
+     - 254 kOhm
+     - +489
+     - 2.12
+   * - R3 (4 segments)
+     - 24.1 kOhm
+     - +489
+     - 2.12
 
 Curvature floor
 ---------------
@@ -97,8 +98,8 @@ Where k_It = 0, the lower loop gives k_It (D + VTn) = VTn A - D B, and the resid
 (4.22) is the temperature derivative of the right-hand side over VTn. The curvature left is
 therefore k_ItIt = residual B/(A + B), with k_ItIt = dk_It/dT. The two added terms are
 large on this kit. At the least residual 2 kk_VTn is -4.00 ppm/C^2 and -(A/B) 2 kk_R1 is
--9.63 ppm/C^2, against +7.90 ppm/C^2 for the thesis's terms together, so the completed
-condition keeps one sign over the whole search (sigma = 2, m = 0.55 to 2.78, where a2 stays
+-9.25 ppm/C^2, against +7.99 ppm/C^2 for the thesis's terms together, so the completed
+condition keeps one sign over the whole search (sigma = 2, m = 0.55 to 2.91, where a2 stays
 below 200). We read the result as a floor of the technique rather than a tuning error.
 
 .. list-table:: Completed second-order condition, sigma = 2 (square-law model)
@@ -113,26 +114,26 @@ below 200). We read the result as a floor of the technique rather than a tuning 
      - Box drift, peak centred
    * - every m
      - 0.55
-     - 0.766 V
-     - -5.73
-     - -1.79
-     - 52 ppm/C
-     - 37 ppm/C
-   * - D at most that of the final sizes (0.656 V)
-     - 2.78
-     - 0.645 V
-     - -9.28
-     - -3.25
-     - 95 ppm/C
-     - 67 ppm/C
+     - 0.759 V
+     - -5.26
+     - -1.65
+     - 48 ppm/C
+     - 34 ppm/C
+   * - D at most that of the final sizes (0.649 V)
+     - 2.91
+     - 0.641 V
+     - -8.57
+     - -3.01
+     - 88 ppm/C
+     - 62 ppm/C
 
 Both least values sit at an end of the search. The first is the lower end, where sigma m
-nears 1 and the upper Widlar's k_m vanishes. There D rises to 0.766 V, about 0.11 V above
-the final sizes, which branch 2 cannot carry at ss_cold. With D held to the final sizes'
-value, the floor is k_ItIt = -3.25 ppm/C^2, a box drift of about 95 ppm/C with the peak at
-27 C and 67 ppm/C at best. With the peak at 27 C this is above the 80 ppm/C that the drift
-budget gives the core residue, and it leaves almost nothing of the stretch goal's
-100 ppm/C for mismatch and the resistor corners.
+nears 1 and the upper Widlar's k_m vanishes. There D rises to 0.759 V, about 0.11 V above
+the final sizes, which branch 2 cannot carry at ss_cold. The second is the upper end, where
+a2 reaches 200. With D held to the final sizes' value, the floor is k_ItIt = -3.01 ppm/C^2,
+a box drift of about 88 ppm/C with the peak at 27 C and 62 ppm/C at best. With the peak
+at 27 C this is above the 80 ppm/C that the drift budget gives the core residue, and it
+leaves little of the stretch goal's 100 ppm/C for mismatch and the resistor corners.
 
 .. list-table:: Design code against the final sizes
    :header-rows: 1
@@ -143,7 +144,7 @@ budget gives the core residue, and it leaves almost nothing of the stretch goal'
      - Why it differs
    * - m
      - 0.55
-     - 1.21 (simulated at tt, 27 C)
+     - 1.17 (core alone, simulated at tt, 27 C)
      - The seed's m is the least residual at the lower end of the search, where D is too
        large for branch 2. The final m follows from the final M2, R1 and R3.
    * - M1, M5
@@ -151,16 +152,17 @@ budget gives the core residue, and it leaves almost nothing of the stretch goal'
      - 4/8
      - 2/8 failed branch-1 headroom at ss_cold
    * - M2
-     - a2 = 3.34 (26.7/8)
+     - a2 = 2.80 (22.4/8)
      - 32/8
      - In moderate inversion the square law misjudges M2's overdrive. A wider M2 moved the
        simulated slope up so that the low and high resistor corners sit either side of
-       zero (+108 and -122 ppm/C at ss_cold and ff_hot).
+       zero (+102 and -122 ppm/C at ss_cold and ff_hot).
    * - R1
-     - 432 kOhm
-     - 244 kOhm (750 squares of 1 um res_high_po)
-     - the seed's m needs a large D. The final R1 was tuned in simulation with the final
-       M2 to hold It near 5 uA.
+     - 428 kOhm
+     - 254 kOhm (42 segments of res_high_po_1p41, l = 25)
+     - The seed's m needs a large D. The final R1 was tuned in simulation with the final
+       M2 to hold It near 5 uA, and 42 segments rather than 40 centre the trimmed drift
+       between ss_cold and the fast corners.
    * - M4, M4r
      - sigma = 2 (input)
      - 200/10
@@ -171,7 +173,7 @@ budget gives the core residue, and it leaves almost nothing of the stretch goal'
      - sigma = 2 with the final M4
    * - R3, R3r
      - 2.1 kOhm
-     - 23.1 kOhm (70 squares)
+     - 24.1 kOhm (4 segments of res_high_po_1p41, l = 25)
      - The seed's sigma m is near 1, so its R3 is small. The final R3 was tuned in
        simulation for the least box drift across the three corners.
 
@@ -183,17 +185,17 @@ budget gives the core residue, and it leaves almost nothing of the stretch goal'
      - Slope (ppm/C)
      - k_ItIt (ppm/C^2)
    * - nominal
-     - 4.98 uA
-     - -29
-     - -6.20
+     - 4.74 uA
+     - -34
+     - -6.03
    * - low
-     - 6.10 uA
-     - +83
-     - -6.57
+     - 5.79 uA
+     - +76
+     - -6.38
    * - high
-     - 4.24 uA
-     - -113
-     - -5.93
+     - 4.03 uA
+     - -117
+     - -5.77
 
 .. list-table:: Headroom at ss_cold (square-law model, vdsat from the sweep)
    :header-rows: 1
@@ -202,10 +204,10 @@ budget gives the core residue, and it leaves almost nothing of the stretch goal'
      - Sum
      - Limit
    * - 1: I1 R3 + VSD3,sat + VGS5 + VGS1
-     - 1.442 V
+     - 1.431 V
      - 1.50 V
-   * - 2: VSG4 + VDS2,sat + D (D = 0.692 V)
-     - 1.479 V
+   * - 2: VSG4 + VDS2,sat + D (D = 0.685 V)
+     - 1.469 V
      - 1.50 V
 
 .. list-table:: Core alone, schematic
@@ -220,49 +222,49 @@ budget gives the core residue, and it leaves almost nothing of the stretch goal'
      - VDS2 at -40 C
      - VSD3 at -40 C
    * - tt, nominal R
-     - 5.04 uA
-     - 133
-     - -24
-     - -6.20
-     - 0.633 V
-     - 0.526 V
-     - 0.485 V
+     - 4.80 uA
+     - 129
+     - -28
+     - -6.02
+     - 0.630 V
+     - 0.534 V
+     - 0.493 V
    * - tt, low R
-     - 6.13 uA
-     - 192
-     - +82
-     - -6.55
-     - 0.644 V
-     - 0.495 V
-     - 0.452 V
+     - 5.83 uA
+     - 182
+     - +77
+     - -6.45
+     - 0.641 V
+     - 0.503 V
+     - 0.461 V
    * - tt, high R
-     - 4.31 uA
-     - 171
-     - -103
-     - -5.84
-     - 0.625 V
-     - 0.549 V
-     - 0.510 V
+     - 4.11 uA
+     - 169
+     - -106
+     - -5.64
+     - 0.622 V
+     - 0.556 V
+     - 0.517 V
    * - ss_cold
-     - 6.27 uA
-     - 209
-     - +108
-     - -6.78
-     - 0.725 V
-     - 0.216 V
-     - 0.230 V
+     - 5.95 uA
+     - 200
+     - +102
+     - -6.51
+     - 0.722 V
+     - 0.225 V
+     - 0.239 V
    * - ff_hot
-     - 4.20 uA
-     - 177
+     - 4.02 uA
+     - 173
      - -122
-     - -5.53
-     - 0.543 V
-     - 0.828 V
-     - 0.732 V
+     - -5.33
+     - 0.540 V
+     - 0.835 V
+     - 0.738 V
 
-The remaining drift is mostly curvature. Every corner bows down with k_ItIt of -5.5 to
--6.8 ppm/C^2, and the square-law model of the final sizes agrees with the simulated core
+The remaining drift is mostly curvature. Every corner bows down with k_ItIt of -5.3 to
+-6.5 ppm/C^2, and the square-law model of the final sizes agrees with the simulated core
 at tt within 0.1 ppm/C^2. The final sizes sit about 3 ppm/C^2 below the floor of the
 completed condition. Their m, a2 and R3 were tuned in simulation for the slope across the
-resistor corners, not for curvature. The core's residue at tt is 133 ppm/C against
+resistor corners, not for curvature. The core's residue at tt is 129 ppm/C against
 the 80 ppm/C that the drift budget allows it.
