@@ -17,22 +17,22 @@ source/sink - 1 at the trimmed code, all in percent. Sigma is the sample deviati
      - Greatest
      - Sigma
    * - sink_error_pct
-     - -0.688
+     - -0.640
      - +0.686
-     - 0.404
+     - 0.362
    * - source_error_pct
-     - -1.225
-     - +1.114
-     - 0.453
+     - -1.124
+     - +0.970
+     - 0.407
    * - source_sink_pct
-     - -0.675
-     - +0.479
-     - 0.192
+     - -0.595
+     - +0.387
+     - 0.178
 
 signoff's verdicts in the same run, on the rows that judge these samples:
 
 ::
 
-   row trimmed_sink, met on the schematic: -0.687812 % (at least -2, at most 2) at tt temp=27 vdd=1.8 sample 213; 300 values from -0.68781 to 0.68595
-   row trimmed_source, met on the schematic: -1.22506 % (at least -2, at most 2) at tt temp=27 vdd=1.8 sample 169; 300 values from -1.2251 to 1.1137
-   row source_sink_match, met on the schematic: 0.1922783 % (at most 0.3) at tt temp=27 vdd=1.8, sigma of 300 samples
+   row trimmed_sink, met on the schematic: 0.686112 % (at least -2, at most 2) at tt temp=27 vdd=1.8 sample 97; 300 values from -0.63964 to 0.68611
+   row trimmed_source, met on the schematic: -1.12375 % (at least -2, at most 2) at tt temp=27 vdd=1.8 sample 232; 300 values from -1.1238 to 0.9704
+   row source_sink_match, met on the schematic: 0.1778075 % (at most 0.3) at tt temp=27 vdd=1.8, sigma of 300 samples
