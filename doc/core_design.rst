@@ -41,8 +41,8 @@ The design code in design/ seeds the sizes and checks them. ``make design`` runs
 Results
 -------
 
-All figures below come from one run of ``make design`` (tt, ss and ff as listed in each
-table) on the committed core netlist, whose R1 is a chain of 42 and R3 a chain of 4
+All figures below come from one run of ``make design`` at commit c459d1f (tt, ss and ff as
+listed in each table) on the committed core netlist, whose R1 is a chain of 42 and R3 a chain of 4
 res_high_po_1p41 segments of l = 25. The fits, the seed, the curvature and the headroom
 sums are from the square-law model with fitted devices, and the last table is from the
 schematic core alone.
