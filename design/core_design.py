@@ -185,7 +185,9 @@ def seed(fit, It=IT_TARGET, sigma=SIGMA, a1=0.5, a5=0.5, a3=40.0):
         raise DesignRefused("no branch ratio m meets the first-order condition")
     best = int(np.argmin([abs(residual) for _, residual, _, _ in search]))
     span = (search[max(best - 1, 0)][0], search[min(best + 1, len(search) - 1)][0])
-    m = optimize.minimize_scalar(magnitude, bounds=span, method="bounded", options=dict(xatol=1e-6)).x
+    refined = optimize.minimize_scalar(magnitude, bounds=span, method="bounded", options=dict(xatol=1e-6)).x
+    # the bounded search stays just inside its span, so a least at the edge keeps the grid point
+    m = refined if magnitude(refined) < abs(search[best][1]) else search[best][0]
 
     a2, x, R1, km = first_order(m)
     residual, k_ItIt, D, top, bottom, kmm = condition(m)
@@ -196,9 +198,12 @@ def seed(fit, It=IT_TARGET, sigma=SIGMA, a1=0.5, a5=0.5, a3=40.0):
                 x=x, R1=R1, R3=R3, k_m=km, k_mm=kmm, It=It, **c)
 
 
-def curvature_box_ppm(k_itit, peak):
-    """Box drift of It = It0 (1 + k_ItIt (T - peak)^2 / 2) over the drift sweep."""
+def curvature_box_ppm(k_itit, peak=None):
+    """Box drift of It = It0 (1 + k_ItIt (T - peak)^2 / 2) over the drift sweep, peak centred
+    if not given."""
     temperatures = np.arange(-40.0, 125.1, 5.0)
+    if peak is None:
+        peak = (temperatures[0] + temperatures[-1]) / 2
     return box_drift_ppm_per_c(temperatures, 1 + 0.5 * k_itit * (temperatures - peak) ** 2)
 
 
@@ -288,7 +293,7 @@ def main(argv=None):
                  f" where D = VTn A/B = {design['D']:.3f} V at 27 C")
     lines.append(f"  curvature left k_ItIt {design['k_ItIt'] * 1e6:+.2f} ppm/C^2, box drift"
                  f" {curvature_box_ppm(design['k_ItIt'], 27.0):.0f} ppm/C with k_It = 0 at 27 C,"
-                 f" {curvature_box_ppm(design['k_ItIt'], 42.5):.0f} ppm/C centred")
+                 f" {curvature_box_ppm(design['k_ItIt']):.0f} ppm/C centred")
 
     # D of the final sizes is what the headroom at ss_cold leaves room for
     params = fits.value_at(tables[("tt", "nom")], sizes, 27.0)
@@ -300,7 +305,7 @@ def main(argv=None):
         lines.append(f"  with D at most the final sizes' {D_final:.3f} V: least residual {residual_within * 1e6:+.2f}"
                      f" ppm/C^2 at m = {m_within:.2f} (D {D_within:.3f} V), k_ItIt {k_within * 1e6:+.2f} ppm/C^2,"
                      f" box drift {curvature_box_ppm(k_within, 27.0):.0f} ppm/C with k_It = 0 at 27 C,"
-                     f" {curvature_box_ppm(k_within, 42.5):.0f} ppm/C centred")
+                     f" {curvature_box_ppm(k_within):.0f} ppm/C centred")
     else:
         lines.append(f"  no m of the search keeps D at most the final sizes' {D_final:.3f} V")
     seed_w2 = design["a2"] * sizes["l2"]

@@ -103,7 +103,31 @@ class SecondOrder(unittest.TestCase):
         expected = 0.5 * 4e-6 * 98 ** 2 / 165 * 1e6
         box = core_design.curvature_box_ppm(-4e-6, 27.0)
         self.assertAlmostEqual(box / expected, 1.0, delta=0.011)
-        self.assertLess(core_design.curvature_box_ppm(-4e-6, 42.5), 0.75 * box)
+        centred = 0.5 * 4e-6 * 82.5 ** 2 / 165 * 1e6
+        self.assertAlmostEqual(core_design.curvature_box_ppm(-4e-6) / centred, 1.0, delta=0.011)
+
+    def fit(self, kk_VTn, kk_R1):
+        # the kit's coefficients at tt, as the design code fits them
+        return {"VTn": (0.3474, -2.3676e-3, kk_VTn), "betaa_M1": (1.082e-4, -5.3946e-3, 13.741e-6),
+                "betaa_M3": (3.397e-4, -3.9849e-3, 16.659e-6), "R1": (2.44e5, 5.068e-4, kk_R1),
+                "R3": (2.312e4, 5.009e-4, 2.161e-6)}
+
+    def test_seed_finds_the_thesis_root(self):
+        # without the added terms (4.22) has roots near m = 0.96 and 1.42 at sigma = 2
+        design = core_design.seed(self.fit(0.0, 0.0))
+        self.assertLess(abs(design["residual"]), 1e-10)
+        self.assertTrue(0.9 < design["m"] < 1.0 or 1.35 < design["m"] < 1.5, design["m"])
+        self.assertLess(abs(design["k_ItIt"]), 1e-10)
+
+    def test_seed_reports_the_least_residual(self):
+        design = core_design.seed(self.fit(-2.0e-6, 2.18e-6))
+        self.assertLess(design["residual"], -1e-6)
+        magnitudes = [abs(residual) for _, residual, _, _ in design["search"]]
+        self.assertLessEqual(abs(design["residual"]), min(magnitudes) + 1e-12)
+        self.assertAlmostEqual(design["k_ItIt"], rel.k_itit(design["residual"], design["A"], design["B"]),
+                               places=15)
+        self.assertAlmostEqual(design["term_VTn"], -4.0e-6, places=15)
+        self.assertAlmostEqual(design["term_R1"], -design["A"] / design["B"] * 4.36e-6, places=15)
 
 
 class NetlistSizes(unittest.TestCase):
