@@ -1,0 +1,140 @@
+Core layout
+===========
+
+The core is drawn by layout/tilref_core.tcl, which places the device generators of
+Magic's sky130A technology and wires them by hand. ``make layout`` runs it in build/layout
+and writes tilref_core.mag, its device cells and tilref_core.gds. Every direction has one
+layer: m1 stays inside the devices, m2 carries short vertical stubs from the device
+terminals, m3 the horizontal tracks of each net, and m4 the few vertical links between the
+track channels.
+
+Floorplan
+---------
+
+Two PMOS rows sit on top, with the resistor array, the M1/M2 row and the M5 pocket side by
+side below them. Each group has a guard ring from its generator, and the ports (vdd, vss,
+vgn, vgp, itot) are labelled on the m3 tracks of the top cell.
+
+.. list-table:: Arrangement of the device groups
+   :header-rows: 1
+
+   * - Group
+     - Arrangement
+   * - M4, M4r
+     - Fingers of 25/10 in one vdd n-well per row, two fingers sharing a drain to a
+       unit, units A B B A in each row (A is M4), a dummy finger at each end
+   * - M3, M3r
+     - Four fingers of 25/10 in each n-well island, the island tied to its own source,
+       placed M3, M3r, (M4 group), M3r, M3 in both rows, so each device has four islands
+       arranged symmetrically about the M4 group
+   * - M1, M2
+     - One row of 4/8 units, each with its own diffusion: dummy, four M2 units, M1, four
+       M2 units, dummy
+   * - M5
+     - Dummy, M5, dummy in a p-well inside a deep n-well, the p-well tied to n1 and the
+       n-well ring to vdd
+   * - R1, R3, R3r
+     - One row of 50 res_high_po_1p41 segments of l = 25, a dummy at each end, then R1 1-10,
+       R3 11-12, R3r 13-14, R1 15-34, R3r 35-36, R3 37-38, R1 39-48
+
+The PMOS fingers are 25 um wide because the latch-up rule LU.3 keeps every p-diffusion
+within 15 um of a well tap, and the generator's taps are in the ring only. A single row of
+25 um fingers would be about 620 um long, so the PMOS are folded into two identical rows.
+
+Dummy transistors have gate, source and drain on one net (vdd, the island's source, vss or
+n1) and dummy resistors have both ends on vss, so LVS drops them.
+
+Checks
+------
+
+``signoff run signoff/tilref_core.toml -j 2`` passes: DRC is clean in KLayout's deck and in
+Magic's full rules, LVS matches, the extraction is capacitance only, and the planted fault
+(tests/faults/fault_layout.patch) is caught by LVS. The layout covers 43,433 um².
+
+The largest extracted capacitances (``signoff extract signoff/tilref_core.toml``, sum over
+all coupling capacitors of a net) are listed below. They replace the estimated wire loads
+of the schematic, and the well islands dominate ns3 and ns3r.
+
+.. list-table:: Extracted capacitance
+   :header-rows: 1
+
+   * - Net
+     - fF
+   * - ns3, ns3r
+     - 1070, 1040
+   * - vdd
+     - 997
+   * - vgp
+     - 606
+   * - vgn
+     - 231
+   * - itot
+     - 204
+   * - nr1, n1
+     - 54, 52
+
+The row of the core's own configuration holds It at 27 C and 1.8 V, with itot at 0.6 V
+and the start-up attached (``signoff sim signoff/tilref_core.toml core``, extracted).
+
+.. list-table:: Core alone, extracted
+   :header-rows: 1
+
+   * - Corner
+     - It (uA)
+     - VDS2 (V)
+   * - tt
+     - 4.98
+     - 0.648
+   * - ss_cold
+     - 6.20
+     - 0.508
+   * - ff_hot
+     - 4.15
+     - 0.778
+
+Schematic and extracted figures
+-------------------------------
+
+The extracted core runs about 0.6% lower in It than the schematic and its slope about
+6 ppm/C lower at every corner. This comes from the fingers, which fall into other model
+bins than the schematic's single wide devices, not from the layout's capacitance: a copy of
+the schematic with M2, M3 and M4 split into the drawn fingers gives the same figures as the
+extracted netlist in the design code's core deck (tt 4.982 uA against 5.013 uA, slopes at
+the low and high resistor corners +89 and -95 ppm/C against +96 and -89 ppm/C).
+
+.. list-table:: Whole circuit with the extracted core (signoff sim signoff/tilref.toml, --samples 0)
+   :header-rows: 1
+
+   * - Corner
+     - Drift, sink (ppm/C)
+     - Function sink (uA)
+     - Line, sink (%/V)
+     - Start-up, 1 us ramp (us)
+   * - tt
+     - 144
+     - 9.80
+     - 1.59
+     - 15.7
+   * - ss_cold
+     - 200
+     - 11.82
+     - 1.70
+     - 15.4
+   * - ff_hot
+     - 223
+     - 7.88
+     - 1.70
+     - 14.2
+   * - ff_lowv
+     - 223
+     - 7.83
+     - 1.70
+     - 16.1
+   * - ff_hot_lowr
+     - 177
+     - 11.44
+     - 1.60
+     - 11.9
+
+On the schematic (no wire loads) the drift reads 138, 200, 217, 218 and 179 ppm/C at the
+same corners.
