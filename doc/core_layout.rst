@@ -34,8 +34,8 @@ vgn, vgp, itot) are labelled on the m3 tracks of the top cell.
      - Dummy, M5, dummy in a p-well inside a deep n-well, the p-well tied to n1 and the
        n-well ring to vdd
    * - R1, R3, R3r
-     - One row of 50 res_high_po_1p41 segments of l = 25, a dummy at each end, then R1 1-10,
-       R3 11-12, R3r 13-14, R1 15-34, R3r 35-36, R3 37-38, R1 39-48
+     - One row of 52 res_high_po_1p41 segments of l = 25, a dummy at each end, then R1 1-10,
+       R3 11-12, R3r 13-14, R1 15-36, R3r 37-38, R3 39-40, R1 41-50
 
 The PMOS fingers are 25 um wide because the latch-up rule LU.3 keeps every p-diffusion
 within 15 um of a well tap, and the generator's taps are in the ring only. A single row of
@@ -83,24 +83,24 @@ and the start-up attached (``signoff sim signoff/tilref_core.toml core``, extrac
      - It (uA)
      - VDS2 (V)
    * - tt
-     - 4.98
-     - 0.648
+     - 4.77
+     - 0.655
    * - ss_cold
-     - 6.20
-     - 0.508
+     - 5.94
+     - 0.515
    * - ff_hot
-     - 4.15
-     - 0.778
+     - 3.98
+     - 0.784
 
 Schematic and extracted figures
 -------------------------------
 
 The extracted core runs about 0.6% lower in It than the schematic and its slope about
-6 ppm/C lower at every corner. This comes from the fingers, which fall into other model
+6 ppm/C lower at every corner (design code's core deck, tt: 4.771 against 4.802 uA, slopes
+at the low and high resistor corners +71 and -113 against +77 and -106 ppm/C). This comes from the fingers, which fall into other model
 bins than the schematic's single wide devices, not from the layout's capacitance: a copy of
-the schematic with M2, M3 and M4 split into the drawn fingers gives the same figures as the
-extracted netlist in the design code's core deck (tt 4.982 uA against 5.013 uA, slopes at
-the low and high resistor corners +89 and -95 ppm/C against +96 and -89 ppm/C).
+the schematic with M2, M3 and M4 split into the drawn fingers gave the same figures as the
+extracted netlist to within 1 ppm/C in that deck (checked with R1 at 40 segments).
 
 .. list-table:: Whole circuit with the extracted core (signoff sim signoff/tilref.toml, --samples 0)
    :header-rows: 1
@@ -111,30 +111,30 @@ the low and high resistor corners +89 and -95 ppm/C against +96 and -89 ppm/C).
      - Line, sink (%/V)
      - Start-up, 1 us ramp (us)
    * - tt
-     - 144
-     - 9.80
-     - 1.59
-     - 15.7
+     - 147
+     - 9.41
+     - 1.61
+     - 17.8
    * - ss_cold
-     - 200
-     - 11.82
-     - 1.70
-     - 15.4
+     - 188
+     - 11.36
+     - 1.72
+     - 17.9
    * - ff_hot
-     - 223
-     - 7.88
-     - 1.70
-     - 14.2
+     - 209
+     - 7.59
+     - 1.61
+     - 15.6
    * - ff_lowv
-     - 223
-     - 7.83
-     - 1.70
-     - 16.1
+     - 207
+     - 7.55
+     - 1.61
+     - 17.4
    * - ff_hot_lowr
-     - 177
-     - 11.44
-     - 1.60
-     - 11.9
+     - 168
+     - 10.99
+     - 1.54
+     - 12.9
 
-On the schematic (no wire loads) the drift reads 138, 200, 217, 218 and 179 ppm/C at the
-same corners.
+On the schematic (no wire loads, ``--schematic``) the drift reads 141, 189, 203, 201 and
+169 ppm/C at the same corners. VDS2 at ss_cold is 0.231 V on the extracted core.

@@ -95,14 +95,14 @@ device tilref_core_m5 sky130_fd_pr__nfet_01v8_lvt [list w 4 l $nl nf 3 doverlap 
 
 # resistor segments, res_high_po_1p41 l=25, with a dummy at each end
 set rpitch 1.89
-device tilref_core_r sky130_fd_pr__res_high_po_1p41 {l 25 nx 50}
+device tilref_core_r sky130_fd_pr__res_high_po_1p41 {l 25 nx 52}
 
 load tilref_core
 
 # floorplan
 set yp1 45.0
 set yp2 75.2
-set xr -70.0
+set xr -72.0
 set xn 31.0
 set x5 102.0
 set track [dict create \
@@ -226,52 +226,52 @@ rect m1 [expr {$x5 + 10 - 0.145}] 4.525 [expr {$x5 + 10 + 0.145}] 6.0
 stub [expr {$x5 + 10}] 6.0 u_vdd
 
 # resistor array
-# 48 segments between the end dummies: R1 in three runs, R3 and R3r pairs
-# placed symmetrically (R1 1-10, R3 11-12, R3r 13-14, R1 15-34, R3r 35-36,
-# R3 37-38, R1 39-48)
+# 50 segments between the end dummies: R1 in three runs, R3 and R3r pairs
+# placed symmetrically (R1 1-10, R3 11-12, R3r 13-14, R1 15-36, R3r 37-38,
+# R3 39-40, R1 41-50)
 place tilref_core_r $xr 0
-proc seg {i} {expr {$::xr + ($i - 24.5) * $::rpitch}}
+proc seg {i} {expr {$::xr + ($i - 25.5) * $::rpitch}}
 proc strap {i j side} {
     rect m1 [seg $i] [expr {$side * 12.445}] [seg $j] [expr {$side * 14.55}]
 }
 
-foreach {first last} {1 10 15 34 39 48} {
+foreach {first last} {1 10 15 36 41 50} {
     for {set i $first} {$i < $last} {incr i} {
         strap $i [expr {$i + 1}] [expr {($i - $first) % 2 == 0 ? 1 : -1}]
     }
 }
-foreach i {11 13 35 37} {
+foreach i {11 13 37 39} {
     strap $i [expr {$i + 1}] -1
 }
 stub [seg 1] -13.5 nr1
-stub [seg 48] -13.5 vss
-foreach i {10 15 34 39} {
+stub [seg 50] -13.5 vss
+foreach i {10 15 36 41} {
     stub [seg $i] -13.5 l_rj
 }
 stub [seg 11] 13.5 u_vdd
 stub [seg 13] 13.5 u_vdd
 stub [seg 12] 13.5 r_t1
-stub [seg 37] 13.5 r_t1
+stub [seg 39] 13.5 r_t1
 stub [seg 14] 13.5 r_t2
-stub [seg 35] 13.5 r_t2
-stub [seg 38] 13.5 r_ns3
-stub [seg 36] 13.5 r_ns3r
+stub [seg 37] 13.5 r_t2
+stub [seg 40] 13.5 r_ns3
+stub [seg 38] 13.5 r_ns3r
 
 # dummy segments shorted to vss, and the substrate ring with them
-foreach i {0 49} {
+foreach i {0 51} {
     rect m1 [expr {[seg $i] - 0.3}] -14.55 [expr {[seg $i] + 0.3}] 14.55
     stub [seg $i] -13.5 vss
 }
 rect li [expr {[seg 0] - 1.355}] 13.0 [expr {[seg 0] - 0.6}] 14.0
-rect li [expr {[seg 49] + 0.6}] 13.0 [expr {[seg 49] + 1.355}] 14.0
+rect li [expr {[seg 51] + 0.6}] 13.0 [expr {[seg 51] + 1.355}] 14.0
 
 # tracks of the lower groups
-track r_t1 [seg 12] [seg 37]
-track r_t2 [seg 14] [seg 35]
+track r_t1 [seg 12] [seg 39]
+track r_t2 [seg 14] [seg 37]
 track l_rj [seg 10] [seg 15]
-track l_rj [seg 34] [seg 39]
-track r_ns3 [expr {$xr - 40}] [seg 38]
-track r_ns3r [expr {$xr - 38}] [seg 36]
+track l_rj [seg 36] [seg 41]
+track r_ns3 [expr {$xr - 40}] [seg 40]
+track r_ns3r [expr {$xr - 38}] [seg 38]
 track u_vdd [seg 11] [expr {$x5 + 10}]
 track n_vgn [expr {$xn - 46}] $x5
 track vss [seg 0] [expr {$u10 + $nside}]
