@@ -1,19 +1,28 @@
-* tilref_core alone: It at itot held at 0.6 V after a supply ramp, start-up attached
+* tilref_core: It' of the drawn core into the real mirror after a supply ramp
 .include $ROOT/netlist/tilref_startup.spice
+.include $ROOT/netlist/tilref_mirror.spice
+.include $ROOT/netlist/tilref_trim.spice
+.include $ROOT/benches/bench.inc
 
+* supply, ramped through its source resistance
 Vsup vsup 0 pwl(0 0 10u {vdd})
-Rsup vsup vdd 10
-Vpd pd 0 0
-Vitot itot 0 0.6
 
-Xcore vdd 0 vgn vgp itot tilref_core
+* power-down pin, low
+Vpd pdin 0 0
+
+* tilref wired leaf by leaf, with a meter on itot
+Vmit itotcore itot 0
+Xcore vdd 0 vgn vgp itotcore tilref_core
 Xstart vdd 0 vgn vgp pd tilref_startup
+Xmirror vdd 0 pd vgp itot ngate ncasc tsum isrc isnk tilref_mirror
+Xtrim vdd 0 pd ngate ncasc tsum t0 t1 t2 t3 t4 t5 tilref_trim
+Xsinkload nsnk vdd bench_sink_load
 
 .option method=gear
 
 .control
 tran 0.2u 100u
-meas tran it_a avg i(Vitot) from=80u to=100u
+meas tran it_a avg i(Vmit) from=80u to=100u
 meas tran vgp_v find v(vgp) at=100u
 meas tran vr1_v find v(xcore.nr1) at=100u
 let it_ua = it_a*1e6

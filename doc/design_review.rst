@@ -1,10 +1,13 @@
 Design review findings
 ======================
 
-The plan of tilref went through one design review before any circuit work, and a second
-reading of the plan later added three cases. This table keeps each finding with the case
-that fails, its severity, what the design does about it, and the test or run that covers
-it. Figures quoted here come from the runs named in the README's results table.
+The plan of tilref went through one design review before any circuit work, a second reading
+of the plan later added three cases (S1 to S3), and the first cut was then measured against
+its plan at more corners, crossings and mismatch samples (C1 to C8), after which the revised
+plan was read once more (P1 to P5). This table keeps each finding with the case that fails,
+its severity, what the design does about it, and the test or run that covers it. Figures
+quoted here come from the runs named in the README's results table or in the document that
+the row names.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +122,121 @@ it. Figures quoted here come from the runs named in the README's results table.
        less than 50 us after the event.
      - tests/test_settle.py (stuck, never started and short-record cases), and the
        three start-up benches.
+   * - C1
+     - A collapsed core with det high is never restarted. With vgn at vss and vgp at vdd
+       both detector copies are off and det keeps its charge, so the outputs still carried
+       0.2 nA after 2 ms at tt, and on 100 us and 1 ms ramps above 85 C det rose by leakage
+       before the core ran.
+     - high
+     - det is pulled low by an NMOS whose gate (dead) is an inverter on vgn fed from vgp.
+       Its pull-up sees vgp - vgn, the whole supply in the collapsed core and below its
+       threshold at every running point, so the pull-down is on only while the core is
+       dead and adds nothing to the idle draw.
+     - startup_collapse_sink and startup_collapse_source, rows of our own at all five
+       corners, start from vgn at vss, vgp at vdd and det at vdd. The 100 us and 1 ms
+       ramps at ff, 125 C and at ss, 1.62 V, 125 C are recorded in doc/startup.rst.
+   * - C2
+     - Source trim error in the tail. The trim reads the sink, so the source carries the
+       mismatch of the two output paths. Over 300 samples at tt the first cut had
+       sigma = 0.62% and one sample at +2.10%.
+     - high
+     - The PMOS copies of the output mirrors grow so that the spread of source against
+       sink is at most 0.3%.
+     - source_sink_match, a sigma row of our own over the 30 samples at tt, and the
+       300-sample record ``make trim300`` in doc/trim_mismatch.rst.
+   * - C3
+     - Drift margin fast and hot. At ff, 1.62 V, high resistors the first cut drifted
+       231 ppm/C without mismatch and 257 ppm/C at one of 30 samples, and the mirrors,
+       replica and leakage added 53 ppm/C at ff_hot against the 20 budgeted.
+     - medium
+     - The split of the drift by block (``make drift-split``) found three parts: the
+       start-up's vgp clamp leakage (34 ppm/C at ff_hot), the replica's drain-voltage
+       error (25 to 44 ppm/C, M3r's drain sits at itot while M3's sits at vgn) and the
+       resistor-corner tilt. Every start-up device on vgp or vgn has l of 1 um or more,
+       the itot cascode is five times wider so itot sits about 60 mV below vgp, and R1
+       went from 40 to 42 segments to centre the compensation.
+     - drift_sink_corners and drift_source_corners at ff_lowv and ff_hot_lowr, corners of
+       our own, and the split and crossing records in doc/corners.rst.
+   * - C4
+     - The thesis's second-order condition (4.22) leaves out the second-order coefficients
+       of VTn and R1, so the design code's roots were artefacts of the missing terms.
+     - medium
+     - The design code completes the condition and reports the least residual and the
+       curvature k_ItIt it leaves. The stretch drift rows stay printed as missed.
+     - A known-answer test of the added terms in tests/test_design.py, and the ``make
+       design`` run quoted in doc/core_design.rst.
+   * - C5
+     - The idle crossing was named at the wrong temperature. The start-up draw peaks at
+       ff, 1.98 V, 125 C with low resistors, not at -40 C.
+     - low
+     - That crossing is now the corner ff_hot_lowr.
+     - startup_idle_crossing at ff_hot_lowr.
+   * - C6
+     - An ideal voltage-controlled source held itot in place of tilref_mirror in the
+       startup_idle bench.
+     - low
+     - The bench wires the four leaves as tilref does, with 0 V meters on the start-up
+       supply, the core supply and itot. The benches share their supply resistance, pins,
+       meters and loads through benches/bench.inc.
+     - startup_idle and replica_match.
+   * - C7
+     - The layout plan did not fit the kit. Magic draws res_high_po only at five widths,
+       M3 and M3r need n-wells of their own, and every body-on-source NMOS needs a deep
+       n-well pocket.
+     - medium
+     - R1, R3 and R3r are series segments of res_high_po_1p41 l=25 (42, 4 and 4) in the
+       schematic as in the layout, and the core was re-tuned. M3 and M3r halves sit in
+       well islands of their own, and the start-up's three M5 copies share one pocket.
+     - DRC and LVS of both drawn blocks in signoff/tilref_core.toml and
+       signoff/tilref_startup.toml.
+   * - C8
+     - When pd rises the sink peaks at 27 uA and the source at 32 uA for under a
+       microsecond. No row limits it.
+     - low
+     - The datasheet states it.
+     - The datasheet's power-down figure, which comes with the model and datasheet work.
+       Not built yet.
+   * - P1
+     - A flat det pull-down cannot meet both the release margin and the collapse bench. At
+       ff_hot a 1.5 margin leaves at most 6 nA for it, and 6 nA on 0.22 pF settles the
+       collapsed circuit in 57.7 us at tt.
+     - high
+     - The pull-down is switched off once the core runs (C1), so it costs no margin and
+       can be strong.
+     - The collapse rows at every corner, and the copy currents at each running point in
+       doc/startup.rst.
+   * - P2
+     - The core has no unstable equilibrium above the leakage floor, so a margin on one
+       tests nothing. The hazard is slow regeneration from a small current into about
+       100 pF on vgp.
+     - medium
+     - Release is judged in transients. Every start-up bench prints the I1 at which the
+       injector lets go (release_i1_pct), and the collapse bench and the slow ramps at
+       125 C must settle within 50 us.
+     - release_i1_pct of the four start-up benches, the collapse rows, and the slow-ramp
+       record in doc/startup.rst.
+   * - P3
+     - The drift budget missed the start-up clamp leakage. The 2/0.15 vgp clamp leaked
+       24 nA at ff, 125 C, about 1% of I2.
+     - medium
+     - Every start-up device on vgp or vgn has l of at least 1 um, and the core's figures
+       are taken with the start-up attached (C3).
+     - drift at ff_hot and ff_lowv, and ``make drift-split``, whose core figures with and
+       without the start-up agree within 1 ppm/C.
+   * - P4
+     - A model fitted from the blocks could not catch a resistor-type slip in the core,
+       and the comparison never tested the trim law or the supply term.
+     - medium
+     - The model bench compares codes 0 and 63 and both supply ends too, and a row of our
+       own holds the model's drift.
+     - model_agreement, the model drift row and fault_core, which come with the model
+       work. Not built yet.
+   * - P5
+     - A drawn block's configuration of kind analog cannot include the models limits, and
+       LVS refuses the schematics' ideal wire-load capacitors.
+     - low
+     - Each drawn block has its own corner-only locked limits and configuration. The core
+       and start-up schematics no longer carry wire loads, so their schematic figures are
+       labelled as without them.
+     - signoff/tilref_core.toml and signoff/tilref_startup.toml, and the README's schematic
+       and extracted columns.
