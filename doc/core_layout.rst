@@ -73,23 +73,25 @@ of the schematic, and the well islands dominate ns3 and ns3r.
    * - nr1, n1
      - 54, 52
 
-The row of the core's own configuration holds It at 27 C and 1.8 V, with itot at 0.6 V
-and the start-up attached (``signoff sim signoff/tilref_core.toml core``, extracted).
+The row of the core's own configuration holds It' at 27 C and 1.8 V, read by a 0 V meter
+between the core and the real mirror, with the start-up, mirror and trim attached
+(``signoff sim signoff/tilref_core.toml core --corner tt,ss_cold,ff_hot``, extracted core,
+schematic start-up, mirror and trim).
 
-.. list-table:: Core alone, extracted
+.. list-table:: Core's own row, extracted
    :header-rows: 1
 
    * - Corner
-     - It (uA)
+     - It' (uA)
      - VDS2 (V)
    * - tt
-     - 4.77
+     - 4.70
      - 0.655
    * - ss_cold
-     - 5.94
+     - 5.86
      - 0.515
    * - ff_hot
-     - 3.98
+     - 3.90
      - 0.784
 
 Schematic and extracted figures
