@@ -49,12 +49,24 @@ class MismatchRecord(unittest.TestCase):
     def test_page(self):
         self.assertEqual(self.write(), 0)
         text = self.out.read_text()
-        self.assertIn(COMMAND, text)
-        self.assertIn("3 mismatch samples at tt temp=27 vdd=1.8, seeds 1 to 3", text)
+        words = " ".join(text.split())
+        self.assertIn(COMMAND, words)
+        self.assertIn("3 mismatch samples at tt temp=27 vdd=1.8, seeds 1 to 3", words)
         self.assertIn("     - 0.300", text)
         self.assertIn("row trimmed_source, missed on the schematic", text)
         self.assertIn("row source_sink_match", text)
         self.assertNotIn("trimmed_sink_corners", text)
+        self.assertIn("on the schematic of tilref_startup, tilref_mirror, tilref_trim and the extracted "
+                      "layout of tilref_core.", words)
+
+    def test_all_schematic(self):
+        path = self.case / "sim.txt"
+        path.write_text(path.read_text().replace("Schematic of tilref_startup",
+                                                 "Schematic of tilref_core, tilref_startup"))
+        schematic, extracted = record.netlists(path)
+        self.assertEqual(extracted, [])
+        self.assertEqual(record.netlist_words(schematic, extracted),
+                         "the schematic of tilref_core, tilref_startup, tilref_mirror, tilref_trim")
 
     def test_broken_runs_fail(self):
         def drop_sample():
@@ -80,12 +92,23 @@ class MismatchRecord(unittest.TestCase):
             shutil.copytree(self.sample(1), self.bench / "tt_sample_1")
 
         def no_verdicts():
-            (self.case / "sim.txt").write_text("Not a sign-off.\n")
+            path = self.case / "sim.txt"
+            path.write_text("".join(line for line in path.read_text().splitlines(True)
+                                    if not line.startswith("row ")))
+
+        def no_netlists():
+            path = self.case / "sim.txt"
+            path.write_text(path.read_text().replace("Not a sign-off. Schematic of", "Not a sign-off."))
+
+        def stranger_cell():
+            path = self.case / "sim.txt"
+            path.write_text(path.read_text().replace("tilref_trim;", "nokit_trim;"))
 
         for name, damage in [("missing sample", drop_sample), ("unparsed line", garble),
                              ("missing figure", lose_figure), ("nan", not_finite),
                              ("missing header", lose_header), ("two conditions", second_condition),
-                             ("no verdicts", no_verdicts)]:
+                             ("no verdicts", no_verdicts), ("no netlists", no_netlists),
+                             ("stranger cell", stranger_cell)]:
             with self.subTest(name):
                 self.tearDown()
                 self.setUp()

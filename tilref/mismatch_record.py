@@ -4,15 +4,20 @@ import argparse
 import math
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
 
+from tilref.benches import LEAVES
+
+WIDTH = 90
 FIGURES = ("sink_error_pct", "source_error_pct", "source_sink_pct")
 SAMPLE_FOLDER = re.compile(r"^(?P<where>.+)_sample_(?P<number>\d+)$")
 SEED = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.MULTILINE)
 CONDITION = re.compile(r"^\*\s*(?P<condition>.+?)\s+sample\s+\d+\s*$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+NETLISTS = re.compile(r"^Not a sign-off\. Schematic of (?P<cells>[^;]+);")
 OVER_SAMPLES = re.compile(r"sample \d+; \d+ values from|of \d+ samples")
 
 
@@ -89,26 +94,50 @@ def verdict_lines(sim_output):
     return lines
 
 
-def page(runs, table, verdicts, command):
+def netlists(sim_output):
+    """The leaves simulated from their schematics, and those from their extracted layouts."""
+    found = [NETLISTS.match(line.strip()) for line in Path(sim_output).read_text().splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise RecordError(f"{sim_output} does not say once which netlists it simulated")
+    schematic = [cell.strip() for cell in found[0].group("cells").split(",")]
+    unknown = [cell for cell in schematic if cell not in LEAVES]
+    if unknown:
+        raise RecordError(f"{sim_output} names {unknown}, not leaves of tilref")
+    return schematic, [cell for cell in LEAVES if cell not in schematic]
+
+
+def netlist_words(schematic, extracted):
+    parts = []
+    if schematic:
+        parts.append("the schematic of " + ", ".join(schematic))
+    if extracted:
+        parts.append("the extracted layout of " + ", ".join(extracted))
+    return " and ".join(parts)
+
+
+def page(runs, table, verdicts, command, simulated):
     seeds = [seed for _, seed, _ in runs]
     condition = runs[0][2]
     rows = []
     for name in FIGURES:
         low, high, sigma = table[name]
         rows += [f"   * - {name}", f"     - {low:+.3f}", f"     - {high:+.3f}", f"     - {sigma:.3f}"]
+    opening = (f"This page is written by ``make trim300`` and records one run of the trim command "
+               f"bench, ``{command}``, on {netlist_words(*simulated)}. Every sample is read once at "
+               "mid-scale, trimmed with the code computed from that reading, and measured at that "
+               f"code. The run holds {len(runs)} mismatch samples at {condition}, seeds {min(seeds)} "
+               f"to {max(seeds)}.")
     lines = [
         "Trim error over mismatch samples",
         "================================",
         "",
-        "This page is written by ``make trim300`` and records one run of the trim command bench",
-        f"on the schematic of all four blocks: ``{command}``. Every sample is read once at",
-        "mid-scale, trimmed with the code computed from that reading, and measured at that code.",
-        f"The run holds {len(runs)} mismatch samples at {condition}, seeds {min(seeds)} to {max(seeds)}.",
+        textwrap.fill(opening, WIDTH, break_long_words=False, break_on_hyphens=False),
         "",
         "The sink error and the source error are taken from 10 uA, and source_sink_pct is",
         "source/sink - 1 at the trimmed code, all in percent. Sigma is the sample deviation.",
         "",
-        ".. list-table:: Trimmed outputs, schematic",
+        ".. list-table:: Trimmed outputs",
         "   :header-rows: 1",
         "",
         "   * - Figure (%)",
@@ -140,7 +169,8 @@ def main(argv=None):
         if not args.bench_folder.is_dir():
             raise RecordError(f"{args.bench_folder} is missing")
         runs = read_samples(args.bench_folder, args.samples)
-        text = page(runs, statistics(runs), verdict_lines(args.sim_output), args.command)
+        text = page(runs, statistics(runs), verdict_lines(args.sim_output), args.command,
+                    netlists(args.sim_output))
     except (RecordError, OSError) as error:
         print(f"tilref.mismatch_record: {error}", file=sys.stderr)
         return 1
