@@ -15,7 +15,8 @@ XMN0 mn0d ngate vss vss sky130_fd_pr__nfet_01v8 w=288 l=16 nf=72 ad=83.52 as=83.
 * PMOS master MP0, diode at tsum
 * Every PMOS copy on tsum is a series pair of 112/14, together 112/28. W/L 4 keeps VSG
 * above VSD(MP0) plus the cascode's saturation at ff_hot, and the pair reaches past the
-* model's longest L of 20 um for the area (3136 um2) that source-to-sink matching needs.
+* model's longest L of 20 um for the area (3136 um2) that holds source against sink
+* to about 0.2% sigma.
 XMP0a mp0m tsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=14 nf=4 ad=32.48 as=32.48 pd=224.58 ps=224.58
 XMP0b mp0d tsum mp0m vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=14 nf=4 ad=32.48 as=32.48 pd=224.58 ps=224.58
 * l=4 holds the lvt cascode's DIBL error to 0.1% over the supply range
@@ -24,7 +25,7 @@ XMPC0 tsum pcasc mp0d vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=
 * source output, twice MP0
 XMPOa mpom tsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=14 nf=8 ad=64.96 as=64.96 pd=448.58 ps=448.58
 XMPOb mpod tsum mpom vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=14 nf=8 ad=64.96 as=64.96 pd=448.58 ps=448.58
-* cascodes add under 0.02% to the source-to-sink spread, so they keep the first cut's size
+* the cascodes add under 0.02% to the source-to-sink spread, so they stay small
 XMPCO isrc pcasc mpod vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
 
 * MP0 copy into the sink master MN1
@@ -33,7 +34,7 @@ XMP1b mp1d tsum mp1m vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=14 nf=4 ad=32.48 as
 XMPC1 n1gate pcasc mp1d vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * 2/2 units as in MN0
 XMNC1 n1gate ncasc mn1d vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=72 ad=41.76 as=41.76 pd=288.58 ps=288.58
-* 72 units of 4/20, in weak inversion at the model's longest L
+* 72 units of 4/20, at the model's longest L: in weak inversion only area helps the match
 XMN1 mn1d n1gate vss vss sky130_fd_pr__nfet_01v8 w=288 l=20 nf=72 ad=83.52 as=83.52 pd=576.58 ps=576.58
 
 * sink output, twice MN1
