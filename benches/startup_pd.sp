@@ -22,8 +22,10 @@ Xsinkload nsnk vdd bench_sink_load
 op
 let op_sink = i(Vmsnk)
 let op_source = i(Vmsrc)
+let op_r3 = v(vdd) - v(xdut.xcore.ns3)
 set op_sink_a = "$&op_sink"
 set op_source_a = "$&op_source"
+set op_r3_v = "$&op_r3"
 let op_sink_ua = op_sink*1e6
 let op_source_ua = op_source*1e6
 print op_sink_ua op_source_ua
@@ -40,6 +42,8 @@ print isnk_v
 echo "event_s 40e-06" > startup.txt
 echo "op_sink_a $op_sink_a" >> startup.txt
 echo "op_source_a $op_source_a" >> startup.txt
+echo "op_r3_v $op_r3_v" >> startup.txt
 wrdata startup_wave.txt i(Vmsnk) i(Vmsrc)
+wrdata release_wave.txt v(xdut.xstartup.detb) v(vdd)-v(xdut.xcore.ns3) v(vdd)
 .endc
 .end

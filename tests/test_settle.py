@@ -28,12 +28,47 @@ def exponential(time, final, tau):
     return np.where(time > EVENT_S, final * (1 - np.exp(-(time - EVENT_S) / tau)), 0.0)
 
 
-def write_case(folder, sink, source, op_sink=1e-5, op_source=-1.2e-5, stop=140e-6):
+OP_R3_V = 0.05
+SUPPLY_V = 1.8
+
+
+def pulse(time, rise, fall, edge=0.2e-6, high=SUPPLY_V):
+    """detb high from rise to fall, with linear edges centred on both."""
+    up = np.clip((time - rise) / edge + 0.5, 0, 1)
+    down = np.clip((fall - time) / edge + 0.5, 0, 1)
+    return high * np.minimum(up, down)
+
+
+def good_detb(time):
+    return pulse(time, EVENT_S + 1e-6, EVENT_S + 5e-6)
+
+
+def r3_ramp(time):
+    """Drop on R3 rising 10 mV per us after the event, to its running value."""
+    return np.clip((time - EVENT_S) * 1e4, 0, None)
+
+
+def steady_supply(time):
+    return np.full_like(time, SUPPLY_V)
+
+
+def write_case(folder, sink, source, op_sink=1e-5, op_source=-1.2e-5, stop=140e-6,
+               detb=good_detb, r3=r3_ramp, supply=steady_supply, op_r3=OP_R3_V):
     time = np.arange(0, stop + STEP_S / 2, STEP_S)
     (folder / "startup.txt").write_text(
-        f"event_s {EVENT_S:g}\nop_sink_a {op_sink:g}\nop_source_a {op_source:g}\n")
+        f"event_s {EVENT_S:g}\nop_sink_a {op_sink:g}\nop_source_a {op_source:g}\n"
+        f"op_r3_v {op_r3:g}\n")
     table = np.column_stack([time, sink(time), time, source(time)])
     np.savetxt(folder / "startup_wave.txt", table, fmt="%.10e")
+    release = np.column_stack([time, detb(time), time, r3(time), time, supply(time)])
+    np.savetxt(folder / "release_wave.txt", release, fmt="%.10e")
+
+
+def release_line(stdout):
+    lines = [line for line in stdout.splitlines() if line.startswith("release_i1_pct")]
+    if len(lines) != 1:
+        raise AssertionError(f"expected one release line in {stdout!r}")
+    return lines[0]
 
 
 def good_sink(time):
@@ -74,6 +109,79 @@ class SettleScript(unittest.TestCase):
         values = figures(result.stdout)
         self.assertAlmostEqual(values["sink_settle_us"], 25.0, places=3)
         self.assertAlmostEqual(values["source_settle_us"], 18.0, places=3)
+        # detb falls through 0.9 V at 17.5 us, where R3 drops 40 of its 50 mV
+        self.assertAlmostEqual(values["release_i1_pct"], 80.0, places=3)
+
+    def test_release_known_answer(self):
+        # detb falls at event + 5 us, where R3 drops 50 mV, its running value;
+        # its rise at event + 1 us would read 20%
+        write_case(self.folder, good_sink, good_source)
+        result = run_settle(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figures(result.stdout)["release_i1_pct"], 100.0, delta=0.01)
+
+    def test_release_reads_the_last_fall(self):
+        # falls at event + 2 us and event + 6 us, with R3 rising and then falling
+        def detb(time):
+            return np.maximum(pulse(time, EVENT_S + 1e-6, EVENT_S + 2e-6),
+                              pulse(time, EVENT_S + 5e-6, EVENT_S + 6e-6))
+
+        def falling_r3(time):
+            return np.clip(0.08 - (time - EVENT_S) * 1e4, 0, 0.08)
+
+        for r3, expected in ((r3_ramp, 120.0), (falling_r3, 40.0)):
+            with self.subTest(expected=expected):
+                write_case(self.folder, good_sink, good_source, detb=detb, r3=r3)
+                result = run_settle(self.folder)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertAlmostEqual(
+                    figures(result.stdout)["release_i1_pct"], expected, delta=0.01)
+
+    def test_release_on_a_ramped_supply(self):
+        # detb follows a 100 us ramp until event + 45 us, then falls: it sits
+        # above half the supply of the moment, though below half the final one
+        def supply(time):
+            return np.clip(time / 100e-6, 0, 1) * SUPPLY_V
+
+        def detb(time):
+            return supply(time) * pulse(time, 0.0, EVENT_S + 45e-6, high=1.0)
+
+        def r3(time):
+            return np.full_like(time, 0.25 * OP_R3_V)
+
+        write_case(self.folder, good_sink, good_source, detb=detb, r3=r3, supply=supply)
+        result = run_settle(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figures(result.stdout)["release_i1_pct"], 25.0, delta=0.01)
+
+    def test_core_ran_before_det_rose(self):
+        # detb stays at a fifth of a ramped supply, and reaches the supply only
+        # below the 0.2 V floor
+        def supply(time):
+            return np.clip(time / 100e-6, 0, 1) * SUPPLY_V
+
+        def detb(time):
+            return np.where(supply(time) < 0.15, supply(time), 0.2 * supply(time))
+
+        write_case(self.folder, good_sink, good_source, detb=detb, supply=supply)
+        result = run_settle(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        line = release_line(result.stdout)
+        self.assertNotIn("=", line)
+        self.assertIn("core ran before det rose", line)
+        self.assertIn("sink_settle_us =", result.stdout)
+        self.assertIn("source_settle_us =", result.stdout)
+
+    def test_injector_never_released(self):
+        write_case(self.folder, good_sink, good_source,
+                   detb=lambda time: pulse(time, EVENT_S + 1e-6, 1.0))
+        self.assertRefused("injector never released")
+
+    def test_dead_r3_operating_point(self):
+        for op_r3 in (0.0, -0.05):
+            with self.subTest(op_r3=op_r3):
+                write_case(self.folder, good_sink, good_source, op_r3=op_r3)
+                self.assertRefused("drop on R3")
 
     def test_stuck_at_3_ua(self):
         write_case(self.folder, lambda time: exponential(time, 3e-6, 5e-6),
@@ -101,7 +209,7 @@ class SettleScript(unittest.TestCase):
 
     def test_missing_files(self):
         write_case(self.folder, good_sink, good_source)
-        for name in ("startup.txt", "startup_wave.txt"):
+        for name in ("startup.txt", "startup_wave.txt", "release_wave.txt"):
             with self.subTest(name):
                 (self.folder / name).rename(self.folder / "aside")
                 self.assertRefused(f"{name} is missing")
@@ -110,11 +218,12 @@ class SettleScript(unittest.TestCase):
     def test_garbled_summary(self):
         write_case(self.folder, good_sink, good_source)
         summary = self.folder / "startup.txt"
-        for text in ("event_s 2e-05\nop_sink_a 1e-05\n",
-                     "event_s 2e-05\nop_sink_a abc\nop_source_a 1e-05\n",
-                     "event_s nan\nop_sink_a 1e-05\nop_source_a 1e-05\n",
-                     "event_s 2e-05 s\nop_sink_a 1e-05\nop_source_a 1e-05\n",
-                     "event_s 2e-05\nevent_s 3e-05\nop_sink_a 1e-05\nop_source_a 1e-05\n",
+        rest = "op_source_a 1e-05\nop_r3_v 0.05\n"
+        for text in ("event_s 2e-05\nop_sink_a 1e-05\nop_source_a 1e-05\n",
+                     "event_s 2e-05\nop_sink_a abc\n" + rest,
+                     "event_s nan\nop_sink_a 1e-05\n" + rest,
+                     "event_s 2e-05 s\nop_sink_a 1e-05\n" + rest,
+                     "event_s 2e-05\nevent_s 3e-05\nop_sink_a 1e-05\n" + rest,
                      ""):
             with self.subTest(text=text):
                 summary.write_text(text)
@@ -139,6 +248,20 @@ class SettleScript(unittest.TestCase):
         with self.subTest("text"):
             wave.write_text("time isnk time isrc\n0 1 0 1\n")
             self.assertRefused("startup_wave.txt")
+
+    def test_garbled_release_wave(self):
+        write_case(self.folder, good_sink, good_source)
+        wave = self.folder / "release_wave.txt"
+        table = np.loadtxt(wave)
+        with_nan = table.copy()
+        with_nan[500, 3] = math.nan
+        shifted = table.copy()
+        shifted[:, 4] += 1e-9
+        for name, rows in (("four columns", table[:, :4]), ("nan", with_nan),
+                           ("two time bases", shifted), ("one row", table[:1])):
+            with self.subTest(name):
+                np.savetxt(wave, rows, fmt="%.10e")
+                self.assertRefused("release_wave.txt")
 
 
 if __name__ == "__main__":

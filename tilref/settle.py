@@ -1,4 +1,4 @@
-"""Start-up settling of both outputs, read from the run folder."""
+"""Start-up settling of both outputs and the I1 at injector release, read from the run folder."""
 
 import math
 import os
@@ -11,10 +11,15 @@ from tilref.measure import MeasureError, settling_time
 
 SUMMARY = "startup.txt"
 WAVE = "startup_wave.txt"
-SUMMARY_KEYS = ("event_s", "op_sink_a", "op_source_a")
+RELEASE_WAVE = "release_wave.txt"
+SUMMARY_KEYS = ("event_s", "op_sink_a", "op_source_a", "op_r3_v")
 OP_MIN_A = 7e-6
 OP_MAX_A = 14e-6
 RECORD_AFTER_EVENT_S = 50e-6
+
+# detb counts as high above half the supply of the moment, and never below
+# 0.2 V, where the injector passes nothing that counts even at ff, 125 C
+DETB_FLOOR_V = 0.2
 
 
 class SettleError(Exception):
@@ -49,8 +54,8 @@ def read_summary(path):
     return values
 
 
-def read_wave(path):
-    """Time and current magnitudes of the sink and source outputs."""
+def read_pairs(path, names):
+    """Columns of a wrdata file, checked to share one sorted time base."""
     if not path.is_file():
         raise SettleError(f"{path.name} is missing")
     try:
@@ -58,17 +63,25 @@ def read_wave(path):
     except ValueError as error:
         raise SettleError(f"{path.name} is garbled: {error}") from None
 
-    if table.shape[0] < 2 or table.shape[1] != 4:
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        expected = " ".join(f"time {name}" for name in names)
         raise SettleError(
             f"{path.name} has {table.shape[0]} rows of {table.shape[1]} "
-            "columns, expected time isnk time isrc")
+            f"columns, expected {expected}")
     if not np.all(np.isfinite(table)):
         raise SettleError(f"{path.name} holds a value that is not finite")
-    if not np.array_equal(table[:, 0], table[:, 2]):
-        raise SettleError(f"{path.name} has two different time columns")
+    for column in range(2, table.shape[1], 2):
+        if not np.array_equal(table[:, 0], table[:, column]):
+            raise SettleError(f"{path.name} has two different time columns")
     if np.any(np.diff(table[:, 0]) < 0):
         raise SettleError(f"{path.name} time is not sorted")
-    return table[:, 0], np.abs(table[:, 1]), np.abs(table[:, 3])
+    return (table[:, 0],) + tuple(table[:, column] for column in range(1, table.shape[1], 2))
+
+
+def read_wave(path):
+    """Time and current magnitudes of the sink and source outputs."""
+    time, sink, source = read_pairs(path, ("isnk", "isrc"))
+    return time, np.abs(sink), np.abs(source)
 
 
 def settle_us(name, time, current, event, final):
@@ -82,6 +95,32 @@ def settle_us(name, time, current, event, final):
         raise SettleError(f"{name}: {error}") from None
 
 
+def release_pct(detb, r3, supply, op_r3):
+    """I1 at the last fall of detb, in % of the running I1.
+
+    detb is high above half the supply at each instant (and above the floor).
+    I1 is read as the drop on R3 against its value at the operating point.
+    Returns None when detb never rose, which means that the core ran before
+    det rose and the injector never fired.
+    """
+    if not op_r3 > 0:
+        raise SettleError(f"operating point drop on R3 {op_r3:g} V is not positive")
+
+    threshold = np.maximum(supply / 2, DETB_FLOOR_V)
+    above = detb - threshold
+    high = above > 0
+    if not np.any(high):
+        return None
+    if high[-1]:
+        raise SettleError(
+            "detb is still high at the end of the record, so the injector never released")
+
+    last = int(np.flatnonzero(high)[-1])
+    fraction = above[last] / (above[last] - above[last + 1])
+    drop = r3[last] + fraction * (r3[last + 1] - r3[last])
+    return drop / op_r3 * 100
+
+
 def measure(folder):
     summary = read_summary(folder / SUMMARY)
     time, sink, source = read_wave(folder / WAVE)
@@ -92,12 +131,16 @@ def measure(folder):
             f"the record ends {(time[-1] - event) * 1e6:.4g} us after the "
             f"event, short of {RECORD_AFTER_EVENT_S * 1e6:g} us")
 
-    return {
+    figures = {
         "sink_settle_us": settle_us(
             "sink", time, sink, event, abs(summary["op_sink_a"])),
         "source_settle_us": settle_us(
             "source", time, source, event, abs(summary["op_source_a"])),
     }
+
+    _, detb, r3, supply = read_pairs(folder / RELEASE_WAVE, ("detb", "r3", "vdd"))
+    figures["release_i1_pct"] = release_pct(detb, r3, supply, summary["op_r3_v"])
+    return figures
 
 
 def main():
@@ -109,7 +152,11 @@ def main():
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        if value is None:
+            print(f"{name} none: detb never rose above half the supply, "
+                  "so the core ran before det rose and the injector never fired")
+        else:
+            print(f"{name} = {value:.4f}")
     return 0
 
 
