@@ -189,9 +189,29 @@ class SettleScript(unittest.TestCase):
         self.assertRefused("sink operating point")
 
     def test_never_started(self):
-        write_case(self.folder, lambda time: np.zeros_like(time),
-                   lambda time: np.zeros_like(time))
-        self.assertRefused("end of the record")
+        # a dead output reads as the record length after the event, and says so
+        write_case(self.folder, lambda time: np.zeros_like(time), good_source)
+        result = run_settle(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        values = figures("\n".join(line for line in lines if " = " in line))
+        self.assertAlmostEqual(values["sink_settle_us"], 120.0, places=3)
+        self.assertAlmostEqual(values["source_settle_us"], 2 * math.log(100), delta=0.02)
+        notes = [line for line in lines if line.startswith("sink_settle_us unsettled")]
+        self.assertEqual(len(notes), 1, result.stdout)
+        self.assertIn("-100%", notes[0])
+
+    def test_unsettled_both_ways(self):
+        # 5% low or 5% high at the end of the record, for either output
+        for scale in (0.95, 1.05):
+            with self.subTest(scale=scale):
+                write_case(self.folder, good_sink,
+                           lambda time: exponential(time, -1.2e-5 * scale, 2e-6))
+                result = run_settle(self.folder)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertIn(f"source_settle_us unsettled: still {(scale - 1) * 100:+.3g}%",
+                              result.stdout)
+                self.assertNotIn("sink_settle_us unsettled", result.stdout)
 
     def test_dead_operating_point(self):
         write_case(self.folder, good_sink, lambda time: np.zeros_like(time),
@@ -201,7 +221,10 @@ class SettleScript(unittest.TestCase):
     def test_settled_away_from_the_operating_point(self):
         write_case(self.folder, good_sink,
                    lambda time: exponential(time, -1.25e-5, 2e-6))
-        self.assertRefused("source")
+        result = run_settle(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("source_settle_us = 120.0000", result.stdout)
+        self.assertIn("source_settle_us unsettled", result.stdout)
 
     def test_short_record(self):
         write_case(self.folder, good_sink, good_source, stop=EVENT_S + 45e-6)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tilref.measure import MeasureError, settling_time
+from tilref.measure import SETTLE_BAND, MeasureError, settling_time
 
 SUMMARY = "startup.txt"
 WAVE = "startup_wave.txt"
@@ -84,7 +84,22 @@ def read_wave(path):
     return time, np.abs(sink), np.abs(source)
 
 
+class Unsettled(float):
+    """The record length after the event, for an output still off at its end."""
+
+    def __new__(cls, value, off_pct):
+        figure = super().__new__(cls, value)
+        figure.off_pct = off_pct
+        return figure
+
+
 def settle_us(name, time, current, event, final):
+    """Settling time in us, or Unsettled when the record ends outside the band.
+
+    An output that has not settled by the end of the record is a measured miss,
+    not a broken run, so it reads as the record length, a lower bound that fails
+    any limit shorter than the record.
+    """
     if not OP_MIN_A <= final <= OP_MAX_A:
         raise SettleError(
             f"{name} operating point {final * 1e6:.4g} uA is outside "
@@ -92,6 +107,9 @@ def settle_us(name, time, current, event, final):
     try:
         return settling_time(time, current, event, final) * 1e6
     except MeasureError as error:
+        if (time.size >= 2 and time[-1] > event
+                and abs(current[-1] - final) > SETTLE_BAND * final):
+            return Unsettled((time[-1] - event) * 1e6, (current[-1] / final - 1) * 100)
         raise SettleError(f"{name}: {error}") from None
 
 
@@ -152,7 +170,11 @@ def main():
         return 1
 
     for name, value in figures.items():
-        if value is None:
+        if isinstance(value, Unsettled):
+            print(f"{name} = {value:.4f}")
+            print(f"{name} unsettled: still {value.off_pct:+.3g}% from the operating point "
+                  "at the end of the record, so the figure is the record length")
+        elif value is None:
             print(f"{name} none: detb never rose above half the supply, "
                   "so the core ran before det rose and the injector never fired")
         else:

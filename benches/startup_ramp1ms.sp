@@ -1,0 +1,47 @@
+* tilref start-up: outputs settling after a 1 ms supply ramp
+.include netlist/tilref.spice
+.include benches/bench.inc
+
+* supply, ramped through its source resistance
+* The dc value gives the operating point the started supply.
+Vsup vsup 0 dc {vdd} pwl(0 0 1m {vdd})
+
+* power-down pin, low
+Vpd pdin 0 0
+
+Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
+Xsinkload nsnk vdd bench_sink_load
+
+* Gear integration, because trapezoidal steps ring on the stiff supply node
+* and show up as an alternating 3% error on the outputs.
+.option method=gear
+
+.control
+* started state, from the dc values of the sources
+op
+let op_sink = i(Vmsnk)
+let op_source = i(Vmsrc)
+let op_r3 = v(vdd) - v(xdut.xcore.ns3)
+set op_sink_a = "$&op_sink"
+set op_source_a = "$&op_source"
+set op_r3_v = "$&op_r3"
+let op_sink_ua = op_sink*1e6
+let op_source_ua = op_source*1e6
+print op_sink_ua op_source_ua
+
+* event and record
+* The dc value would also seed the transient's initial point, so it is set
+* back to zero and the ramp starts from a discharged circuit.
+alter vsup dc=0
+tran 0.1u 1105u
+meas tran vsnk_v find v(isnk) at=1105u
+let isnk_v = vsnk_v
+print isnk_v
+echo "event_s 1e-03" > startup.txt
+echo "op_sink_a $op_sink_a" >> startup.txt
+echo "op_source_a $op_source_a" >> startup.txt
+echo "op_r3_v $op_r3_v" >> startup.txt
+wrdata startup_wave.txt i(Vmsnk) i(Vmsrc)
+wrdata release_wave.txt v(xdut.xstartup.detb) v(vdd)-v(xdut.xcore.ns3) v(vdd)
+.endc
+.end
