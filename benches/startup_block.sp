@@ -1,0 +1,51 @@
+* tilref start-up block: outputs settling from a collapsed core, with the other leaves as schematics
+.include $ROOT/netlist/tilref.spice
+.include $ROOT/netlist/tilref_core.spice
+.include $ROOT/netlist/tilref_mirror.spice
+.include $ROOT/netlist/tilref_trim.spice
+.include $ROOT/benches/bench.inc
+
+* steady supply
+Vsup vsup 0 dc {vdd}
+
+* power-down pin, low
+Vpd pdin 0 0
+
+Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
+Xsinkload nsnk vdd bench_sink_load
+
+* collapsed state
+* The transient's initial point holds the core dead with det high, and the
+* nodes are released at t = 0. The separate operating point ignores these.
+.ic v(xdut.vgn)=0 v(xdut.vgp)={vdd} v(xdut.xstartup.det)={vdd}
+
+* Gear integration, because trapezoidal steps ring on the stiff supply node
+* and show up as an alternating 3% error on the outputs.
+.option method=gear
+
+.control
+* running state
+op
+let op_sink = i(Vmsnk)
+let op_source = i(Vmsrc)
+let op_r3 = v(vdd) - v(xdut.xcore.ns3)
+set op_sink_a = "$&op_sink"
+set op_source_a = "$&op_source"
+set op_r3_v = "$&op_r3"
+let op_sink_ua = op_sink*1e6
+let op_source_ua = op_source*1e6
+print op_sink_ua op_source_ua
+
+* release and record
+tran 0.1u 100u
+meas tran vsnk_v find v(isnk) at=100u
+let isnk_v = vsnk_v
+print isnk_v
+echo "event_s 0" > startup.txt
+echo "op_sink_a $op_sink_a" >> startup.txt
+echo "op_source_a $op_source_a" >> startup.txt
+echo "op_r3_v $op_r3_v" >> startup.txt
+wrdata startup_wave.txt i(Vmsnk) i(Vmsrc)
+wrdata release_wave.txt v(xdut.xstartup.detb) v(vdd)-v(xdut.xcore.ns3) v(vdd)
+.endc
+.end
