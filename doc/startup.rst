@@ -95,8 +95,10 @@ The copy currents below are read at the operating point with det held at half th
 a source on the inner net, so both copies see the same drain voltage at every corner. They
 are the drain currents of XMcopyp, XMcopy5a and XMpull. The runs are
 ``signoff sim design/startup.toml startup_copies --corner
-tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr,ss_highr,tt_lowr,tt_highr --samples 0 -j 2`` and the
-same bench at tt with ``--samples 30``, on the schematic.
+tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr,ss_highr,tt_lowr,tt_highr --samples 0 --schematic -j 2``
+and the same bench at tt with ``--samples 30``, on the schematic. The bench reads device
+currents by their schematic names, so it fails on the extracted block and needs
+``--schematic``.
 
 .. list-table:: Detector copies at the running point, det at half the supply (schematic)
    :header-rows: 1
@@ -366,3 +368,77 @@ With the longer clamps the trimmed sink drift (drift bench, schematic, ``signoff
 signoff/tilref.toml drift --corner ff_hot,ff_lowv,tt --samples 0 -j 2``) reads 195 ppm/C at
 ff_hot, 197 ppm/C at ff_lowv and 140 ppm/C at tt. The same bench with the first cut's
 start-up reads 230, 231 and 149 ppm/C.
+
+Layout
+------
+
+layout/tilref_startup.tcl draws the block in Magic (``make layout`` writes
+build/layout/tilref_startup.gds). Every MOS and the MIM capacitor comes from the kit's
+generator, each MOS in a cell of its own with its own guard ring, and the script reads each
+drawn device's pads back before wiring it. The NMOS devices on the substrate sit in the
+lower row with their rings tied to the vss rail below. The PMOS devices share one n-well
+on vdd in the upper row, with their rings tied to the vdd rail above. The three M5 copies
+sit at the left of the upper row in one p-well inside a deep n-well pocket, whose n-well
+ring is tied to vdd and whose p-well rings are tied to copyx. Gates face the channel
+between the rows, where each net has one metal2 track. The lower row reaches the tracks on
+metal1 and the upper row on metal3, so the two never cross. The capacitor sits beyond the
+channel's east end, its bottom plate on metal3 to the vss rail and its top plate on metal4
+to the det track.
+
+vdd and vss are labelled on the metal1 rails, vgn, vgp and pd on their metal2 tracks, and
+the inner nets det, detb, dead, norm, pdb and copyx on theirs, so that benches can probe
+and initialise det and detb on the extracted block.
+
+``signoff run signoff/tilref_startup.toml -j 2`` passes: DRC is clean in KLayout's deck and
+in Magic's full rules, LVS matches, and the extraction (capacitance only) gives an area of
+2846.5 um^2. Its own row, the collapse settling of the sink with the extracted start-up and
+the other leaves as schematics, reads 11.6 us at tt, 10.4 us at ss_cold and 9.0 us at
+ff_hot (at most 50 us).
+
+With the layout key in the main configuration, the start-up rows on the extracted block
+read as below (``signoff sim signoff/tilref.toml startup_collapse startup_pd
+startup_ramp1us startup_ramp100us startup_idle --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr
+--samples 0 -j 2``, the other leaves as schematics).
+
+.. list-table:: Start-up rows on the extracted block (sink and source settling in us, idle in uA)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_lowv
+     - ff_hot_lowr
+   * - startup_collapse
+     - 11.6, 10.5
+     - 10.4, 9.6
+     - 9.0, 7.7
+     - 9.4, 8.2
+     - 7.2, 6.3
+   * - startup_pd
+     - 14.5, 13.5
+     - 14.4, 13.6
+     - 12.6, 12.1
+     - 13.1, 14.2
+     - 10.9, 10.1
+   * - startup_ramp1us
+     - 15.4, 14.4
+     - 15.1, 14.3
+     - 12.5, 13.5
+     - 14.4, 15.4
+     - 11.8, 11.1
+   * - startup_ramp100us
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - startup_idle
+     - 0.032
+     - 0.030
+     - 0.031
+     - 0.030
+     - 0.045
+
+Over the 30 mismatch samples at tt the collapse settling on the extracted block reads 11.4
+to 11.8 us (sink) and 10.4 to 10.8 us (source).
