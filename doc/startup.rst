@@ -369,6 +369,56 @@ signoff/tilref.toml drift --corner ff_hot,ff_lowv,tt --samples 0 -j 2``) reads 1
 ff_hot, 197 ppm/C at ff_lowv and 140 ppm/C at tt. The same bench with the first cut's
 start-up reads 230, 231 and 149 ppm/C.
 
+Power-down
+----------
+
+When pd rises on a running circuit the clamps pull vgp to vdd and vgn to vss, and the
+outputs pass through a short glitch before they turn off. The figures below come from
+``signoff sim design/startup.toml startup_pd_glitch --corner
+tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``, with the extracted start-up and the
+other leaves as schematics. pd rises at 10 us with a 1 ns edge, and the residual current is
+read 10 us later.
+
+.. list-table:: Outputs when pd rises (uA running and at peak, nA 10 us after)
+   :header-rows: 1
+
+   * - Corner
+     - Sink running
+     - Sink peak
+     - Source running
+     - Source peak
+     - Sink, source after 10 us
+   * - tt
+     - 9.91
+     - 24.1
+     - 9.91
+     - 11.4
+     - 3.7, 0.25
+   * - ss_cold
+     - 12.0
+     - 31.9
+     - 12.0
+     - 12.9
+     - 3.0, 0.18
+   * - ff_hot
+     - 7.96
+     - 16.7
+     - 7.95
+     - 9.40
+     - 13.1, 18.5
+   * - ff_lowv
+     - 7.91
+     - 16.5
+     - 7.91
+     - 8.87
+     - 13.1, 18.5
+   * - ff_hot_lowr
+     - 11.6
+     - 20.6
+     - 11.5
+     - 13.2
+     - 12.7, 18.4
+
 Layout
 ------
 

@@ -214,7 +214,7 @@ set upper_top 0
 dict for {name geometry} $devices {
     set upper_top [expr {max($upper_top, [dict get $geometry top])}]
 }
-rect nwell $pmos_left $upper_bottom $pmos_right [expr {$upper_top - 0.0}]
+rect nwell $pmos_left $upper_bottom $pmos_right $upper_top
 
 # supply rails
 set width [expr {max($nmos_right, $pmos_right) + 16.0}]
