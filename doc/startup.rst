@@ -22,12 +22,12 @@ det high would never be restarted. det is therefore pulled low by XMpull wheneve
 is dead. XMpull is switched by the node dead, the output of a small inverter on vgn that is
 fed from vgp rather than from vdd. Its PMOS, XMdeadp, sees vgp - vgn across gate and source.
 That is the full supply in the collapsed core, so dead follows vgp to vdd and XMpull turns
-on hard. At every running point vgp - vgn is at most 0.64 V (ff_hot), which leaves the hvt
+on hard. At every running point vgp - vgn is at most 0.65 V (ff_hot), which leaves the hvt
 XMdeadp in weak inversion against XMdeadn, so dead sits at vss and XMpull is off. The
 margin of the detector at the running point is then the ratio of the two copies alone, and
 the pull-down adds no idle current.
 
-A flat pull-down could not do both jobs. At ff_hot the copies carry 57 nA and 30 nA with
+A flat pull-down could not do both jobs. At ff_hot the copies carry 55 nA and 29 nA with
 det at mid-supply, so a 1.5 times margin leaves about 6 nA for a fixed sink, and 6 nA
 discharges the 0.2 pF on det too slowly to meet 50 us from the collapsed state.
 
@@ -75,18 +75,21 @@ NOR output low, so the injector and both outputs are off.
 Every device whose gate, drain or source sits on vgp or vgn has l of at least 1 um. The
 first cut's vgp clamp, a pfet_01v8 of 2/0.15, leaked 24 nA at ff, 125 C, about 1% of I2, and
 moved the trimmed drift. XMdeadp is an hvt device at l = 4 because it draws from vgp while
-the core runs. At ff_hot it draws 0.31 nA. In a trial at ff_hot with a pfet_01v8 of
-0.42/1 in its place, the draw was 11 nA.
+the core runs. At ff_hot it draws 0.40 nA. In a trial at ff_hot with a pfet_01v8 of
+0.42/1 in its place (startup_copies with --schematic), the draw was 13.7 nA.
 
 The M5 copies carry their bodies on copyx, the source of the lowest one, rather than each
 on its own source. They then share one p-well in one deep n-well pocket instead of three.
 The upper two see a small body bias, which lowers the NMOS copy current by about 5% and
-raises the copy ratio by the same amount (1.76 to 1.85 at ff_hot_lowr). Tying all three
+raises the copy ratio by the same amount (1.76 to 1.85 at ff_hot_lowr, with the core of
+the first cut). Tying all three
 bodies to vss would remove the pocket, but it cuts the NMOS copy by 40% and moves the trip
 point away from the core's own stack, so we kept the pocket.
 
 The schematic carries no estimated wire loads, since the block is drawn and LVS refuses
-ideal capacitors. Schematic figures below are without wire loads.
+ideal capacitors, so schematic figures are without wire loads. Unless a table says
+schematic, the figures below were simulated with the extracted core and start-up and the
+mirror and trim as schematics, on the core with R1 at 42 segments.
 
 Running point
 -------------
@@ -111,72 +114,72 @@ currents by their schematic names, so it fails on the extracted block and needs
      - vgp - vgn (V)
      - XMdeadp draw (nA)
    * - tt
-     - 72.1
-     - 31.2
+     - 68.9
+     - 29.7
      - 0.0001
-     - 2.31
-     - 0.053
+     - 2.32
+     - 0.066
      - 0.000
    * - ss_cold
-     - 89.9
-     - 28.9
+     - 85.5
+     - 27.5
      - 0.0000
      - 3.11
-     - -0.447
+     - -0.434
      - 0.000
    * - ff_hot
-     - 57.0
-     - 30.2
+     - 54.7
+     - 28.9
      - 0.016
      - 1.89
-     - 0.639
-     - 0.31
+     - 0.653
+     - 0.40
    * - ff_lowv
-     - 56.5
-     - 29.7
+     - 54.2
+     - 28.4
      - 0.015
      - 1.90
-     - 0.282
+     - 0.295
      - 0.000
    * - ff_hot_lowr
-     - 81.9
-     - 44.2
+     - 78.4
+     - 42.1
      - 0.016
-     - 1.85
-     - 0.519
-     - 0.023
+     - 1.86
+     - 0.535
+     - 0.033
    * - ss, 1.62 V, -40 C, high R
-     - 64.7
-     - 20.7
+     - 61.6
+     - 19.6
      - 0.0000
-     - 3.13
-     - -0.372
+     - 3.14
+     - -0.362
      - 0.000
    * - tt, low R
-     - 87.4
-     - 38.2
+     - 83.3
+     - 36.2
      - 0.0001
-     - 2.29
-     - -0.002
+     - 2.30
+     - 0.013
      - 0.000
    * - tt, high R
-     - 61.9
-     - 26.6
+     - 59.1
+     - 25.3
      - 0.0001
-     - 2.33
-     - 0.094
+     - 2.34
+     - 0.106
      - 0.000
    * - tt, 30 mismatch samples
-     - 69.6 to 74.6
-     - 30.1 to 32.1
+     - 66.6 to 72.4
+     - 28.2 to 30.2
      - 0.0001
-     - 2.23 to 2.40 (sigma 0.048)
-     - 0.050 to 0.060
+     - 2.23 to 2.46 (sigma 0.056)
+     - 0.062 to 0.073
      - 0.000
 
-The ratio is the PMOS copy over the NMOS copy and XMpull together. Its least value is 1.85
-at ff_hot_lowr, against the 1.5 that the release needs. The spread between corners (1.85 to
-3.13) comes from the narrow NMOS copy, whose current stays near 30 nA while I1 moves.
+The ratio is the PMOS copy over the NMOS copy and XMpull together. Its least value is 1.86
+at ff_hot_lowr, against the 1.5 that the release needs. The spread between corners (1.86 to
+3.14) comes from the narrow NMOS copy, whose current stays near 30 nA while I1 moves.
 
 Release
 -------
@@ -187,7 +190,7 @@ above 0.2 V), and I1 is read as the drop on R3 (vdd to xdut.xcore.ns3) against i
 the bench's separate operating point. When detb never rises in the record, the bench prints
 a line saying that the core ran before det rose, in place of a number.
 
-.. list-table:: I1 at release, % of the running I1 (schematic)
+.. list-table:: I1 at release, % of the running I1 (extracted core and start-up)
    :header-rows: 1
 
    * - Bench
@@ -197,26 +200,26 @@ a line saying that the core ran before det rose, in place of a number.
      - ff_lowv
      - ff_hot_lowr
    * - startup_collapse
-     - 302
+     - 311
      - 217
-     - 356
-     - 272
-     - 290
+     - 370
+     - 277
+     - 307
    * - startup_pd
-     - 303
-     - 217
-     - 351
-     - 270
-     - 284
+     - 310
+     - 219
+     - 365
+     - 276
+     - 305
    * - startup_ramp1us
-     - 293
-     - 215
-     - 321
+     - 285
+     - 224
+     - 324
      - 260
-     - 269
+     - 261
    * - startup_ramp100us
-     - 2.7
-     - -3.1
+     - 4.8
+     - 6.9
      - never rose
      - never rose
      - never rose
@@ -225,15 +228,16 @@ The run is ``signoff sim signoff/tilref.toml startup_collapse startup_pd startup
 startup_ramp100us --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``.
 
 At full supply the injector pulls vgp well below its running value, and I1 overshoots to two
-to three and a half times its running value before the PMOS copy wins. The core then
-relaxes to its running point, and the outputs settle within 7 to 16 us.
+to almost four times its running value before the PMOS copy wins. The core then relaxes
+to its running point, and the outputs settle within 7 to 18 us.
 
 On a slow ramp the injector fires below 1 V, where the core cannot yet reach its running
 point, and it lets go at a few percent of the running I1. Note that the reading there is
 not the conduction current of M3 alone. When the injector lets go, vgp steps up, and the
 gate capacitance of M3 (a 400/10 device) drives ns3 up with it, so for a few microseconds the
 drop on R3 is small or even negative. At ss_cold on the 100 us ramp, for example, the drop
-on R3 reads 68% of its running value 1 us before the fall and -3% at the fall. The core
+on R3 reads 82% of its running value 1 us before the fall, 22% at the fall and -11% within
+the next 5 us. The core
 still carries current after the release and regenerates as the supply rises, so the outputs
 are settled before the ramp ends (settling 0 us after the event at every corner).
 
@@ -256,34 +260,35 @@ release_wave.txt.
      - Settling after the ramp (sink, source)
    * - ff_hot, 100 us
      - never fired
-     - 44%
-     - 1.21 V
+     - 46%
+     - 1.20 V
      - 0, 0 us
    * - ff_hot, 1 ms
      - never fired
-     - 44%
-     - 1.21 V
+     - 46%
+     - 1.20 V
      - 0, 0 us
    * - ss, 1.62 V, 125 C, 100 us
-     - fired at 0.44 V, released at 0.76 V (6.6% of I1)
-     - 24%
-     - 1.34 V
+     - fired at 0.50 V, released at 0.78 V (7.3% of I1)
+     - 35%
+     - 1.32 V
      - 0, 0 us
    * - ss, 1.62 V, 125 C, 1 ms
      - never fired
-     - 24%
-     - 1.33 V
+     - 26%
+     - 1.32 V
      - 0, 0 us
 
 Where the injector never fired, the core ran before det rose. At 125 C the leakage of the
-wide lvt M3 holds vgn within about 10 mV of the supply from the first 100 mV of the ramp,
-where I1 already reads 0.07 to 0.8% of its running value. dead therefore stays at vss, det
-follows the supply through the PMOS copy, and detb stays at or below 0.03 V throughout. The
-core's current then grows with the supply by its own loop gain. On the 100 us ramp at ss,
-125 C the core is slower to leave zero, det stays low until the supply reaches 0.44 V, and
-the injector fires. The first cut showed the same leakage start, but there it was the only
-thing that started the core. Now a core that sits at zero current has vgn at vss, which
-drives dead high and fires the injector.
+wide lvt M3 lifts vgn with the supply from the start of the ramp, and I1 already reads 0.15
+to 1.8% of its running value at 0.1 V. dead therefore stays at vss, det follows the supply
+through the PMOS copy, and detb stays at or below 0.08 V throughout. The core's current then
+grows with the supply by its own loop gain. A copy of the same decks that also records vgn
+showed vgn within 13 mV of the supply up to 0.5 V in all three cases. On the 100 us ramp at
+ss, 125 C the core is slower to leave zero, detb rises at 0.50 V and the injector fires.
+The first cut showed the same leakage start, but there it was the only thing that started
+the core. Now a core that sits at zero current has vgn at vss, which drives dead high and
+fires the injector.
 
 Collapsed core
 --------------
@@ -292,52 +297,53 @@ startup_collapse starts from the collapsed state on a steady supply: vgn at vss,
 at vdd, pd low. The transient's initial point holds those nets with .ic, and they are
 released at t = 0. The final values come from the bench's separate operating point.
 
-.. list-table:: Settling from the collapsed core, us (schematic)
+.. list-table:: Settling from the collapsed core, us (extracted core and start-up)
    :header-rows: 1
 
    * - Corner
      - Sink
      - Source
    * - tt
-     - 12.1
-     - 11.1
-   * - tt, 30 mismatch samples
-     - 11.9 to 12.3
-     - 10.9 to 11.3
-   * - ss_cold
-     - 10.8
-     - 9.9
-   * - ff_hot
-     - 9.0
-     - 7.7
-   * - ff_lowv
-     - 9.4
-     - 8.2
-   * - ff_hot_lowr
-     - 7.3
-     - 6.4
-   * - ss, 1.62 V, -40 C, high R
-     - 13.1
-     - 12.0
-   * - ss, 1.62 V, 125 C
+     - 13.3
      - 12.3
-     - 11.7
+   * - tt, 30 mismatch samples
+     - 13.2 to 13.6
+     - 12.1 to 12.5
+   * - ss_cold
+     - 11.2
+     - 10.3
+   * - ff_hot
+     - 9.5
+     - 8.1
+   * - ff_lowv
+     - 10.0
+     - 8.7
+   * - ff_hot_lowr
+     - 7.7
+     - 6.7
+   * - ss, 1.62 V, -40 C, high R
+     - 13.5
+     - 12.4
+   * - ss, 1.62 V, 125 C
+     - 13.6
+     - 12.9
    * - ff, 1.98 V, -40 C, low R
-     - 9.2
-     - 8.3
+     - 9.8
+     - 9.0
    * - tt, low R
-     - 10.8
-     - 9.9
+     - 12.0
+     - 11.1
    * - tt, high R
-     - 13.1
-     - 11.9
+     - 14.5
+     - 13.3
 
 The five corners come from the run quoted under Release, the samples from ``signoff sim
 signoff/tilref.toml startup_collapse --corner tt --samples 30 -j 2`` and the crossings from
 ``signoff sim design/startup.toml startup_collapse --corner
 ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr --samples 0 -j 2``. The first cut's start-up,
-run on the same bench, left both outputs dead at the end of the 100 us record at tt and at
-ss_cold, and settled in 19 us at ff_hot from leakage alone.
+run on the same bench with the core of the first cut (schematic), left both outputs dead at
+the end of the 100 us record at tt and at ss_cold, and settled in 19 us at ff_hot from
+leakage alone.
 
 Idle draw and leakage into the core
 -----------------------------------
@@ -345,7 +351,7 @@ Idle draw and leakage into the core
 While the core runs, the start-up draws the NMOS copy current and little else, since
 XMpull and the injector are off.
 
-.. list-table:: Start-up idle draw, uA (startup_idle, schematic)
+.. list-table:: Start-up idle draw, uA (startup_idle, extracted core and start-up)
    :header-rows: 1
 
    * - tt
@@ -353,21 +359,22 @@ XMpull and the injector are off.
      - ff_hot
      - ff_lowv
      - ff_hot_lowr
-   * - 0.032
-     - 0.030
-     - 0.031
-     - 0.030
-     - 0.045
+   * - 0.030
+     - 0.028
+     - 0.029
+     - 0.029
+     - 0.043
 
-At the crossings the draw is 0.041 uA at ff, 1.98 V, -40 C with low resistors, 0.028 uA at
-ss, 1.62 V, 125 C, 0.021 uA at ss, -40 C with high resistors, and 0.039 and 0.027 uA at tt
+At the crossings the draw is 0.039 uA at ff, 1.98 V, -40 C with low resistors, 0.026 uA at
+ss, 1.62 V, 125 C, 0.020 uA at ss, -40 C with high resistors, and 0.037 and 0.026 uA at tt
 with low and high resistors (``signoff sim design/startup.toml startup_idle --corner
 ff_cold_lowr,ss_hot,ss_highr,tt_lowr,tt_highr --samples 0 -j 2``).
 
-With the longer clamps the trimmed sink drift (drift bench, schematic, ``signoff sim
-signoff/tilref.toml drift --corner ff_hot,ff_lowv,tt --samples 0 -j 2``) reads 195 ppm/C at
-ff_hot, 197 ppm/C at ff_lowv and 140 ppm/C at tt. The same bench with the first cut's
-start-up reads 230, 231 and 149 ppm/C.
+With the longer clamps the trimmed sink drift on the schematic (``signoff sim
+signoff/tilref.toml drift --corner ff_hot,ff_lowv,tt --samples 0 --schematic -j 2``) reads
+167 ppm/C at ff_hot, 166 ppm/C at ff_lowv and 132 ppm/C at tt. The same run with the first
+cut's start-up in place reads 203, 201 and 141 ppm/C. With the extracted core and start-up
+the drift bench reads 172, 171 and 137 ppm/C.
 
 Power-down
 ----------
@@ -375,8 +382,7 @@ Power-down
 When pd rises on a running circuit the clamps pull vgp to vdd and vgn to vss, and the
 outputs pass through a short glitch before they turn off. The figures below come from
 ``signoff sim design/startup.toml startup_pd_glitch --corner
-tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``, with the extracted start-up and the
-other leaves as schematics. pd rises at 10 us with a 1 ns edge, and the residual current is
+tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``. pd rises at 10 us with a 1 ns edge, and the residual current is
 read 10 us later.
 
 .. list-table:: Outputs when pd rises (uA running and at peak, nA 10 us after)
@@ -389,34 +395,34 @@ read 10 us later.
      - Source peak
      - Sink, source after 10 us
    * - tt
-     - 9.91
-     - 24.1
-     - 9.91
-     - 11.4
-     - 3.7, 0.25
-   * - ss_cold
-     - 12.0
-     - 31.9
-     - 12.0
-     - 12.9
-     - 3.0, 0.18
-   * - ff_hot
-     - 7.96
-     - 16.7
-     - 7.95
+     - 9.41
+     - 23.7
      - 9.40
+     - 10.9
+     - 3.8, 0.25
+   * - ss_cold
+     - 11.4
+     - 31.5
+     - 11.4
+     - 12.2
+     - 3.1, 0.19
+   * - ff_hot
+     - 7.64
+     - 16.3
+     - 7.63
+     - 9.05
      - 13.1, 18.5
    * - ff_lowv
-     - 7.91
-     - 16.5
-     - 7.91
-     - 8.87
+     - 7.59
+     - 16.2
+     - 7.58
+     - 8.53
      - 13.1, 18.5
    * - ff_hot_lowr
-     - 11.6
-     - 20.6
-     - 11.5
-     - 13.2
+     - 11.0
+     - 20.1
+     - 11.0
+     - 12.6
      - 12.7, 18.4
 
 Layout
@@ -442,15 +448,15 @@ and initialise det and detb on the extracted block.
 ``signoff run signoff/tilref_startup.toml -j 2`` passes: DRC is clean in KLayout's deck and
 in Magic's full rules, LVS matches, and the extraction (capacitance only) gives an area of
 2846.5 um^2. Its own row, the collapse settling of the sink with the extracted start-up and
-the other leaves as schematics, reads 11.6 us at tt, 10.4 us at ss_cold and 9.0 us at
+the other leaves as schematics, reads 13.4 us at tt, 12.1 us at ss_cold and 9.4 us at
 ff_hot (at most 50 us).
 
-With the layout key in the main configuration, the start-up rows on the extracted block
-read as below (``signoff sim signoff/tilref.toml startup_collapse startup_pd
-startup_ramp1us startup_ramp100us startup_idle --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr
---samples 0 -j 2``, the other leaves as schematics).
+With the layout keys of both drawn blocks in the main configuration, the start-up rows read
+as below (``signoff sim signoff/tilref.toml startup_collapse startup_pd startup_ramp1us
+startup_ramp100us startup_idle --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0
+-j 2``, extracted core and start-up, mirror and trim as schematics).
 
-.. list-table:: Start-up rows on the extracted block (sink and source settling in us, idle in uA)
+.. list-table:: Start-up rows, extracted (sink and source settling in us, idle in uA)
    :header-rows: 1
 
    * - Bench
@@ -460,23 +466,23 @@ startup_ramp1us startup_ramp100us startup_idle --corner tt,ss_cold,ff_hot,ff_low
      - ff_lowv
      - ff_hot_lowr
    * - startup_collapse
-     - 11.6, 10.5
-     - 10.4, 9.6
-     - 9.0, 7.7
-     - 9.4, 8.2
-     - 7.2, 6.3
+     - 13.3, 12.3
+     - 11.2, 10.3
+     - 9.5, 8.1
+     - 10.0, 8.7
+     - 7.7, 6.7
    * - startup_pd
-     - 14.5, 13.5
-     - 14.4, 13.6
-     - 12.6, 12.1
-     - 13.1, 14.2
-     - 10.9, 10.1
+     - 16.5, 15.4
+     - 16.8, 15.9
+     - 14.3, 13.2
+     - 16.3, 15.1
+     - 11.9, 11.0
    * - startup_ramp1us
-     - 15.4, 14.4
-     - 15.1, 14.3
-     - 12.5, 13.5
-     - 14.4, 15.4
-     - 11.8, 11.1
+     - 17.6, 16.5
+     - 17.7, 16.8
+     - 15.4, 14.3
+     - 17.3, 16.2
+     - 12.8, 11.9
    * - startup_ramp100us
      - 0, 0
      - 0, 0
@@ -484,11 +490,11 @@ startup_ramp1us startup_ramp100us startup_idle --corner tt,ss_cold,ff_hot,ff_low
      - 0, 0
      - 0, 0
    * - startup_idle
-     - 0.032
      - 0.030
-     - 0.031
-     - 0.030
-     - 0.045
+     - 0.028
+     - 0.029
+     - 0.029
+     - 0.043
 
-Over the 30 mismatch samples at tt the collapse settling on the extracted block reads 11.4
-to 11.8 us (sink) and 10.4 to 10.8 us (source).
+Over the 30 mismatch samples at tt the collapse settling reads 13.2 to 13.6 us (sink) and
+12.1 to 12.5 us (source).

@@ -9,10 +9,10 @@ XMpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * The detector compares copies of both branches rather than one current with a
 * fixed sink. I2/I1 falls from 1.2 when running to 0.5 at low current, so the
 * trip tracks the core at every corner, and the idle draw is the NMOS copy alone.
-* M4 over 43 at the same L: 72 nA at tt
+* M4 over 43 at the same L: 69 nA at tt
 XMcopyp det vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.7 l=10 ad=1.363 as=1.363 pd=9.98 ps=9.98
 * M5 and M1 stack over 53, each as three 0.45/16 in series because the lvt
-* models stop at L = 20: 31 nA at tt
+* models stop at L = 20: 30 nA at tt
 * The three M5 copies share one body on copyx, so they need one deep n-well
 * pocket rather than three. That costs 5% of NMOS copy current.
 XMcopy5a det vgn c5a copyx sky130_fd_pr__nfet_01v8_lvt w=0.45 l=16 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -29,12 +29,12 @@ XMreset det pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * dead-core pull-down
 * With both copies off det would keep its charge, so det is pulled low while
 * vgn sits near vss. dead is an inverter on vgn fed from vgp: its PMOS sees
-* vgp - vgn, the full supply in the collapsed core and at most 0.64 V when
+* vgp - vgn, the full supply in the collapsed core and at most 0.65 V when
 * running (ff_hot), so the pull-down is off at every running point.
-* hvt at l=4 so its draw from vgp stays at 0.3 nA at ff_hot
+* hvt at l=4 so its draw from vgp stays at 0.4 nA at ff_hot
 XMdeadp dead vgn vgp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdeadn dead vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* l=1 keeps its leakage at 125 C to 24 pA against the copies' 30 nA
+* l=1 keeps its leakage at 125 C to 16 pA against the copies' 30 nA
 XMpull det dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * injector
