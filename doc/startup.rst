@@ -80,11 +80,10 @@ the core runs. At ff_hot it draws 0.40 nA. In a trial at ff_hot with a pfet_01v8
 
 The M5 copies carry their bodies on copyx, the source of the lowest one, rather than each
 on its own source. They then share one p-well in one deep n-well pocket instead of three.
-The upper two see a small body bias, which lowers the NMOS copy current by about 5% and
-raises the copy ratio by the same amount (1.76 to 1.85 at ff_hot_lowr, with the core of
-the first cut). Tying all three
-bodies to vss would remove the pocket, but it cuts the NMOS copy by 40% and moves the trip
-point away from the core's own stack, so we kept the pocket.
+The upper two see a small body bias, which lowers the NMOS copy current. In trial runs of
+the copies bench with the first cut's core, the shared body raised the ratio at ff_hot_lowr
+from 1.76 to 1.85, and bodies on vss, which would remove the pocket, cut the NMOS copy by
+about 40% and moved the trip point away from the core's own stack. We kept the pocket.
 
 The schematic carries no estimated wire loads, since the block is drawn and LVS refuses
 ideal capacitors, so schematic figures are without wire loads. Unless a table says
@@ -237,9 +236,9 @@ not the conduction current of M3 alone. When the injector lets go, vgp steps up,
 gate capacitance of M3 (a 400/10 device) drives ns3 up with it, so for a few microseconds the
 drop on R3 is small or even negative. At ss_cold on the 100 us ramp, for example, the drop
 on R3 reads 82% of its running value 1 us before the fall, 22% at the fall and -11% within
-the next 5 us. The core
-still carries current after the release and regenerates as the supply rises, so the outputs
-are settled before the ramp ends (settling 0 us after the event at every corner).
+the next 5 us. The core still carries current after the release and regenerates as the
+supply rises, so the outputs are settled before the ramp ends (settling 0 us after the
+event at every corner).
 
 Slow supply ramps at 125 C
 --------------------------
@@ -247,10 +246,10 @@ Slow supply ramps at 125 C
 The 100 us and 1 ms ramps were run at ff, 1.98 V, 125 C with high resistors (ff_hot) and at
 ss, 1.62 V, 125 C with typical resistors, outside CI:
 ``signoff sim design/startup.toml startup_ramp1ms startup_ramp100us --corner ff_hot,ss_hot
---samples 0 -j 2`` (schematic). The supply points below were read from each run's
-release_wave.txt.
+--samples 0 -j 2`` (extracted core and start-up). The supply points below were read from
+each run's release_wave.txt.
 
-.. list-table:: Slow ramps at 125 C (schematic)
+.. list-table:: Slow ramps at 125 C (extracted core and start-up)
    :header-rows: 1
 
    * - Corner and ramp
@@ -337,6 +336,17 @@ released at t = 0. The final values come from the bench's separate operating poi
      - 14.5
      - 13.3
 
+An output that has not settled by the end of its record reads as the record length after
+the event (100 us here), and the bench prints a line saying how far the output still is
+from its operating point. A core that never restarts therefore fails the 50 us rows
+rather than voiding the run.
+
+The planted start-up fault (tests/faults/fault_startup.patch) puts the gate of XMdeadn on
+vgp, in the schematic and in the layout script. dead is then held low in the collapsed
+core, and ``signoff run signoff/tilref.toml --only faults -j 2`` reports it caught by
+startup_collapse_sink with 100 us at ss_cold on the extracted layout. At ff_hot the core
+restarts from leakage, as the architecture expects.
+
 The five corners come from the run quoted under Release, the samples from ``signoff sim
 signoff/tilref.toml startup_collapse --corner tt --samples 30 -j 2`` and the crossings from
 ``signoff sim design/startup.toml startup_collapse --corner
@@ -382,8 +392,8 @@ Power-down
 When pd rises on a running circuit the clamps pull vgp to vdd and vgn to vss, and the
 outputs pass through a short glitch before they turn off. The figures below come from
 ``signoff sim design/startup.toml startup_pd_glitch --corner
-tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``. pd rises at 10 us with a 1 ns edge, and the residual current is
-read 10 us later.
+tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``. pd rises at 10 us with a 1 ns
+edge, and the residual current is read 10 us later.
 
 .. list-table:: Outputs when pd rises (uA running and at peak, nA 10 us after)
    :header-rows: 1
