@@ -1,0 +1,269 @@
+Corners and crossings
+=====================
+
+The sign-off runs every row at five corners: the three locked ones (tt, ss_cold, ff_hot)
+and two of our own, ff_lowv (ff, 1.62 V, 125 C, high resistors) and ff_hot_lowr (ff,
+1.98 V, 125 C, low resistors), where the drift and the start-up idle draw are worst. The
+ranges of the specification allow more combinations than that, so each block's shortest
+bench was also run once outside CI at the crossings below. The corners are defined in
+design/crossings.toml, and ``make crossings`` runs them.
+
+Crossings
+---------
+
+Every figure below comes from one run of ``make crossings`` on commit d89a745 (``signoff sim
+design/crossings.toml function trim drift compliance startup_ramp1us startup_collapse
+startup_idle --samples 0``), with the extracted core and start-up and the schematic mirror
+and trim. Every row of the specification and of our own was met at every crossing. The core
+is represented by the function bench (its current and VDS2), the trim by the trim bench, the
+mirror by the compliance bench, and the start-up by the 1 us ramp, the collapse and the
+idle draw. The drift bench runs the whole circuit, and ss_hot is the slow ramp case of the
+start-up at 125 C. Trim and drift read at 27 C and 1.8 V, so ff_cold_lowr repeats
+ff_hot_lowr there.
+
+.. list-table:: Crossings (``make crossings``, extracted core and start-up)
+   :header-rows: 1
+
+   * - Corner
+     - Function sink (uA)
+     - VDS2 (V)
+     - Trimmed source (%)
+     - Drift sink (ppm/C)
+     - Compliance (%)
+     - 1 us ramp, sink (us)
+     - Collapse, sink (us)
+     - Idle (uA)
+   * - ss_cold (ss, 1.62 V, -40 C, low R)
+     - 11.36
+     - 0.231
+     - -0.70
+     - 188
+     - 0.100
+     - 25.3
+     - 17.0
+     - 0.028
+   * - ff_lowv (ff, 1.62 V, 125 C, high R)
+     - 7.59
+     - 0.791
+     - +0.02
+     - 172
+     - 0.075
+     - 28.1
+     - 12.0
+     - 0.029
+   * - ff_hot_lowr (ff, 1.98 V, 125 C, low R)
+     - 11.04
+     - 1.062
+     - +0.69
+     - 168
+     - 0.065
+     - 20.9
+     - 9.6
+     - 0.043
+   * - ss_highr (ss, 1.62 V, -40 C, high R)
+     - 8.12
+     - 0.282
+     - -0.28
+     - 168
+     - 0.121
+     - 31.9
+     - 20.7
+     - 0.020
+   * - ss_hot (ss, 1.62 V, 125 C)
+     - 9.43
+     - 0.550
+     - +0.52
+     - 130
+     - 0.060
+     - 26.8
+     - 21.5
+     - 0.026
+   * - ff_cold_lowr (ff, 1.98 V, -40 C, low R)
+     - 10.88
+     - 0.785
+     - +0.69
+     - 168
+     - 0.124
+     - 23.3
+     - 16.9
+     - 0.039
+   * - tt_lowr (tt, 1.8 V, 27 C, low R)
+     - 11.44
+     - 0.616
+     - +0.03
+     - 179
+     - 0.081
+     - 23.5
+     - 19.1
+     - 0.037
+   * - tt_highr (tt, 1.8 V, 27 C, high R)
+     - 8.04
+     - 0.684
+     - +0.48
+     - 178
+     - 0.097
+     - 29.4
+     - 23.5
+     - 0.026
+
+The least margin is in the drift at ss_cold (188 ppm/C against 250) and in the function
+current at ff_lowv (7.59 uA against the untrimmed window's 7 uA). The core's branch 2 is
+thinnest at ss_cold, where VDS2 is 0.231 V.
+
+Drift split
+-----------
+
+The trimmed drift is split by block with ``make drift-split`` (python3 -m design.drift_split),
+which wires the four leaves as tilref does with 0 V meters on the core supply, itot and tsum,
+trims at 27 C and 1.8 V as the trim bench does, and sweeps -40 to 125 C at the corner's
+supply. It repeats the core's sweep without the start-up, held at its running point by a
+nodeset. Each ratio's box drift is the share of one stage, and the replica error is
+It'/It - 1. The run below is on commit d89a745, all leaves schematic (the core and start-up
+without wire loads). Box drifts of a product do not add exactly, so the shares are a guide,
+not a sum.
+
+.. list-table:: Drift split in ppm/C (``make drift-split``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_lowv
+     - ff_hot_lowr
+     - ss_highr
+     - tt_lowr
+     - tt_highr
+   * - trim code e
+     - 36
+     - 21
+     - 52
+     - 52
+     - 24
+     - 46
+     - 23
+     - 49
+   * - core alone
+     - 133.2
+     - 200.5
+     - 175.5
+     - 170.7
+     - 178.6
+     - 152.5
+     - 190.6
+     - 167.3
+   * - core with start-up
+     - 133.2
+     - 200.6
+     - 174.4
+     - 171.7
+     - 178.6
+     - 152.5
+     - 190.6
+     - 167.3
+   * - replica It'
+     - 136.3
+     - 186.2
+     - 175.4
+     - 176.6
+     - 171.2
+     - 167.9
+     - 179.4
+     - 178.0
+   * - trim output
+     - 135.0
+     - 188.2
+     - 176.4
+     - 176.8
+     - 169.5
+     - 165.5
+     - 179.3
+     - 177.3
+   * - sink
+     - 132.0
+     - 189.0
+     - 167.1
+     - 166.4
+     - 169.8
+     - 162.2
+     - 179.8
+     - 172.4
+   * - source
+     - 132.3
+     - 188.3
+     - 166.8
+     - 167.1
+     - 170.4
+     - 163.2
+     - 179.8
+     - 172.8
+   * - It'/It
+     - 19.0
+     - 23.6
+     - 11.7
+     - 17.2
+     - 9.4
+     - 28.4
+     - 17.2
+     - 20.5
+   * - trim/It'
+     - 1.4
+     - 5.1
+     - 2.5
+     - 1.1
+     - 2.0
+     - 4.0
+     - 2.1
+     - 0.7
+   * - sink/trim
+     - 3.9
+     - 1.7
+     - 10.6
+     - 13.0
+     - 5.6
+     - 4.9
+     - 2.1
+     - 6.3
+   * - source/trim
+     - 3.5
+     - 0.6
+     - 11.4
+     - 11.8
+     - 6.3
+     - 3.1
+     - 2.0
+     - 5.7
+   * - replica error at 27 C (%)
+     - 0.166
+     - 0.554
+     - -0.161
+     - 0.193
+     - -0.056
+     - 0.464
+     - 0.211
+     - 0.130
+   * - replica error span (%)
+     - 0.315
+     - 0.392
+     - 0.192
+     - 0.285
+     - 0.156
+     - 0.470
+     - 0.284
+     - 0.338
+
+Three parts made the first cut's excess at the fast corners, and each was removed. The
+start-up's vgp clamp leaked 24 nA at ff, 125 C. With every start-up device on vgp or vgn at
+l of 1 um or more, the core's drift with and without the start-up now agrees within 1 ppm/C.
+The replica's M3r has its drain at itot while its core twin M3 sits at vgn, so I1' moves
+against I1 as vgp - vgn opens with temperature (0.24 to 0.64 V at ff_hot). The itot cascode
+is five times wider than its bias diode's density, which holds itot about 60 mV below vgp
+and splits the error between M4r and M3r. The replica's share fell from 25 to 44 ppm/C (the
+same script on the first cut's circuit) to 9 to 28 ppm/C. Last, R1 went from 40 to 42 segments, which moves the core's slope down by
+about 20 ppm/C and balances ss_cold (low resistors) against the high-resistor corners.
+
+The core alone then sets the drift, between 133 ppm/C at tt and 200 ppm/C at ss_cold. Its
+curvature is a floor of the technique on this kit (see the core design notes), and the
+remaining spread between corners is the resistor-corner tilt, which the trim cannot remove
+because it only scales. The replica's systematic error at 27 C, from -0.16% (ff_hot) to
++0.55% (ss_cold), is trimmed out with the rest of the scale and costs no drift of its own.
