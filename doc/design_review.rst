@@ -52,9 +52,9 @@ the row names.
      - M4 and M4r are 200/10 (2000 um2 each), above the 1000 um2 the plan asks for.
      - replica_match, our own row on the startup_idle bench: the spread of It'/It over
        the 30 samples at tt must stay within 0.5% (one sigma). drift_sink and
-       drift_source run on the same samples. The corner and mismatch work that follows
-       still has to weigh the systematic part, which reads +0.56% at ss_cold and -0.84%
-       at ff_hot (schematic).
+       drift_source run on the same samples. The systematic part and its drift are split
+       out by ``make drift-split`` in doc/corners.rst (+0.55% at ss_cold and -0.16% at
+       ff_hot at 27 C, schematic).
    * - R5
      - The sink compliance budget taken at the wrong corner.
      - medium
@@ -84,11 +84,11 @@ the row names.
    * - L3
      - The start-up pull-down peaks at ff, 1.98 V, -40 C, which no locked corner visits.
      - medium
-     - The detector has no fixed pull-down. It compares a PMOS copy of I2 with an NMOS
-       copy of I1, and its idle draw is the NMOS copy, about 30 to 45 nA. A schematic run
-       at ff, 1.98 V, -40 C read 0.031 uA.
-     - startup_idle at the three corners, and startup_idle_crossing, our own row at
-       ff_hot with the temperature at -40 C, both in CI.
+     - The detector compares a PMOS copy of I2 with an NMOS copy of I1, and its idle
+       draw is the NMOS copy, about 20 to 45 nA. Its only pull-down is switched off while
+       the core runs (C1). ``make crossings`` read 0.039 uA at ff, 1.98 V, -40 C, low
+       resistors (doc/corners.rst).
+     - startup_idle at every corner in CI, and the crossing record in doc/corners.rst.
    * - L4
      - The trim script clips a reading of a part that did not start, or one that no
        code can bring to 10 uA.
@@ -111,7 +111,9 @@ the row names.
      - medium
      - Once the core and start-up are drawn, CI extracts them and uses those netlists
        for every transistor row.
-     - Not built yet. The layout rows stand in signoff/pending.
+     - Every transistor row in signoff/tilref.toml simulates the extracted core and
+       start-up (their layout keys), and each drawn block has its own configuration
+       with DRC, LVS and one row of its own.
    * - S3
      - A start-up row passes when the output settles at a wrong current, or never
        starts, because the final value came from the end of the same transient.
@@ -140,10 +142,11 @@ the row names.
        mismatch of the two output paths. Over 300 samples at tt the first cut had
        sigma = 0.62% and one sample at +2.10%.
      - high
-     - The PMOS copies of the output mirrors grow so that the spread of source against
-       sink is at most 0.3%.
+     - MP0, MP1 and MPO are series pairs of 112/14 (12 times the first cut's area at the
+       same W/L, since the lvt models stop at L = 20 um), and MN1 and MNO went to l = 20.
      - source_sink_match, a sigma row of our own over the 30 samples at tt, and the
-       300-sample record ``make trim300`` in doc/trim_mismatch.rst.
+       300-sample record ``make trim300`` in doc/trim_mismatch.rst (0.196%, least
+       source error -1.06%).
    * - C3
      - Drift margin fast and hot. At ff, 1.62 V, high resistors the first cut drifted
        231 ppm/C without mismatch and 257 ppm/C at one of 30 samples, and the mirrors,
