@@ -126,7 +126,8 @@ PMOS master at ff_hot
 ---------------------
 
 With MP0 at W/L 64, VSG of MP0 fell to 0.19 V at ff_hot and its cascode went into triode
-(VSD of 6 mV). MP0 is now 32/8, which gives 0.46 V at ff_hot.
+(VSD of 6 mV). MP0 went to 32/8, which gave 0.46 V at ff_hot. It is now a series pair of 112/14
+(W/L 4, see the note on the source in the tail), with VSG 0.535 V at ff_hot and code 63.
 
 Short lvt cascodes
 ------------------
@@ -155,3 +156,112 @@ this ngspice the dc value also seeds the transient's initial point, so the suppl
 from a running circuit that collapsed at the first step rather than from a discharged one.
 Each deck now sets the dc value back to zero (and pd high in startup_pd) with alter before the
 transient.
+
+Second-order roots that were artefacts
+--------------------------------------
+
+The design code found roots of the second-order condition at m = 0.96 and 1.42, yet the
+simulated core kept a curvature near -3 ppm/C^2. The thesis's condition leaves out the
+second-order coefficients of VTn and R1, which on this kit are -4.0 and -9.3 ppm/C^2 against
+about +8 for the terms it keeps. With them in, the residual has no root, and the code now
+reports the least residual and the curvature k_ItIt it leaves.
+
+A resistor width with no generator
+----------------------------------
+
+R1, R3 and R3r were w = 1 res_high_po, which Magic cannot draw. They are now chains of
+res_high_po_1p41 segments of l = 25. The kit's model gives each segment a head of 221 Ohm
+with no temperature coefficient, so the schematic carries exactly the drawn segments, and
+the core was re-tuned (R1 40 segments, R3 and R3r 4 each, later R1 42).
+
+Latch-up rule on wide PMOS fingers
+----------------------------------
+
+The first core layout used PMOS fingers of 50 um, and Magic's full rules failed LU.3, a
+p-diffusion more than 15 um from a well tap, because the generator puts its taps in the ring
+only. The fingers are now 25 um, the PMOS fold into two identical rows, and M3 and M3r sit in
+four well islands each rather than two.
+
+Fingers in other model bins
+---------------------------
+
+The extracted core ran 0.6% lower in It and about 6 ppm/C lower in slope than the schematic.
+Capacitance was not the cause: a copy of the schematic with M2, M3 and M4 split into the
+drawn fingers matched the extracted figures within 1 ppm/C, because the fingers fall into
+other model bins than one wide device. The extracted figures are the sign-off.
+
+Replica drain off its twin's
+----------------------------
+
+The drift split showed It'/It drifting 25 to 44 ppm/C. The replica's M3r has its drain at
+itot, held near vgp by the mirror's input cascode, while M3 in the core sits at vgn, and
+vgp - vgn opens from 0.24 to 0.64 V over temperature at ff_hot, so I1' fell 1.1% against I1.
+The itot cascode is now five times wider than its bias diode's density, so itot sits about
+60 mV below vgp, growing with temperature, and the share is 9 to 28 ppm/C.
+
+Start-up clamp leakage
+----------------------
+
+The vgp clamp, a pfet_01v8 of 2/0.15, leaked 24 nA at ff, 125 C and added 34 ppm/C to the
+trimmed drift at ff_hot. Every start-up device on vgp or vgn now has l of 1 um or more.
+
+Collapsed core with det high
+----------------------------
+
+Started from vgn at vss, vgp and det at vdd on a steady supply, the first cut's start-up left
+both outputs dead at the end of a 100 us record at tt and ss_cold, and at ff_hot the core came
+back from leakage alone after 19 us. With both copies off, det had no defined level. A
+pull-down switched by an inverter on vgn, fed from vgp, now holds det low while the core is
+dead.
+
+Pull-down stage fed from vgp
+----------------------------
+
+The first version of that inverter used a regular pfet_01v8 of 0.42/1 as its pull-up, which
+drew 11 to 14 nA from vgp at ff_hot while the core ran. It is now an hvt device at l = 4,
+which draws 0.4 nA there.
+
+A dead output voided the run
+----------------------------
+
+When an output never settled, the settling script exited with an error, signoff counted the
+run as having no value, and a planted fault that kills the start-up was not counted as
+caught, since an error is no catch. A record that ends outside the band now reads as the
+record length, which fails the 50 us row, and a note line says why.
+
+A netlist fault behind a layout key
+-----------------------------------
+
+Once the start-up had its layout key, the rows simulated the extracted block, so a fault
+patched into its netlist alone changed nothing. The start-up fault patches the layout script
+too, and its build rebuilds the GDS.
+
+A fault that leakage repaired
+-----------------------------
+
+The first start-up fault candidate put XMdeadp's gate on vgp. dead then floated at leakage
+level, and the collapse bench still restarted in 12 us at tt, so the fault was not caught. The
+fault now puts XMdeadn's gate on vgp, which fails at ss_cold.
+
+Release read through R3
+-----------------------
+
+The start-up benches read the I1 at which detb falls from the drop on R3. On slow ramps that
+drop also carries the displacement current of M3's gate as vgp moves, so at ss_cold on the
+100 us ramp it reads 82% of the running I1 1 us before the fall, 22% at the fall and -11% soon
+after. The figure is kept and the caveat is in the start-up notes.
+
+Source against sink in the tail
+-------------------------------
+
+The first cut's lvt PMOS copies (256 and 512 um^2) gave 0.65% predicted spread of source
+against sink, and the weak-inversion NMOS sink pair another 0.13%. Four times the area would
+have left 0.35%, and the lvt models stop at L = 20.2 um. MP0, MP1 and MPO are now series pairs
+of 112/14, and MN1 and MNO have l = 20, for 0.165% over the 30 samples and 0.196% over 300. The
+larger gate capacitance on tsum costs about 10 us of output settling, which stays under 30 us.
+
+Rows of one bench need the same condition
+-----------------------------------------
+
+The source_sink_match row first had no ``at`` while the trim rows read at 27 C and 1.8 V, so
+signoff ran the trim bench a second time for it. It now carries the same ``at``.
