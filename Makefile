@@ -71,8 +71,8 @@ signoff: layout
 		echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# unit tests, the open list, then the whole sign-off, whose verdict is the last line
-test: unit pending signoff
+# layouts, unit tests, the open list, then every sign-off configuration
+test: layout unit pending signoff
 
 clean:
 	rm -rf build spec
