@@ -63,7 +63,7 @@ of the schematic, and the well islands dominate ns3 and ns3r.
    * - ns3, ns3r
      - 1070, 1040
    * - vdd
-     - 997
+     - 998
    * - vgp
      - 606
    * - vgn
@@ -75,8 +75,8 @@ of the schematic, and the well islands dominate ns3 and ns3r.
 
 The row of the core's own configuration holds It' at 27 C and 1.8 V, read by a 0 V meter
 between the core and the real mirror, with the start-up, mirror and trim attached
-(``signoff sim signoff/tilref_core.toml core --corner tt,ss_cold,ff_hot``, extracted core,
-schematic start-up, mirror and trim).
+(``signoff sim signoff/tilref_core.toml core --corner tt,ss_cold,ff_hot -j 2``, extracted
+core, schematic start-up, mirror and trim).
 
 .. list-table:: Core's own row, extracted
    :header-rows: 1
@@ -98,13 +98,20 @@ Schematic and extracted figures
 -------------------------------
 
 The extracted core runs about 0.6% lower in It than the schematic and its slope about
-6 ppm/C lower at every corner (design code's core deck, tt: 4.771 against 4.802 uA, slopes
-at the low and high resistor corners +71 and -113 against +77 and -106 ppm/C). This comes from the fingers, which fall into other model
+6 ppm/C lower at every corner. The core deck of the design code (design/sweeps/core.sp, the
+core alone from -40 to 125 C) was run once with the schematic and once with the extracted
+core that signoff builds from build/layout/tilref_core.gds. At tt it gives 4.771 against
+4.802 uA, and slopes at the low and high resistor corners of +71 and -113 against +77 and
+-106 ppm/C. This comes from the fingers, which fall into other model
 bins than the schematic's single wide devices, not from the layout's capacitance: a copy of
 the schematic with M2, M3 and M4 split into the drawn fingers gave the same figures as the
 extracted netlist to within 1 ppm/C in that deck (checked with R1 at 40 segments).
 
-.. list-table:: Whole circuit with the extracted core (signoff sim signoff/tilref.toml, --samples 0)
+The whole circuit was run with the extracted core and start-up and the mirror and trim as
+schematics (``signoff sim signoff/tilref.toml function drift line startup_ramp1us --corner
+tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``).
+
+.. list-table:: Whole circuit with the extracted core and start-up
    :header-rows: 1
 
    * - Corner
@@ -113,30 +120,32 @@ extracted netlist to within 1 ppm/C in that deck (checked with R1 at 40 segments
      - Line, sink (%/V)
      - Start-up, 1 us ramp (us)
    * - tt
-     - 147
+     - 137
      - 9.41
-     - 1.61
-     - 17.8
+     - 1.60
+     - 26.7
    * - ss_cold
      - 188
      - 11.36
-     - 1.72
-     - 17.9
+     - 1.70
+     - 25.3
    * - ff_hot
-     - 209
-     - 7.59
-     - 1.61
-     - 15.6
+     - 173
+     - 7.63
+     - 1.65
+     - 25.9
    * - ff_lowv
-     - 207
-     - 7.55
-     - 1.61
-     - 17.4
+     - 172
+     - 7.59
+     - 1.65
+     - 28.1
    * - ff_hot_lowr
      - 168
-     - 10.99
-     - 1.54
-     - 12.9
+     - 11.04
+     - 1.52
+     - 20.9
 
-On the schematic (no wire loads, ``--schematic``) the drift reads 141, 189, 203, 201 and
-169 ppm/C at the same corners. VDS2 at ss_cold is 0.231 V on the extracted core.
+On the schematic (no wire loads, ``signoff sim signoff/tilref.toml drift --corner
+tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 --schematic -j 2``) the drift reads 132,
+189, 167, 166 and 170 ppm/C at the same corners. The function bench of the run above gives
+VDS2 at ss_cold (1.62 V, -40 C) as 0.231 V on the extracted core.

@@ -88,7 +88,11 @@ about 40% and moved the trip point away from the core's own stack. We kept the p
 The schematic carries no estimated wire loads, since the block is drawn and LVS refuses
 ideal capacitors, so schematic figures are without wire loads. Unless a table says
 schematic, the figures below were simulated with the extracted core and start-up and the
-mirror and trim as schematics, on the core with R1 at 42 segments.
+mirror and trim as schematics, on the core with R1 at 42 segments and the mirror's PMOS
+copies as series pairs of 112/14. Figures from the first cut (its start-up on its own core)
+were taken on that earlier circuit, with the mirror before its PMOS copies became series
+pairs, and were not re-run. The drift comparison under Idle draw is the exception, since it
+puts the first cut's start-up netlist into the present circuit.
 
 Running point
 -------------
@@ -199,10 +203,10 @@ a line saying that the core ran before det rose, in place of a number.
      - ff_lowv
      - ff_hot_lowr
    * - startup_collapse
-     - 311
+     - 309
      - 217
-     - 370
-     - 277
+     - 372
+     - 276
      - 307
    * - startup_pd
      - 310
@@ -218,17 +222,18 @@ a line saying that the core ran before det rose, in place of a number.
      - 261
    * - startup_ramp100us
      - 4.8
-     - 6.9
+     - 7.0
      - never rose
      - never rose
      - never rose
 
 The run is ``signoff sim signoff/tilref.toml startup_collapse startup_pd startup_ramp1us
-startup_ramp100us --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``.
+startup_ramp100us startup_idle --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0
+-j 2``, with the extracted core and start-up.
 
 At full supply the injector pulls vgp well below its running value, and I1 overshoots to two
 to almost four times its running value before the PMOS copy wins. The core then relaxes
-to its running point, and the outputs settle within 7 to 18 us.
+to its running point, and the outputs settle within 8 to 28 us.
 
 On a slow ramp the injector fires below 1 V, where the core cannot yet reach its running
 point, and it lets go at a few percent of the running I1. Note that the reading there is
@@ -269,7 +274,7 @@ each run's release_wave.txt.
      - 0, 0 us
    * - ss, 1.62 V, 125 C, 100 us
      - fired at 0.50 V, released at 0.78 V (7.3% of I1)
-     - 35%
+     - 34%
      - 1.32 V
      - 0, 0 us
    * - ss, 1.62 V, 125 C, 1 ms
@@ -303,38 +308,38 @@ released at t = 0. The final values come from the bench's separate operating poi
      - Sink
      - Source
    * - tt
-     - 13.3
-     - 12.3
+     - 21.5
+     - 20.4
    * - tt, 30 mismatch samples
-     - 13.2 to 13.6
-     - 12.1 to 12.5
+     - 21.1 to 21.8
+     - 20.0 to 20.7
    * - ss_cold
-     - 11.2
-     - 10.3
+     - 17.0
+     - 16.1
    * - ff_hot
-     - 9.5
-     - 8.1
-   * - ff_lowv
-     - 10.0
-     - 8.7
-   * - ff_hot_lowr
-     - 7.7
-     - 6.7
-   * - ss, 1.62 V, -40 C, high R
      - 13.5
-     - 12.4
-   * - ss, 1.62 V, 125 C
-     - 13.6
-     - 12.9
-   * - ff, 1.98 V, -40 C, low R
-     - 9.8
-     - 9.0
-   * - tt, low R
+     - 12.2
+   * - ff_lowv
      - 12.0
-     - 11.1
+     - 9.2
+   * - ff_hot_lowr
+     - 9.6
+     - 7.8
+   * - ss, 1.62 V, -40 C, high R
+     - 20.7
+     - 19.5
+   * - ss, 1.62 V, 125 C
+     - 21.5
+     - 20.4
+   * - ff, 1.98 V, -40 C, low R
+     - 16.9
+     - 16.0
+   * - tt, low R
+     - 19.1
+     - 18.2
    * - tt, high R
-     - 14.5
-     - 13.3
+     - 23.5
+     - 22.2
 
 An output that has not settled by the end of its record reads as the record length after
 the event (100 us here), and the bench prints a line saying how far the output still is
@@ -344,8 +349,13 @@ rather than voiding the run.
 The planted start-up fault (tests/faults/fault_startup.patch) puts the gate of XMdeadn on
 vgp, in the schematic and in the layout script. dead is then held low in the collapsed
 core, and ``signoff run signoff/tilref.toml --only faults -j 2`` reports it caught by
-startup_collapse_sink with 100 us at ss_cold on the extracted layout. At ff_hot the core
-restarts from leakage, as the architecture expects.
+startup_collapse_sink with 100 us at ss_cold on the extracted layout. At the other four
+corners the core restarts from leakage without the injector. On a copy of the project with
+the patch applied and ``make layout`` re-run, ``signoff sim signoff/tilref.toml
+startup_collapse --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2`` gives a
+sink settling of 100 us at ss_cold, 40.1 us at tt, 20.5 us at ff_hot, 22.6 us at ff_lowv
+and 17.2 us at ff_hot_lowr. Note that tt is within 10 us of the limit, so only ss_cold can
+be relied on to catch the fault.
 
 The five corners come from the run quoted under Release, the samples from ``signoff sim
 signoff/tilref.toml startup_collapse --corner tt --samples 30 -j 2`` and the crossings from
@@ -381,19 +391,23 @@ with low and high resistors (``signoff sim design/startup.toml startup_idle --co
 ff_cold_lowr,ss_hot,ss_highr,tt_lowr,tt_highr --samples 0 -j 2``).
 
 With the longer clamps the trimmed sink drift on the schematic (``signoff sim
-signoff/tilref.toml drift --corner ff_hot,ff_lowv,tt --samples 0 --schematic -j 2``) reads
-167 ppm/C at ff_hot, 166 ppm/C at ff_lowv and 132 ppm/C at tt. The same run with the first
-cut's start-up in place reads 203, 201 and 141 ppm/C. With the extracted core and start-up
-the drift bench reads 172, 171 and 137 ppm/C.
+signoff/tilref.toml drift --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0
+--schematic -j 2``) reads 167 ppm/C at ff_hot, 166 ppm/C at ff_lowv and 132 ppm/C at tt.
+The same bench with the first cut's start-up netlist in place of the present one
+(``--corner ff_hot,ff_lowv,tt``, otherwise the same command) reads 203, 201 and 141 ppm/C.
+With the extracted core and start-up (``signoff sim signoff/tilref.toml function drift line
+startup_ramp1us --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``) the
+drift bench reads 173, 172 and 137 ppm/C.
 
 Power-down
 ----------
 
 When pd rises on a running circuit the clamps pull vgp to vdd and vgn to vss, and the
-outputs pass through a short glitch before they turn off. The figures below come from
+outputs pass through a short glitch before they turn off. The sink peaks at 1.9 to 2.9
+times its running value, while the source rises by at most 5%. The figures below come from
 ``signoff sim design/startup.toml startup_pd_glitch --corner
-tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``. pd rises at 10 us with a 1 ns
-edge, and the residual current is read 10 us later.
+tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``, with the extracted core and
+start-up. pd rises at 10 us with a 1 ns edge, and the residual current is read 10 us later.
 
 .. list-table:: Outputs when pd rises (uA running and at peak, nA 10 us after)
    :header-rows: 1
@@ -406,34 +420,34 @@ edge, and the residual current is read 10 us later.
      - Sink, source after 10 us
    * - tt
      - 9.41
-     - 23.7
+     - 24.2
      - 9.40
-     - 10.9
-     - 3.8, 0.25
+     - 9.77
+     - 3.9, 1.3
    * - ss_cold
      - 11.4
-     - 31.5
+     - 33.1
      - 11.4
-     - 12.2
-     - 3.1, 0.19
+     - 11.5
+     - 3.2, 0.27
    * - ff_hot
-     - 7.64
-     - 16.3
      - 7.63
-     - 9.05
-     - 13.1, 18.5
+     - 16.7
+     - 7.63
+     - 7.99
+     - 13.2, 21.3
    * - ff_lowv
      - 7.59
-     - 16.2
+     - 16.7
      - 7.58
-     - 8.53
-     - 13.1, 18.5
+     - 7.82
+     - 13.2, 21.6
    * - ff_hot_lowr
      - 11.0
-     - 20.1
+     - 20.5
      - 11.0
-     - 12.6
-     - 12.7, 18.4
+     - 11.4
+     - 12.8, 21.0
 
 Layout
 ------
@@ -458,8 +472,9 @@ and initialise det and detb on the extracted block.
 ``signoff run signoff/tilref_startup.toml -j 2`` passes: DRC is clean in KLayout's deck and
 in Magic's full rules, LVS matches, and the extraction (capacitance only) gives an area of
 2846.5 um^2. Its own row, the collapse settling of the sink with the extracted start-up and
-the other leaves as schematics, reads 13.4 us at tt, 12.1 us at ss_cold and 9.4 us at
-ff_hot (at most 50 us).
+the other leaves as schematics, reads 21.6 us at tt, 18.1 us at ss_cold and 13.0 us at
+ff_hot (at most 50 us), from ``signoff sim signoff/tilref_startup.toml startup_block
+--corner tt,ss_cold,ff_hot -j 2``.
 
 With the layout keys of both drawn blocks in the main configuration, the start-up rows read
 as below (``signoff sim signoff/tilref.toml startup_collapse startup_pd startup_ramp1us
@@ -476,23 +491,23 @@ startup_ramp100us startup_idle --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --
      - ff_lowv
      - ff_hot_lowr
    * - startup_collapse
-     - 13.3, 12.3
-     - 11.2, 10.3
-     - 9.5, 8.1
-     - 10.0, 8.7
-     - 7.7, 6.7
+     - 21.5, 20.4
+     - 17.0, 16.1
+     - 13.5, 12.2
+     - 12.0, 9.2
+     - 9.6, 7.8
    * - startup_pd
-     - 16.5, 15.4
-     - 16.8, 15.9
-     - 14.3, 13.2
-     - 16.3, 15.1
-     - 11.9, 11.0
+     - 25.6, 24.5
+     - 24.3, 23.5
+     - 25.0, 23.5
+     - 27.1, 25.6
+     - 20.2, 19.1
    * - startup_ramp1us
-     - 17.6, 16.5
-     - 17.7, 16.8
-     - 15.4, 14.3
-     - 17.3, 16.2
-     - 12.8, 11.9
+     - 26.7, 25.6
+     - 25.3, 24.4
+     - 25.9, 24.5
+     - 28.1, 26.6
+     - 20.9, 19.8
    * - startup_ramp100us
      - 0, 0
      - 0, 0
@@ -506,5 +521,5 @@ startup_ramp100us startup_idle --corner tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --
      - 0.029
      - 0.043
 
-Over the 30 mismatch samples at tt the collapse settling reads 13.2 to 13.6 us (sink) and
-12.1 to 12.5 us (source).
+Over the 30 mismatch samples at tt the collapse settling reads 21.1 to 21.8 us (sink) and
+20.0 to 20.7 us (source).
