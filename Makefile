@@ -10,7 +10,7 @@ main: design function
 design:
 	$(PYTHON) -m design
 
-function:
+function: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
 
 # trim error over 300 mismatch samples at tt, recorded in doc/trim_mismatch.rst

@@ -66,8 +66,8 @@ the row names.
      - medium
      - Every bench stays under 30 s of one core at ss_cold. The trim search and the
        temperature sweep each run in one ngspice session.
-     - The time of the whole CI run, stated in the README (136 s on 8 cores). The
-       slowest bench at ss_cold, compliance, takes about 12 s.
+     - The time of the whole CI run, stated in the README (369 s on 8 cores for the
+       layouts, the unit tests and all three configurations, planted faults included).
    * - L1
      - A start-up detector copy of pfet_01v8 on an lvt vgp never beats its pull-down,
        so the injector never releases.

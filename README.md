@@ -5,9 +5,11 @@ built at transistor level on the PDK's 1.8 V devices. It delivers one sourced an
 10 uA output from a 1.62 to 1.98 V supply over -40 to 125 C. The current comes from a
 Widlar-Widlar core whose total current It = I1 + I2 is compensated to second order, after
 Chapter 4 of "The design of reference current sources for CMOS integrated circuits"
-(Mihaescu). A start-up circuit injects current until copies of both branches show the core running, wide-swing cascoded mirrors copy its
-current to the outputs, and a 6-bit two's-complement trim inside the mirror sets the output
-to 10 uA at 27 C.
+(Mihaescu). A start-up circuit injects current until copies of both branches show the core
+running, wide-swing cascoded mirrors copy its current to the outputs, and a 6-bit
+two's-complement trim inside the mirror sets the output to 10 uA at 27 C. The core and the
+start-up are drawn from the kit's device generators by Magic scripts, extracted, and signed
+off on their extracted netlists. The mirrors and the trim stay schematic.
 
 ```
  vdd ──┬───────────────┬──────────────────────┬────────────────────────────┐
@@ -25,50 +27,81 @@ to 10 uA at 27 C.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from one CI run,
-`.ci/run` on a clean clone of commit 4cc9358, whose `signoff run` ended `SIGNOFF OPEN` with
-only model_agreement failing, as listed in `signoff/pending`. The whole CI run took 136 s on
-8 cores, 127 s of it in the specification rows. The locked rows hold their 30 mismatch
-samples at tt, so each also has a row of ours at ss_cold and ff_hot with the same limit.
+Two runs on commit 7fcfd93 give every figure below. The extracted columns come from the CI
+run, `.ci/run` on a clean clone with an empty HOME, whose `signoff run signoff/tilref.toml`
+simulates the extracted core and start-up with the schematic mirror and trim. It ended
+`SIGNOFF OPEN` with 46 of 47 rows met and only model_agreement open (not built yet, listed
+in `signoff/pending`), and the drawn blocks' own configurations ended `SIGNOFF PASS`. The
+whole CI run took 369 s on 8 cores. The schematic columns come from `signoff sim
+signoff/tilref.toml` with every bench, `--schematic --samples 30`, where the core and
+start-up carry no wire loads. Note that signoff prints "on the schematic" on every row of
+the main configuration, because the mirror and trim are schematic, although the core and
+start-up in the CI run are extracted.
 
-| Row | Limit | Unit | tt, 30 mismatch samples | ss_cold | ff_hot |
+The locked rows hold their 30 mismatch samples at tt, so each has a row of ours at the other
+four corners with the same limit: ss_cold, ff_hot, and our own ff_lowv (ff, 1.62 V, 125 C,
+high resistors) and ff_hot_lowr (ff, 1.98 V, 125 C, low resistors).
+
+| Row | Limit | Extracted, tt, 30 samples | Extracted, other corners | Schematic, tt, 30 samples | Schematic, other corners |
 |---|---|---|---|---|---|
-| function_sink | 7 to 14 | uA | 9.80 to 10.1 | 12.0 | 7.91 |
-| function_source | 7 to 14 | uA | 9.83 to 10.1 | 12.0 | 7.90 |
-| untrimmed_sink | 7 to 14 | uA | 9.80 to 10.1 | 12.5 | 8.19 |
-| untrimmed_source | 7 to 14 | uA | 9.83 to 10.1 | 12.5 | 8.18 |
-| trimmed_sink | -2 to 2 | % | -0.637 to 0.672 | 0.25 | 0.221 |
-| trimmed_source | -2 to 2 | % | -1.37 to 1.4 | 0.258 | 0.078 |
-| drift_sink | at most 250 | ppm/C | 143 to 164 | 198 | 230 |
-| drift_source | at most 250 | ppm/C | 141 to 164 | 196 | 229 |
-| line_sink | at most 3 | %/V | 1.38 to 1.42 | 1.52 | 1.50 |
-| line_source | at most 3 | %/V | 1.31 to 1.36 | 1.43 | 1.45 |
-| sink_compliance | at most 1 | % | 0.0841 to 0.0888 | 0.0967 | 0.0725 |
-| startup_ramp1us_sink | at most 50 | us | 15.3 to 15.8 | 15.4 | 12.6 |
-| startup_ramp1us_source | at most 50 | us | 14.3 to 14.8 | 14.5 | 13.6 |
-| startup_ramp100us_sink | at most 50 | us | 0 to 0 | 0 | 0 |
-| startup_ramp100us_source | at most 50 | us | 0 to 0 | 0 | 0 |
-| startup_pd_sink | at most 50 | us | 15.5 to 16 | 15.5 | 12.7 |
-| startup_pd_source | at most 50 | us | 14.5 to 15 | 14.7 | 13.8 |
-| startup_idle | at most 0.1 | uA | 0.0327 to 0.034 | 0.0315 | 0.0441 |
-| supply | at most 40 | uA | 20.9 to 21.3 | tt, 27 C only | tt, 27 C only |
-| model_agreement | at most 0.5 | % | not built yet | not built yet | not built yet |
+| function_sink (uA) | 7 to 14 | 9.33 to 9.50 | 7.59 to 11.36 | 9.40 to 9.58 | 7.64 to 11.45 |
+| function_source (uA) | 7 to 14 | 9.33 to 9.49 | 7.58 to 11.36 | 9.39 to 9.58 | 7.63 to 11.45 |
+| untrimmed_sink (uA) | 7 to 14 | 9.33 to 9.50 | 7.83 to 11.73 | 9.40 to 9.58 | 7.87 to 11.82 |
+| untrimmed_source (uA) | 7 to 14 | 9.33 to 9.49 | 7.82 to 11.73 | 9.39 to 9.58 | 7.86 to 11.82 |
+| trimmed_sink (%) | -2 to 2 | -0.62 to 0.60 | -0.67 to 0.75 | -0.60 to 0.66 | -0.35 to 0.63 |
+| trimmed_source (%) | -2 to 2 | -0.83 to 0.77 | -0.70 to 0.69 | -0.62 to 0.87 | -0.41 to 0.51 |
+| drift_sink (ppm/C) | at most 250 | 131 to 146 | 168 to 188 | 129 to 141 | 166 to 189 |
+| drift_source (ppm/C) | at most 250 | 131 to 146 | 169 to 187 | 129 to 141 | 167 to 188 |
+| line_sink (%/V) | at most 3 | 1.57 to 1.61 | 1.52 to 1.70 | 1.37 to 1.41 | 1.33 to 1.50 |
+| line_source (%/V) | at most 3 | 1.50 to 1.54 | 1.48 to 1.61 | 1.29 to 1.33 | 1.29 to 1.41 |
+| sink_compliance (%) | at most 1 | 0.086 to 0.093 | 0.065 to 0.100 | 0.087 to 0.093 | 0.065 to 0.100 |
+| startup_ramp1us_sink (us) | at most 50 | 26.3 to 27.1 | 20.9 to 28.1 | 25.9 to 26.6 | 20.9 to 28.0 |
+| startup_ramp1us_source (us) | at most 50 | 25.2 to 26.0 | 19.8 to 26.5 | 24.8 to 25.5 | 19.8 to 26.5 |
+| startup_ramp100us_sink (us) | at most 50 | 0 | 0 | 0 | 0 |
+| startup_ramp100us_source (us) | at most 50 | 0 | 0 | 0 | 0 |
+| startup_pd_sink (us) | at most 50 | 25.2 to 26.0 | 20.2 to 27.1 | 25.8 to 26.5 | 20.7 to 27.6 |
+| startup_pd_source (us) | at most 50 | 24.1 to 24.8 | 19.1 to 25.6 | 24.6 to 25.4 | 19.6 to 26.1 |
+| startup_idle (uA) | at most 0.1 | 0.029 to 0.031 | 0.028 to 0.043 | 0.029 to 0.031 | 0.028 to 0.043 |
+| supply (uA) | at most 40 | 19.8 to 20.1 | tt, 27 C only | 20.0 to 20.3 | tt, 27 C only |
+| model_agreement (%) | at most 0.5 | not built yet | not built yet | not built yet | not built yet |
 
-Two rows of ours add checks that no locked corner reaches. startup_idle_crossing reads
-0.0308 uA (at most 0.1) at ff, 1.98 V, -40 C, where the start-up draw is largest, and
-replica_match reads a spread of 0.244% (one sigma, at most 0.5) in It'/It between the core
-and its replica over the 30 samples at tt.
+The 100 us ramp reads 0 us because the outputs are already within 1% when the ramp ends. The
+stretch rows of the drift (at most 100 ppm/C) are missed, with 131 to 146 ppm/C at tt. The
+curvature of the core's compensation is a floor of the technique on this kit (see
+doc/core_design.rst), and the spread between corners is the resistor-corner tilt, which the
+trim cannot remove because it only scales.
 
-The typical-corner function rows, function_sink_tt and function_source_tt, read 9.91 uA.
-The function bench of the same run printed VDS2 of the core and the isnk node voltage.
+Rows of our own, from the same two runs:
 
-| Corner | VDS2 (V) | isnk (V) |
-|---|---|---|
-| tt | 0.640 | 1.018 |
-| ss_cold | 0.215 | 0.652 |
-| ff_hot | 1.134 | 1.441 |
+| Row | Limit | Extracted | Schematic |
+|---|---|---|---|
+| startup_collapse_sink (us), five corners | at most 50 | 9.6 to 21.5 | 10.7 to 22.1 |
+| startup_collapse_source (us), five corners | at most 50 | 7.8 to 20.4 | 6.5 to 21.0 |
+| startup_collapse_sink_mismatch (us), tt, 30 samples | at most 50 | 21.1 to 21.8 | 21.8 to 22.5 |
+| startup_collapse_source_mismatch (us), tt, 30 samples | at most 50 | 20.0 to 20.7 | 20.7 to 21.4 |
+| startup_idle_crossing (uA), ff_hot_lowr | at most 0.1 | 0.043 | 0.043 |
+| replica_match (%), sigma of It'/It, tt, 30 samples | at most 0.5 | 0.286 | 0.237 |
+| source_sink_match (%), sigma of source/sink, tt, 30 samples | at most 0.3 | 0.183 | 0.152 |
 
-The drift stretch rows (at most 100 ppm/C) are missed at tt, with 141 to 164 ppm/C.
+The collapse bench starts the whole circuit from a dead core with det high (vgn at vss, vgp
+and det at vdd, steady supply). Each start-up bench also prints release_i1_pct, the I1 at
+which the injector lets go as a share of the running I1. It reads 218 to 372% on the fast
+events (the injector overshoots the core before the PMOS copy wins) and a few percent on the
+100 us ramp, where at the fast corners the core runs before det ever rises.
+
+The drawn blocks have their own configurations, which the CI run ended with `SIGNOFF PASS`:
+
+| Block | Area (um^2) | DRC (KLayout and Magic) | LVS | Own row, extracted, at tt, ss_cold and ff_hot |
+|---|---|---|---|---|
+| tilref_core | 43433 | clean | match | core_current, It' into the mirror: 3.90 to 5.86 uA (3.5 to 7) |
+| tilref_startup | 2846.5 | clean | match | startup_block_collapse_sink: 13.0 to 21.6 us (at most 50) |
+
+Two planted faults are caught in the CI run. fault_startup puts the gate of the dead-core
+inverter's NMOS on vgp, and startup_collapse_sink fails at ss_cold. fault_layout leaves two
+R1 segments off the chain in the core's layout script, and LVS fails. The crossings outside
+CI, the drift split by block, the 300-sample trim record and the start-up records are in
+doc/corners.rst, doc/trim_mismatch.rst and doc/startup.rst, and the layouts are pictured in
+doc/tilref_core.png and doc/tilref_startup.png.
 
 ## Ports
 
@@ -93,34 +126,42 @@ python3 -m tilref.trim 9.73      # prints the pin code and e
 
 ## Getting started
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and SciPy,
-and the `signoff` tool, which runs every bench at every corner and judges the figures
-against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with NumPy and SciPy, and the `signoff` tool, which runs every bench at every corner and judges the figures
+against the specification. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+off.
 `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
-On a fresh machine, the main job (the design code, then the function bench at tt) is
+On a fresh machine, the main job (the design code, then the layouts and the function bench at
+tt) is
 
 ```
 python3 -m pip install numpy scipy && make main
 ```
 
-and the tests (unit tests, the open list, then the whole `signoff run`) are
+and the tests (the layouts, the unit tests, the open list, then `signoff run` on every
+configuration in signoff/) are
 
 ```
 .ci/run
 ```
 
+Records too long for CI are make targets, each of which prints what it ran: `make design`
+(the core design code), `make crossings` and `make drift-split` (doc/corners.rst), `make
+trim300` (doc/trim_mismatch.rst) and `make pictures` (the layout pictures in doc/).
+
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| netlist/ | hand-written leaf subcircuits and the top tilref, which only wires them |
+| netlist/ | leaf subcircuits and the top tilref, which only wires them |
+| layout/ | Magic scripts of the drawn core and start-up, and the script of their pictures |
 | benches/ | ngspice testbenches, one per group of rows |
-| design/ | core design code and its sweep decks |
+| design/ | core design code, its sweep decks, the drift split and the crossing configurations |
 | tilref/ | measurements (box drift, settling, trim code), the trim script and the command benches |
-| tests/ | unit tests, with their inputs in tests/cases |
-| signoff/ | sign-off configuration, the locked limits and the open list |
-| doc/ | core design, design review findings and design failures |
+| tests/ | unit tests, with their inputs in tests/cases, and the planted faults in tests/faults |
+| signoff/ | sign-off configurations, the locked limits and the open list |
+| doc/ | core design and layout, start-up, corners, trim mismatch, design review findings and design failures |
 
 tilref has no clocked logic. The trim bits and pd act statically, and the only digital
 devices are the switch drivers inside tilref_trim and tilref_startup, so there is no
