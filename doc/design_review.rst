@@ -145,8 +145,8 @@ the row names.
      - MP0, MP1 and MPO are series pairs of 112/14 (12 times the first cut's area at the
        same W/L, since the lvt models stop at L = 20 um), and MN1 and MNO went to l = 20.
      - source_sink_match, a sigma row of our own over the 30 samples at tt, and the
-       300-sample record ``make trim300`` in doc/trim_mismatch.rst (0.196%, least
-       source error -1.06%).
+       300-sample record ``make trim300`` in doc/trim_mismatch.rst (0.189%, least
+       source error -1.08%).
    * - C3
      - Drift margin fast and hot. At ff, 1.62 V, high resistors the first cut drifted
        231 ppm/C without mismatch and 257 ppm/C at one of 30 samples, and the mirrors,

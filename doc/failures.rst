@@ -257,7 +257,7 @@ Source against sink in the tail
 The first cut's lvt PMOS copies (256 and 512 um^2) gave 0.65% predicted spread of source
 against sink, and the weak-inversion NMOS sink pair another 0.13%. Four times the area would
 have left 0.35%, and the lvt models stop at L = 20.2 um. MP0, MP1 and MPO are now series pairs
-of 112/14, and MN1 and MNO have l = 20, for 0.165% over the 30 samples and 0.196% over 300. The
+of 112/14, and MN1 and MNO have l = 20, for 0.165% over the 30 samples and 0.196% over 300 with the schematic start-up (0.183% and 0.189% once the start-up was drawn). The
 larger gate capacitance on tsum costs about 10 us of output settling, which stays under 30 us.
 
 Rows of one bench need the same condition
