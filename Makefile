@@ -17,7 +17,7 @@ function: layout
 TRIM300 = build/trim300
 TRIM300_COMMAND = $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300 -j 2
 
-trim300: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/tilref_*.tcl))
+trim300: layout
 	rm -rf $(TRIM300) $(TRIM300).txt
 	mkdir -p build
 	$(TRIM300_COMMAND) --out $(TRIM300) > $(TRIM300).txt

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from design import fits
-from tilref.benches import BenchError, Ngspice
-from tilref.measure import TARGET_A, box_drift_ppm_per_c, trim_bits, trim_code
+from tilref.benches import BenchError, Ngspice, set_trim
+from tilref.measure import box_drift_ppm_per_c, trim_code
 
 ROOT = fits.ROOT
 BUILD = ROOT / "build" / "drift_split"
@@ -64,10 +64,6 @@ def write_deck(folder, process, res, vdd, startup=True, nodeset=""):
     deck = folder / "split.sp"
     deck.write_text(text)
     return deck
-
-
-def set_trim(session, offset, vdd):
-    session.run(*(f"alter vt{bit} dc = {vdd * level}" for bit, level in enumerate(trim_bits(offset))))
 
 
 def sweep(session, folder, name):
