@@ -3,21 +3,30 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/tilref.toml
 
-.PHONY: main design function trim300 layout pictures crossings drift-split unit signoff pending test clean
+.PHONY: main design function model trim300 layout pictures crossings drift-split unit signoff pending test clean
 
 main: design function
 
 design:
 	$(PYTHON) -m design
 
-function: layout
+function: layout model
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
+
+# Verilog-A model of the outputs, compiled for ngspice's OSDI
+OPENVAF ?= openvaf
+
+model: build/model/tilref.osdi
+
+build/model/tilref.osdi: model/tilref.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # trim error over 300 mismatch samples at tt, recorded in doc/trim_mismatch.rst
 TRIM300 = build/trim300
 TRIM300_COMMAND = $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300 -j 2
 
-trim300: layout
+trim300: layout model
 	rm -rf $(TRIM300) $(TRIM300).txt
 	mkdir -p build
 	$(TRIM300_COMMAND) --out $(TRIM300) > $(TRIM300).txt
@@ -47,12 +56,12 @@ doc/%.png: build/layout/%.gds layout/png.py
 CROSSING_CORNERS = ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr
 CROSSING_BENCHES = function trim drift compliance startup_ramp1us startup_collapse startup_idle
 
-crossings:
+crossings: layout model
 	mkdir -p build
 	$(SIGNOFF) sim design/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
 		--out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
 
-drift-split:
+drift-split: layout model
 	mkdir -p build
 	$(PYTHON) -m design.drift_split > build/drift_split.txt 2>&1; status=$$?; cat build/drift_split.txt; exit $$status
 
@@ -66,13 +75,13 @@ pending:
 # every configuration in signoff/, the drawn blocks' included; all run before the verdict
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# layouts, unit tests, the open list, then every sign-off configuration
-test: layout unit pending signoff
+# layouts, the model, unit tests, the open list, then every sign-off configuration
+test: layout model unit pending signoff
 
 clean:
 	rm -rf build spec

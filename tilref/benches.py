@@ -92,13 +92,13 @@ def write_deck(bench, folder):
 class Ngspice:
     """An interactive ngspice on a pipe, one command batch at a time."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, log=LOG):
         environment = dict(os.environ)
         # Use the project's .spiceinit (one thread, hsa) unless signoff gave its own.
         environment.setdefault("SPICE_USERINIT_DIR", str(PROJECT))
         environment["OMP_NUM_THREADS"] = "1"
 
-        self.log = open(folder / LOG, "w")
+        self.log = open(folder / log, "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck)], cwd=folder, env=environment,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
