@@ -22,5 +22,8 @@ meas dc vsnk_lo find v(isnk) at=0.4
 let sink_change_pct = (snk_max - snk_min)/snk_mid*100
 let isnk_v = vsnk_lo
 print sink_change_pct isnk_v
+
+* sweep for the datasheet plot
+wrdata compliance_sweep.txt i(Vmsnk)
 .endc
 .end

@@ -28,5 +28,8 @@ let sink_pct_per_v = abs(snk_hi - snk_lo)/snk_mid/0.36*100
 * isnk headroom at the lowest supply
 let isnk_v = vsnk_lo
 print sink_pct_per_v source_pct_per_v isnk_v
+
+* sweep for the datasheet plot
+wrdata line_sweep.txt i(Vmsnk) i(Vmsrc)
 .endc
 .end
