@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/tilref.toml
 
-.PHONY: main design function trim300 layout pictures crossings drift-split unit signoff pending test clean
+.PHONY: main design function trim300 layout pictures plots datasheet-rows crossings drift-split unit signoff pending test clean
 
 main: design function
 
@@ -42,6 +42,22 @@ pictures: $(LAYOUT_CELLS:%=doc/%.png)
 
 doc/%.png: build/layout/%.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< $@ --width 800
+
+# datasheet plots in doc/, from benches on the extracted core and start-up
+PLOTS_JOBS ?= 2
+
+plots: pictures
+	$(PYTHON) -m tilref.plots -j $(PLOTS_JOBS) --out build/plots
+
+# datasheet figure tables from the values.csv of one or two runs, each with its label
+ROWS_EXTRACTED ?= build/signoff/tilref/spec/values.csv
+ROWS_EXTRACTED_LABEL ?=
+ROWS_SCHEMATIC ?=
+ROWS_SCHEMATIC_LABEL ?=
+
+datasheet-rows:
+	$(PYTHON) -m tilref.datasheet_tables --run "$(ROWS_EXTRACTED)" "$(ROWS_EXTRACTED_LABEL)" \
+		$(if $(ROWS_SCHEMATIC),--run "$(ROWS_SCHEMATIC)" "$(ROWS_SCHEMATIC_LABEL)") --out doc/datasheet_rows.rst
 
 # records outside CI, written to build/ and quoted in doc/corners.rst
 CROSSING_CORNERS = ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr
