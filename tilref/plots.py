@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import io
 import re
 import shlex
 import subprocess
@@ -10,11 +11,6 @@ import textwrap
 from pathlib import Path
 
 import numpy as np
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 PROJECT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/tilref.toml"
@@ -29,6 +25,7 @@ WIDTH_IN = 8.0
 HEIGHT_IN = 4.6
 DPI = 100
 SIZE_LIMIT_BYTES = 100_000
+PALETTE_COLOURS = 128
 
 SUPPLY_RANGE = (1.62, 1.98)
 COMPLIANCE_RANGE = (0.4, 1.4)
@@ -42,7 +39,7 @@ class PlotError(Exception):
 
 
 def simulate(out, jobs):
-    """Run the benches, and return the command and the cells left schematic."""
+    """Run the benches in signoff, and return its command line."""
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS),
                "--samples", "0", "-j", str(jobs), "--out", str(out)]
     print("$", shlex.join(command), flush=True)
@@ -117,9 +114,13 @@ def read_figures(out):
             if len(fields) != 5:
                 raise PlotError(f"{path} has a garbled line: {','.join(fields)!r}")
             try:
-                figures[fields[0], fields[1].split()[0]] = float(fields[2])
+                key = fields[0], fields[1].split()[0]
+                value = float(fields[2])
             except (ValueError, IndexError):
                 raise PlotError(f"{path} has a garbled line: {','.join(fields)!r}") from None
+            if key in figures:
+                raise PlotError(f"{path} gives {key[0]} twice at {key[1]}")
+            figures[key] = value
     return figures
 
 
@@ -129,30 +130,72 @@ def figure(figures, row, corner):
     return figures[row, corner]
 
 
-def new_plot(columns=1):
+def check_span(table, span, what, corner):
+    if not (np.isclose(table[0, 0], span[0]) and np.isclose(table[-1, 0], span[1])):
+        raise PlotError(f"the {what} sweep at {corner} does not span {span[0]} to {span[1]} V")
+
+
+def load(out):
+    """Every sweep and figure that the plots draw, read before any is drawn."""
+    figures = read_figures(out)
+    data = {"drift": {}, "line": {}, "compliance": {}, "startup": {}}
+    for corner in CORNERS:
+        data["drift"][corner] = (
+            read_table(run_folder(out, "drift", corner) / "drift_sweep.txt", 6),
+            figure(figures, "drift_sink_corners", corner))
+
+        table = read_table(run_folder(out, "line", corner) / "line_sweep.txt", 4)
+        check_span(table, SUPPLY_RANGE, "line", corner)
+        data["line"][corner] = (table, {
+            name: figure(figures, f"line_{name}_corners", corner) for name in ("sink", "source")})
+
+        table = read_table(run_folder(out, "compliance", corner) / "compliance_sweep.txt", 2)
+        check_span(table, COMPLIANCE_RANGE, "compliance", corner)
+        data["compliance"][corner] = (table, figure(figures, "sink_compliance_corners", corner))
+
+    for corner in STARTUP_CORNERS:
+        data["startup"][corner] = (
+            read_table(run_folder(out, "startup_ramp1us", corner) / "startup_wave.txt", 4),
+            {name: figure(figures, f"startup_ramp1us_{name}_corners", corner)
+             for name in ("sink", "source")})
+    return data
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
+def new_plot(plt, columns=1):
     plot, axes = plt.subplots(1, columns, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI,
                               squeeze=False)
     return plot, list(axes[0])
 
 
-def save(plot, title, caption, path):
+def save(plt, plot, title, caption, path):
     plot.suptitle(f"{title}\n{NETLISTS}", fontsize=10.5)
     plot.text(0.01, 0.01, "\n".join(textwrap.wrap(caption, CAPTION_WIDTH)),
               fontsize=6.5, color="0.3", ha="left", va="bottom")
     plot.tight_layout(rect=(0, 0.06, 1, 1))
-    plot.savefig(path, dpi=DPI)
+    # A 128-colour palette keeps the anti-aliased lines and brings a plot from
+    # about 80 kB to 25 kB.
+    from PIL import Image
+    buffer = io.BytesIO()
+    plot.savefig(buffer, format="png", dpi=DPI)
     plt.close(plot)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=PALETTE_COLOURS).save(path, optimize=True)
     size = path.stat().st_size
     if size > SIZE_LIMIT_BYTES:
         raise PlotError(f"{path} is {size} bytes, over {SIZE_LIMIT_BYTES}")
-    print(f"wrote {path.relative_to(PROJECT)} ({size // 1000} kB)")
+    print(f"wrote {path} ({size // 1000} kB)")
 
 
-def drift_plot(out, figures, caption, doc):
-    plot, (axes,) = new_plot()
-    for corner in CORNERS:
-        table = read_table(run_folder(out, "drift", corner) / "drift_sweep.txt", 6)
-        drift = figure(figures, "drift_sink_corners", corner)
+def drift_plot(plt, data, caption, doc):
+    plot, (axes,) = new_plot(plt)
+    for corner, (table, drift) in data.items():
         axes.plot(table[:, 0], table[:, 1] * 1e6, STYLES[corner],
                   label=f"{corner} ({drift:.0f} ppm/C)")
     axes.set_title("Trimmed at 27 C and 1.8 V, swept at the supply of each corner", fontsize=9)
@@ -160,45 +203,31 @@ def drift_plot(out, figures, caption, doc):
     axes.set_ylabel("Sink current (uA)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, title="Corner (box drift)", title_fontsize=8)
-    save(plot, "Trimmed sink current against temperature",
-         caption, doc / "tilref_drift.png")
+    save(plt, plot, "Trimmed sink current against temperature", caption,
+         doc / "tilref_drift.png")
 
 
-def line_plot(out, figures, caption, doc):
-    plot, axes = new_plot(2)
-    tables = {corner: read_table(run_folder(out, "line", corner) / "line_sweep.txt", 4)
-              for corner in CORNERS}
+def line_plot(plt, data, caption, doc):
+    plot, axes = new_plot(plt, 2)
     for side, (name, column) in zip(axes, (("sink", 1), ("source", 3))):
-        for corner, table in tables.items():
-            if not (np.isclose(table[0, 0], SUPPLY_RANGE[0])
-                    and np.isclose(table[-1, 0], SUPPLY_RANGE[1])):
-                raise PlotError(f"the line sweep at {corner} does not span "
-                                f"{SUPPLY_RANGE[0]} to {SUPPLY_RANGE[1]} V")
-            slope = figure(figures, f"line_{name}_corners", corner)
+        for corner, (table, slopes) in data.items():
             side.plot(table[:, 0], table[:, column] * 1e6, STYLES[corner],
-                      label=f"{corner} ({slope:.2f} %/V)")
+                      label=f"{corner} ({slopes[name]:.2f} %/V)")
         side.set_title(f"{name.capitalize()} output", fontsize=10)
         side.set_xlabel("Supply at the source (V)")
         side.set_ylabel(f"{name.capitalize()} current (uA)")
         side.grid(True, alpha=0.3)
         side.legend(fontsize=7, title="Corner (line)", title_fontsize=7,
                     loc="lower right", bbox_to_anchor=(1, 0.08))
-    save(plot, "Output current against supply at trim 000000", caption,
+    save(plt, plot, "Output current against supply at trim 000000", caption,
          doc / "tilref_line.png")
 
 
-def compliance_plot(out, figures, caption, doc):
-    plot, (absolute, relative) = new_plot(2)
-    for corner in CORNERS:
-        table = read_table(
-            run_folder(out, "compliance", corner) / "compliance_sweep.txt", 2)
-        if not (np.isclose(table[0, 0], COMPLIANCE_RANGE[0])
-                and np.isclose(table[-1, 0], COMPLIANCE_RANGE[1])):
-            raise PlotError(f"the compliance sweep at {corner} does not span "
-                            f"{COMPLIANCE_RANGE[0]} to {COMPLIANCE_RANGE[1]} V")
+def compliance_plot(plt, data, caption, doc):
+    plot, (absolute, relative) = new_plot(plt, 2)
+    for corner, (table, change) in data.items():
         voltage, current = table[:, 0], table[:, 1]
         middle = np.interp(COMPLIANCE_MID_V, voltage, current)
-        change = figure(figures, "sink_compliance_corners", corner)
         if corner == "tt":
             absolute.plot(voltage, current * 1e6, color="C0")
         relative.plot(voltage, (current / middle - 1) * 100, STYLES[corner],
@@ -213,28 +242,25 @@ def compliance_plot(out, figures, caption, doc):
     for side in (absolute, relative):
         side.set_xlabel("isnk voltage (V)")
         side.grid(True, alpha=0.3)
-    save(plot, "Sink current against its voltage at trim 000000", caption,
+    save(plt, plot, "Sink current against its voltage at trim 000000", caption,
          doc / "tilref_compliance.png")
 
 
-def startup_plot(out, figures, caption, doc):
-    plot, axes = new_plot(len(STARTUP_CORNERS))
-    for side, corner in zip(axes, STARTUP_CORNERS):
-        folder = run_folder(out, "startup_ramp1us", corner)
-        table = read_table(folder / "startup_wave.txt", 4)
+def startup_plot(plt, data, caption, doc):
+    plot, axes = new_plot(plt, len(data))
+    for side, (corner, (table, settle)) in zip(axes, data.items()):
         time_us = table[:, 0] * 1e6
         for name, column in (("sink", 1), ("source", 3)):
-            settle = figure(figures, f"startup_ramp1us_{name}_corners", corner)
             line, = side.plot(time_us, np.abs(table[:, column]) * 1e6,
-                              label=f"{name}, settled {settle:.1f} us after the ramp")
-            side.axvline(1 + settle, color=line.get_color(), linestyle=":", linewidth=1)
+                              label=f"{name}, settled {settle[name]:.1f} us after the ramp")
+            side.axvline(1 + settle[name], color=line.get_color(), linestyle=":", linewidth=1)
         side.axvspan(0, 1, color="0.85", label="supply ramp")
         side.set_title(corner, fontsize=10)
         side.set_xlabel("Time from the start of the ramp (us)")
         side.set_ylabel("Output current (uA)")
         side.grid(True, alpha=0.3)
         side.legend(fontsize=7, loc="lower right")
-    save(plot, "Start-up after a 1 us supply ramp at trim 000000", caption,
+    save(plt, plot, "Start-up after a 1 us supply ramp at trim 000000", caption,
          doc / "tilref_startup_ramp.png")
 
 
@@ -246,6 +272,7 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true",
                         help="plot the runs already in OUT rather than simulating")
     args = parser.parse_args(argv)
+    out = PROJECT / args.out
     doc = PROJECT / args.doc
 
     try:
@@ -253,26 +280,24 @@ def main(argv=None):
             if not (PROJECT / picture).is_file():
                 raise PlotError(f"{picture} is missing, so make pictures has not run")
         if args.reuse:
-            saved = PROJECT / args.out / "command.txt"
-            if not saved.is_file():
-                raise PlotError(f"{saved} is missing, so there is no run to reuse")
-            command, name = saved.read_text().splitlines()[:2]
-            output = PROJECT / args.out / "sim.txt"
-            if not output.is_file():
-                raise PlotError(f"{output} is missing")
-            check_netlists(output.read_text())
+            for path in (out / "command.txt", out / "sim.txt"):
+                if not path.is_file():
+                    raise PlotError(f"{path} is missing, so there is no run to reuse")
+            command, name = (out / "command.txt").read_text().splitlines()[:2]
+            check_netlists((out / "sim.txt").read_text())
         else:
             name = commit()
             command = simulate(args.out, args.jobs)
-            (PROJECT / args.out / "command.txt").write_text(f"{command}\n{name}\n")
+            (out / "command.txt").write_text(f"{command}\n{name}\n")
 
-        figures = read_figures(args.out)
+        data = load(out)
+        plt = pyplot()
         caption = (f"make plots on commit {name}: {command}. Figures in the legends are "
                    "signoff's from the same run.")
-        drift_plot(args.out, figures, caption, doc)
-        line_plot(args.out, figures, caption, doc)
-        compliance_plot(args.out, figures, caption, doc)
-        startup_plot(args.out, figures, caption, doc)
+        drift_plot(plt, data["drift"], caption, doc)
+        line_plot(plt, data["line"], caption, doc)
+        compliance_plot(plt, data["compliance"], caption, doc)
+        startup_plot(plt, data["startup"], caption, doc)
     except (PlotError, OSError) as error:
         print(f"tilref.plots: {error}", file=sys.stderr)
         return 1
