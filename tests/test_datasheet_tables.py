@@ -92,6 +92,10 @@ class Refusals(unittest.TestCase):
         with ShiftedCase(lambda lines: lines + ["drift_sink_nokit,tt,1,ppm/C,schematic"]) as path:
             self.assertEqual(self.run_tables(path), (1, False))
 
+    def test_corner_outside_row(self):
+        with ShiftedCase(lambda lines: lines + ["drift_sink_corners,tt,140,ppm/C,schematic"]) as path:
+            self.assertEqual(self.run_tables(path), (1, False))
+
     def test_repeated_line(self):
         with ShiftedCase(lambda lines: lines + lines[1:2]) as path:
             self.assertEqual(self.run_tables(path), (1, False))

@@ -41,7 +41,6 @@ class Row:
         self.low = entry.get("min")
         self.high = entry.get("max")
         self.unit = entry.get("unit", "")
-        self.label = entry.get("about", self.name)
         self.samples = entry.get("samples", 0)
         self.statistic = entry.get("statistic")
         self.stretch = entry.get("stretch", False)
@@ -54,8 +53,9 @@ class Row:
             self.corners = ["tt"]
         else:
             self.corners = list(CORNERS)
+        self.limit = self.limit_text()
 
-    def limit(self):
+    def limit_text(self):
         if self.low is not None and self.high is not None:
             text = f"{self.low:g} to {self.high:g}"
         elif self.high is not None:
@@ -142,6 +142,9 @@ def read_values(path, rows):
             raise TableError(f"{path} line {number} gives {name} in {unit!r}, not {row.unit!r}")
         if match["statistic"] != row.statistic or (row.statistic and match["sample"]):
             raise TableError(f"{path} line {number} does not give {name} as its configuration does")
+        if match["corner"] not in row.corners:
+            raise TableError(f"{path} line {number} gives {name} at {match['corner']}, "
+                             "a corner that its configuration does not name")
         if (name, where) in seen:
             raise TableError(f"{path} line {number} repeats {name} at {where}")
         seen.add((name, where))
@@ -200,7 +203,7 @@ def render(runs, command):
         for row, cells in lines:
             out.append(f"   * - {row.name} ({row.condition})" if row.condition else f"   * - {row.name}")
             out.append(f"     - {row.unit}")
-            out.append(f"     - {row.limit()}")
+            out.append(f"     - {row.limit}")
             out += [f"     - {text}" for text in cells]
         out.append("")
 
@@ -234,13 +237,11 @@ def main(argv=None):
         rows = load_rows()
         runs = []
         for path, label in args.run:
-            path = Path(path)
-            runs.append((label, table_lines(rows, read_values(path, rows))))
-    except TableError as error:
+            runs.append((label, table_lines(rows, read_values(Path(path), rows))))
+        Path(args.out).write_text(render(runs, command))
+    except (TableError, OSError) as error:
         print(f"tilref.datasheet_tables: {error}", file=sys.stderr)
         return 1
-
-    Path(args.out).write_text(render(runs, command))
     print(f"wrote {args.out}")
     return 0
 

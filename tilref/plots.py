@@ -190,7 +190,8 @@ def save(plt, plot, title, caption, path):
     size = path.stat().st_size
     if size > SIZE_LIMIT_BYTES:
         raise PlotError(f"{path} is {size} bytes, over {SIZE_LIMIT_BYTES}")
-    print(f"wrote {path} ({size // 1000} kB)")
+    shown = path.relative_to(PROJECT) if path.is_relative_to(PROJECT) else path
+    print(f"wrote {shown} ({size // 1000} kB)")
 
 
 def drift_plot(plt, data, caption, doc):
