@@ -1,0 +1,128 @@
+import tempfile
+import unittest
+from pathlib import Path
+
+from tilref import datasheet_tables as tables
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet_rows"
+
+
+def cells_by_row(path):
+    rows = tables.load_rows()
+    return {row.name: cells for row, cells in tables.table_lines(rows, tables.read_values(path, rows))}
+
+
+class ShiftedCase:
+    """The values.csv case, with its lines changed, in a temporary folder."""
+
+    def __init__(self, change):
+        self.folder = tempfile.TemporaryDirectory()
+        lines = (CASES / "values.csv").read_text().splitlines()
+        self.path = Path(self.folder.name) / "values.csv"
+        self.path.write_text("\n".join(change(lines)) + "\n")
+
+    def __enter__(self):
+        return self.path
+
+    def __exit__(self, *exception):
+        self.folder.cleanup()
+
+
+class Figures(unittest.TestCase):
+    def test_worst_first(self):
+        cells = cells_by_row(CASES / "values.csv")
+        self.assertEqual(cells["drift_sink"], ["132 to 146", "188", "173", "not run", "not run"])
+
+    def test_worst_last(self):
+        cells = cells_by_row(CASES / "values.csv")
+        self.assertEqual(cells["trimmed_sink"], ["-0.520 to 1.71", "-0.670", "0.139", "0.139", "0.752"])
+
+    def test_order_of_lines(self):
+        with ShiftedCase(lambda lines: lines[:1] + lines[:0:-1]) as path:
+            self.assertEqual(cells_by_row(path), cells_by_row(CASES / "values.csv"))
+
+    def test_missing_row(self):
+        cells = cells_by_row(CASES / "values.csv")
+        self.assertEqual(cells["sink_compliance"], ["not run"] * 5)
+        self.assertEqual(cells["drift_sink_stretch"], ["not run", "n/a", "n/a", "n/a", "n/a"])
+        self.assertEqual(cells["model_agreement"], ["not run"] * 5)
+
+    def test_twins_merged(self):
+        cells = cells_by_row(CASES / "values.csv")
+        self.assertNotIn("drift_sink_corners", cells)
+        self.assertNotIn("trimmed_sink_corners", cells)
+
+    def test_statistic_and_single_corner(self):
+        cells = cells_by_row(CASES / "values.csv")
+        self.assertEqual(cells["replica_match"], ["0.286", "n/a", "n/a", "n/a", "n/a"])
+        self.assertEqual(cells["startup_idle_crossing"], ["n/a", "n/a", "n/a", "n/a", "0.0427"])
+
+    def test_short_of_samples(self):
+        with ShiftedCase(lambda lines: [line for line in lines if "sample 30," not in line]) as path:
+            cells = cells_by_row(path)
+        self.assertEqual(cells["drift_sink"][0], "132 to 146 (29 of 30 samples)")
+        self.assertEqual(cells["trimmed_sink"][0], "-0.520 to 0.578 (29 of 30 samples)")
+
+    def test_number(self):
+        self.assertEqual(tables.number(146.2), "146")
+        self.assertEqual(tables.number(9.4987), "9.50")
+        self.assertEqual(tables.number(0.08613), "0.0861")
+        self.assertEqual(tables.number(-0.6237), "-0.624")
+        self.assertEqual(tables.number(0.0), "0")
+
+
+class Refusals(unittest.TestCase):
+    def run_tables(self, path):
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder) / "rows.rst"
+            status = tables.main(["--run", str(path), "test run", "--out", str(out)])
+            return status, out.exists()
+
+    def test_garbled_line(self):
+        self.assertEqual(self.run_tables(CASES / "garbled.csv"), (1, False))
+
+    def test_missing_file(self):
+        self.assertEqual(self.run_tables(CASES / "absent.csv"), (1, False))
+
+    def test_wrong_unit(self):
+        with ShiftedCase(lambda lines: [line.replace("ppm/C", "ppm") for line in lines]) as path:
+            self.assertEqual(self.run_tables(path), (1, False))
+
+    def test_unknown_row(self):
+        with ShiftedCase(lambda lines: lines + ["drift_sink_nokit,tt,1,ppm/C,schematic"]) as path:
+            self.assertEqual(self.run_tables(path), (1, False))
+
+    def test_corner_outside_row(self):
+        with ShiftedCase(lambda lines: lines + ["drift_sink_corners,tt,140,ppm/C,schematic"]) as path:
+            self.assertEqual(self.run_tables(path), (1, False))
+
+    def test_repeated_line(self):
+        with ShiftedCase(lambda lines: lines + lines[1:2]) as path:
+            self.assertEqual(self.run_tables(path), (1, False))
+
+    def test_unknown_corner(self):
+        with ShiftedCase(lambda lines: lines + ["drift_sink_corners,nokit,1,ppm/C,schematic"]) as path:
+            self.assertEqual(self.run_tables(path), (1, False))
+
+    def test_written(self):
+        status, written = self.run_tables(CASES / "values.csv")
+        self.assertEqual((status, written), (0, True))
+
+
+class Rendering(unittest.TestCase):
+    def test_first_line_and_cells(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder) / "rows.rst"
+            arguments = ["--run", str(CASES / "values.csv"), "test run", "--out", str(out)]
+            self.assertEqual(tables.main(arguments), 0)
+            lines = out.read_text().splitlines()
+
+        self.assertTrue(lines[0].startswith(".. Generated by python3 -m tilref.datasheet_tables --run"))
+        self.assertIn(".. list-table:: test run", lines)
+        cells = [line for line in lines if line.startswith(("   * - ", "     - "))]
+        self.assertTrue(all(line.split("- ", 1)[1].strip() for line in cells))
+        self.assertIn("   * - trimmed_sink (27 C, 1.8 V)", lines)
+
+
+if __name__ == "__main__":
+    unittest.main()
