@@ -117,6 +117,52 @@ class CommandBenches(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("refused", result.stderr)
 
+    def test_trim_law_known_answer(self):
+        for temperature in ("-40", "125"):
+            with self.subTest(temperature=temperature):
+                result = run_bench("trim_law", self.folder, SIGNOFF_TEMP=temperature)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                values = figures(result.stdout)
+
+                # linear stand-in, so every step is the same at the corner's temperature
+                step = UNIT_A / 72 * (1 + SLOPE * (float(temperature) - 27)) / 10e-6 * 100
+                for name in ("largest_step_pct", "smallest_step_pct"):
+                    self.assertAlmostEqual(values[name], step * SINK_GAIN, places=3)
+                    self.assertAlmostEqual(values["source_" + name], step, places=3)
+                self.assertAlmostEqual(values["largest_relative_step_pct"], 2.5, places=3)
+
+                law = np.loadtxt(self.folder / "trim_law.txt", usecols=(0, 2, 3))
+                self.assertEqual(law.shape, (64, 3))
+                np.testing.assert_array_equal(law[:, 0], np.arange(64))
+
+    def test_trim_law_pins_at_corner_supply(self):
+        result = run_bench("trim_law", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        log = (self.folder / "ngspice.log").read_text()
+        levels = set(re.findall(r"alter vt\d dc = ([-+0-9.e]+)", log))
+        self.assertEqual(levels, {"0.0", "1.62"})
+        rows = (self.folder / "trim_law.txt").read_text().splitlines()[1:]
+        words = [row.split()[1] for row in rows]
+        self.assertEqual((words[0], words[32], words[63]), ("100000", "000000", "011111"))
+
+    def test_trim_law_failures(self):
+        dead = self.folder / "dead_cells.spice"
+        dead.write_text(CELLS.read_text().replace("8.5u *", "0 *"))
+        broken = self.folder / "broken_cells.spice"
+        broken.write_text(CELLS.read_text().replace(
+            ".ends tilref_core", "Xstray vdd vss nokit_cell\n.ends tilref_core"))
+        for name, cells, message in (("dead", dead, "uA at e = 0, below 1 uA"),
+                                     ("broken", broken, "ngspice")):
+            with self.subTest(name):
+                result = run_bench("trim_law", self.folder, cells=cells)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn(message, result.stderr)
+                self.assertEqual(result.stdout.strip(), "")
+        with self.subTest("no temperature"):
+            result = run_bench("trim_law", self.folder, SIGNOFF_TEMP=None)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("SIGNOFF_TEMP", result.stderr)
+
     def test_missing_leaf(self):
         partial = self.folder / "partial_cells.spice"
         partial.write_text(CELLS.read_text().split(".subckt tilref_trim")[0])

@@ -5,9 +5,10 @@ import numpy as np
 
 from tilref.measure import (READ_MAX_A, READ_MIN_A, MeasureError, TrimRefused,
                             box_drift_ppm_per_c, settling_time, trim_bits,
-                            trim_code, trim_word)
+                            trim_code, trim_law_steps, trim_word)
 
 SWEEP = np.arange(-40.0, 125.0 + 2.5, 5.0)
+CODES = np.arange(64)
 
 
 class BoxDrift(unittest.TestCase):
@@ -161,6 +162,82 @@ class TrimCode(unittest.TestCase):
         for offset in (-1, 64, 32.0, True):
             with self.subTest(offset=offset), self.assertRaises(MeasureError):
                 trim_word(offset)
+
+
+def law_from_steps(steps_pct, start=5e-6):
+    return start + np.concatenate([[0.0], np.cumsum(steps_pct)]) * 1e-7
+
+
+class TrimLawSteps(unittest.TestCase):
+
+    def test_linear_known_answer(self):
+        # 8.5 uA at mid-scale, so one step is 8.5 / 72 uA
+        current = 8.5e-6 * (40 + CODES) / 72
+        steps = trim_law_steps(CODES, current)
+        self.assertAlmostEqual(steps["largest_step_pct"], 850 / 72 / 10, places=9)
+        self.assertAlmostEqual(steps["smallest_step_pct"], 850 / 72 / 10, places=9)
+        self.assertAlmostEqual(steps["largest_relative_step_pct"], 100 / 40, places=9)
+
+    def test_reversed_step(self):
+        current = 8.5e-6 * (40 + CODES) / 72
+        current[[20, 21]] = current[[21, 20]]
+        steps = trim_law_steps(CODES, current)
+        self.assertAlmostEqual(steps["smallest_step_pct"], -850 / 72 / 10, places=9)
+        self.assertAlmostEqual(steps["largest_step_pct"], 2 * 850 / 72 / 10, places=9)
+
+    def test_worst_at_either_end(self):
+        for name, position in (("start", 0), ("end", -1)):
+            with self.subTest(name):
+                large = np.full(63, 1.2)
+                large[position] = 1.9
+                steps = trim_law_steps(CODES, law_from_steps(large))
+                self.assertAlmostEqual(steps["largest_step_pct"], 1.9, places=9)
+                self.assertAlmostEqual(steps["smallest_step_pct"], 1.2, places=9)
+
+                small = np.full(63, 1.2)
+                small[position] = -0.3
+                steps = trim_law_steps(CODES, law_from_steps(small))
+                self.assertAlmostEqual(steps["largest_step_pct"], 1.2, places=9)
+                self.assertAlmostEqual(steps["smallest_step_pct"], -0.3, places=9)
+
+    def test_relative_step_uses_the_lower_code(self):
+        steps = np.full(63, 1.0)
+        steps[-1] = 3.0
+        current = law_from_steps(steps)
+        # 3.0% of 10 uA on 11.2 uA, above the 2% of the first step on 5 uA
+        expected = 3e-7 / current[-2] * 100
+        self.assertAlmostEqual(
+            trim_law_steps(CODES, current)["largest_relative_step_pct"], expected, places=9)
+
+    def test_garbled_inputs_raise(self):
+        current = 8.5e-6 * (40 + CODES) / 72
+        swapped = CODES.copy()
+        swapped[[3, 4]] = swapped[[4, 3]]
+        with_nan = current.copy()
+        with_nan[10] = math.nan
+        with_inf = current.copy()
+        with_inf[63] = math.inf
+        dead = np.zeros(64)
+        # zero-current state, rising by 1 nA a code through leakage
+        collapsed = 0.1e-6 + 1e-9 * CODES
+        negative = -current
+        cases = {
+            "missing code": (np.delete(CODES, 32), np.delete(current, 32)),
+            "missing current": (CODES, current[:-1]),
+            "extra code": (np.arange(65), 8.5e-6 * (40 + np.arange(65)) / 72),
+            "codes out of order": (swapped, current),
+            "codes from one": (CODES + 1, current),
+            "nan": (CODES, with_nan),
+            "inf": (CODES, with_inf),
+            "dead output": (CODES, dead),
+            "collapsed core": (CODES, collapsed),
+            "negative output": (CODES, negative),
+            "empty": ([], []),
+            "text": (CODES, ["a"] * 64),
+        }
+        for name, (codes, values) in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                trim_law_steps(codes, values)
 
 
 if __name__ == "__main__":

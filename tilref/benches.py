@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from tilref.measure import (TARGET_A, MeasureError, TrimRefused,
-                            box_drift_ppm_per_c, trim_bits, trim_code)
+from tilref.measure import (CODE_MAX, TARGET_A, TRIM_BITS, MeasureError,
+                            TrimRefused, box_drift_ppm_per_c, trim_bits,
+                            trim_code, trim_law_steps, trim_word)
 
 PROJECT = Path(__file__).resolve().parent.parent
 TOP_NETLIST = PROJECT / "netlist" / "tilref.spice"
@@ -20,6 +21,7 @@ BENCH_PINS = PROJECT / "benches" / "bench.inc"
 DECK = "tilref_bench.sp"
 LOG = "ngspice.log"
 SWEEP_FILE = "drift_sweep.txt"
+LAW_FILE = "trim_law.txt"
 LEAVES = ("tilref_core", "tilref_startup", "tilref_mirror", "tilref_trim")
 
 READ_VDD = 1.8
@@ -256,7 +258,42 @@ def trim_bench(session, folder):
     return trim(session)
 
 
-BENCHES = {"trim": trim_bench, "drift": drift}
+def write_law(path, codes, sink, source):
+    lines = ["# e trim sink_ua source_ua"]
+    for offset, sink_a, source_a in zip(codes, sink, source):
+        lines.append(f"{offset} {trim_word(int(offset)):0{TRIM_BITS}b} "
+                     f"{sink_a * 1e6:.6f} {source_a * 1e6:.6f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def trim_law(session, folder):
+    vdd = float(require_environment("SIGNOFF_VDD"))
+    temperature = float(require_environment("SIGNOFF_TEMP"))
+    # KLU cuts the gmin stepping that every op here needs by a sixth and moves
+    # the currents by less than 1e-7. Source stepping is faster but fails at
+    # ss_cold, and the transient op after it lands in the zero-current state.
+    session.run("option klu", f"option temp={temperature}", f"alter vsup dc = {vdd}")
+
+    codes = np.arange(CODE_MAX + 1)
+    sink = np.full(codes.size, np.nan)
+    source = np.full(codes.size, np.nan)
+    law = folder / LAW_FILE
+    law.unlink(missing_ok=True)
+    for offset in codes:
+        set_trim(session, int(offset), vdd)
+        sink[offset], source[offset] = operating_point(session)
+    write_law(law, codes, sink, source)
+
+    figures = {}
+    for prefix, current in (("", sink), ("source_", source)):
+        for name, value in trim_law_steps(codes, current).items():
+            figures[prefix + name] = value
+    for offset in (0, MID_SCALE, CODE_MAX):
+        figures[f"sink_e{offset}_ua"] = sink[offset] * 1e6
+    return figures
+
+
+BENCHES = {"trim": trim_bench, "drift": drift, "trim_law": trim_law}
 
 
 def main(argv=None):

@@ -17,6 +17,9 @@ READ_MAX_A = TRIM_B * TARGET_A / (TRIM_A - 0.5)
 
 SETTLE_BAND = 0.01
 
+# A part left in its zero-current state reads about 0.1 uA at every code.
+LIVE_MIN_A = 1e-6
+
 
 class MeasureError(ValueError):
     pass
@@ -155,3 +158,37 @@ def trim_bits(offset):
     """Pin levels trim0 (LSB) to trim5 for offset e."""
     word = trim_word(offset)
     return [(word >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+def trim_law_steps(codes, current):
+    """Steps of an output from e to e + 1 over every code, in % of 10 uA.
+
+    Returns the largest and smallest step, and the largest step as a share
+    of the output at its own lower code. A negative smallest step means the
+    law is not monotonic.
+    """
+    codes = _vector(codes, "codes")
+    current = _vector(current, "current")
+    if codes.size != current.size:
+        raise MeasureError(f"codes has {codes.size} points, current {current.size}")
+    expected = np.arange(CODE_MAX + 1)
+    if codes.size != expected.size:
+        raise MeasureError(f"a trim law needs {expected.size} codes, got {codes.size}")
+    if not np.array_equal(codes, expected):
+        missing = sorted(set(expected.tolist()) - set(codes.tolist()))
+        raise MeasureError(
+            f"codes must run 0..{CODE_MAX} in order (missing {missing or 'none'})")
+
+    # A dead output can step up by leakage alone and pass as monotonic.
+    dead = np.flatnonzero(current < LIVE_MIN_A)
+    if dead.size:
+        raise MeasureError(
+            f"output reads {current[dead[0]] * 1e6:.4g} uA at e = {dead[0]}, "
+            f"below {LIVE_MIN_A * 1e6:g} uA")
+
+    steps = np.diff(current)
+    return {
+        "largest_step_pct": float(np.max(steps)) / TARGET_A * 100,
+        "smallest_step_pct": float(np.min(steps)) / TARGET_A * 100,
+        "largest_relative_step_pct": float(np.max(steps / current[:-1])) * 100,
+    }
