@@ -1,0 +1,20 @@
+* tilref power-down: supply and output currents with pd high, steady supply
+.include netlist/tilref.spice
+.include benches/bench.inc
+
+Vsup vsup 0 dc {vdd}
+
+* power-down pin, high
+Vpd pdin 0 dc {vdd}
+
+Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
+Xsinkload nsnk vdd bench_sink_load
+
+.control
+op
+let pd_supply_na = -i(Vsup)*1e9
+let pd_sink_na = i(Vmsnk)*1e9
+let pd_source_na = i(Vmsrc)*1e9
+print pd_supply_na pd_sink_na pd_source_na
+.endc
+.end
