@@ -134,7 +134,7 @@ class Fits(unittest.TestCase):
 def run_model_bench(folder, cells=CELLS, init=True, **overrides):
     environment = dict(os.environ, SIGNOFF_HEADER=str(HEADER), SIGNOFF_NETLIST=str(cells),
                        SIGNOFF_DIR=str(folder / "run"), SIGNOFF_CORNER="ss_cold",
-                       SIGNOFF_VDD="1.62", SIGNOFF_TEMP="-40", SIGNOFF_SEED="1")
+                       SIGNOFF_VDD="1.62", SIGNOFF_TEMP="-40", SIGNOFF_SEED="")
     environment["SPICE_USERINIT_DIR"] = str(
         spice_init(folder / "init") if init else PROJECT)
     environment.update(overrides)
@@ -205,6 +205,12 @@ class ModelBench(unittest.TestCase):
     def test_model_not_loaded(self):
         result = run_model_bench(self.folder, init=False)
         self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout.strip(), "")
+
+    def test_mismatch_sample_is_refused(self):
+        result = run_model_bench(self.folder, SIGNOFF_SEED="7")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("process corners only", result.stderr)
         self.assertEqual(result.stdout.strip(), "")
 
     def test_dead_core(self):

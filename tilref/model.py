@@ -1,6 +1,7 @@
 """Model bench: the Verilog-A model fitted from block simulations, against the whole circuit."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -337,6 +338,11 @@ def measure(session, folder, prefix, code, vdd):
 
 
 def model_bench(folder):
+    # Each block deck draws its own mismatch, not the whole circuit's, so a
+    # sample would compare two different parts.
+    if os.environ.get("SIGNOFF_SEED", "").strip():
+        raise BenchError("the model is compared at process corners only, and "
+                         "SIGNOFF_SEED asks for a mismatch sample")
     vdd = float(require_environment("SIGNOFF_VDD"))
 
     # blocks
