@@ -196,9 +196,10 @@ the row names.
      - When pd rises the sink peaks at 27 uA and the source at 32 uA for under a
        microsecond. No row limits it.
      - low
-     - The datasheet states it.
-     - The datasheet's power-down figure, which comes with the model and datasheet work.
-       Not built yet.
+     - The datasheet states it, with the peak at each corner and the advice to ignore
+       the outputs while pd rises.
+     - The power-down section of doc/datasheet.rst, from the startup_pd_glitch record
+       (24.2 uA sink peak at tt, 33.1 uA at ss_cold, extracted).
    * - P1
      - A flat det pull-down cannot meet both the release margin and the collapse bench. At
        ff_hot a 1.5 margin leaves at most 6 nA for it, and 6 nA on 0.22 pF settles the
@@ -231,9 +232,11 @@ the row names.
        and the comparison never tested the trim law or the supply term.
      - medium
      - The model bench compares codes 0 and 63 and both supply ends too, and a row of our
-       own holds the model's drift.
-     - model_agreement, the model drift row and fault_core, which come with the model
-       work. Not built yet.
+       own holds the model's drift. The core fault halves R3, which moves the drift by
+       two thirds rather than by a few percent.
+     - model_agreement (0.075 to 0.220% at the five corners, extracted, CI run of
+       9781612), model_drift (142 to 185 ppm/C), and fault_core, caught by model_drift at
+       310 ppm/C at ss_cold.
    * - P5
      - A drawn block's configuration of kind analog cannot include the models limits, and
        LVS refuses the schematics' ideal wire-load capacitors.

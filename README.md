@@ -27,16 +27,18 @@ off on their extracted netlists. The mirrors and the trim stay schematic.
 
 ## Results
 
-Two runs on commit 7fcfd93 give every figure below. The extracted columns come from the CI
-run, `.ci/run` on a clean clone with an empty HOME, whose `signoff run signoff/tilref.toml`
-simulates the extracted core and start-up with the schematic mirror and trim. It ended
-`SIGNOFF OPEN` with 46 of 47 rows met and only model_agreement open (not built yet, listed
-in `signoff/pending`), and the drawn blocks' own configurations ended `SIGNOFF PASS`. The
-whole CI run took 369 s on 8 cores. The schematic columns come from `signoff sim
-signoff/tilref.toml` with every bench, `--schematic --samples 30`, where the core and
-start-up carry no wire loads. Note that signoff prints "on the schematic" on every row of
-the main configuration, because the mirror and trim are schematic, although the core and
-start-up in the CI run are extracted.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating
+conditions, every row at each corner, the trim law and procedure, start-up and power-down,
+the Verilog-A model and the plots. The summary below comes from two runs on commit 9781612.
+The extracted columns come from the CI run, `.ci/run` on a clean clone with an empty HOME,
+whose `signoff run signoff/tilref.toml` simulates the extracted core and start-up with the
+schematic mirror and trim. It ended `SIGNOFF PASS` with all 52 rows met and both planted
+faults caught, and the drawn blocks' own configurations ended `SIGNOFF PASS` too. The whole
+CI run took 392 s on 8 cores. The schematic columns come from `signoff sim
+signoff/tilref.toml --schematic`, every bench with rows at `--samples 30` and the model and
+trim law benches at `--samples 0`, where the core and start-up carry no wire loads. Note that
+signoff prints "on the schematic" on every row of the main configuration, because the mirror
+and trim are schematic, although the core and start-up in the CI run are extracted.
 
 The locked rows hold their 30 mismatch samples at tt, so each has a row of ours at the other
 four corners with the same limit: ss_cold, ff_hot, and our own ff_lowv (ff, 1.62 V, 125 C,
@@ -56,20 +58,22 @@ high resistors) and ff_hot_lowr (ff, 1.98 V, 125 C, low resistors).
 | line_source (%/V) | at most 3 | 1.50 to 1.54 | 1.48 to 1.61 | 1.29 to 1.33 | 1.29 to 1.41 |
 | sink_compliance (%) | at most 1 | 0.086 to 0.093 | 0.065 to 0.100 | 0.087 to 0.093 | 0.065 to 0.100 |
 | startup_ramp1us_sink (us) | at most 50 | 26.3 to 27.1 | 20.9 to 28.1 | 25.9 to 26.6 | 20.9 to 28.0 |
-| startup_ramp1us_source (us) | at most 50 | 25.2 to 26.0 | 19.8 to 26.5 | 24.8 to 25.5 | 19.8 to 26.5 |
+| startup_ramp1us_source (us) | at most 50 | 25.2 to 26.0 | 19.8 to 26.6 | 24.8 to 25.5 | 19.8 to 26.5 |
 | startup_ramp100us_sink (us) | at most 50 | 0 | 0 | 0 | 0 |
 | startup_ramp100us_source (us) | at most 50 | 0 | 0 | 0 | 0 |
-| startup_pd_sink (us) | at most 50 | 25.2 to 26.0 | 20.2 to 27.1 | 25.8 to 26.5 | 20.7 to 27.6 |
-| startup_pd_source (us) | at most 50 | 24.1 to 24.8 | 19.1 to 25.6 | 24.6 to 25.4 | 19.6 to 26.1 |
+| startup_pd_sink (us) | at most 50 | 25.2 to 26.0 | 20.2 to 27.1 | 25.8 to 26.5 | 20.7 to 27.7 |
+| startup_pd_source (us) | at most 50 | 24.1 to 24.8 | 19.1 to 25.6 | 24.6 to 25.4 | 19.6 to 26.2 |
 | startup_idle (uA) | at most 0.1 | 0.029 to 0.031 | 0.028 to 0.043 | 0.029 to 0.031 | 0.028 to 0.043 |
 | supply (uA) | at most 40 | 19.8 to 20.1 | tt, 27 C only | 20.0 to 20.3 | tt, 27 C only |
-| model_agreement (%) | at most 0.5 | not built yet | not built yet | not built yet | not built yet |
+| model_agreement (%) | at most 0.5 | 0.075 (tt) | 0.113 to 0.220 | 0.076 (tt) | 0.113 to 0.220 |
 
 The 100 us ramp reads 0 us because the outputs are already within 1% when the ramp ends. The
 stretch rows of the drift (at most 100 ppm/C) are missed, with 131 to 146 ppm/C at tt. The
 curvature of the core's compensation is a floor of the technique on this kit (see
 doc/core_design.rst), and the spread between corners is the resistor-corner tilt, which the
-trim cannot remove because it only scales.
+trim cannot remove because it only scales. model_agreement compares the Verilog-A model,
+fitted from block simulations at each corner, with the whole circuit over -40 to 125 C at the
+trimmed code, at codes 0 and 63 and at both supply ends at 27 C.
 
 Rows of our own, from the same two runs:
 
@@ -82,6 +86,11 @@ Rows of our own, from the same two runs:
 | startup_idle_crossing (uA), ff_hot_lowr | at most 0.1 | 0.043 | 0.043 |
 | replica_match (%), sigma of It'/It, tt, 30 samples | at most 0.5 | 0.286 | 0.237 |
 | source_sink_match (%), sigma of source/sink, tt, 30 samples | at most 0.3 | 0.183 | 0.152 |
+| model_drift (ppm/C), the model's box drift at the trimmed code, five corners | at most 250 | 142 to 185 | 137 to 187 |
+| trim_law_sink_step (%), largest step over 64 codes in % of 10 uA, five corners | at most 1.95 | 1.07 to 1.73 | 1.08 to 1.74 |
+| trim_law_source_step (%), five corners | at most 1.95 | 1.07 to 1.72 | 1.08 to 1.74 |
+| trim_law_sink_monotonic (%), smallest step, five corners | at least 0 | 0.99 to 1.54 | 0.99 to 1.55 |
+| trim_law_source_monotonic (%), smallest step, five corners | at least 0 | 0.99 to 1.54 | 0.99 to 1.55 |
 
 The collapse bench starts the whole circuit from a dead core with det high (vgn at vss, vgp
 and det at vdd, steady supply). Each start-up bench also prints release_i1_pct, the I1 at
@@ -96,12 +105,23 @@ The drawn blocks have their own configurations, which the CI run ended with `SIG
 | tilref_core | 43433 | clean | match | core_current, It' into the mirror: 3.90 to 5.86 uA (3.5 to 7) |
 | tilref_startup | 2846.5 | clean | match | startup_block_collapse_sink: 13.0 to 21.6 us (at most 50) |
 
-Two planted faults are caught in the CI run. fault_startup puts the gate of the dead-core
-inverter's NMOS on vgp, and startup_collapse_sink fails at ss_cold. fault_layout leaves two
-R1 segments off the chain in the core's layout script, and LVS fails. The crossings outside
-CI, the drift split by block, the 300-sample trim record and the start-up records are in
-doc/corners.rst, doc/trim_mismatch.rst and doc/startup.rst, and the layouts are pictured in
-doc/tilref_core.png and doc/tilref_startup.png.
+Three planted faults are caught in the CI run. fault_startup puts the gate of the dead-core
+inverter's NMOS on vgp, and startup_collapse_sink fails at ss_cold (100 us). fault_core makes
+R3 two unit segments long instead of four, in the schematic and in the layout script, and the
+model's drift row fails at ss_cold (310 ppm/C) and ff_hot_lowr. fault_layout leaves two R1
+segments off the chain in the core's layout script, and LVS fails. The crossings outside CI,
+the drift split by block, the 300-sample trim record and the start-up records are in
+doc/corners.rst, doc/trim_mismatch.rst and doc/startup.rst.
+
+`signoff run --release`, which holds the release bars, was run on each configuration after
+the CI run, on commit 9781612 with only the documents of the following commit changed. All
+three printed `SIGNOFF PASS` (tilref with 52 of 52 rows and both of its faults, tilref_core
+and tilref_startup with DRC, LVS, extraction and their own rows), so the release bars found
+nothing open. The two entries left in `signoff/pending` name no check of these
+configurations. drift_residue is a line of the drift budget that the technique cannot reach
+on this kit (the analysis is in doc/core_design.rst), and drift_stretch is the stretch row at
+100 ppm/C, which is printed as missed and gates nothing. Both stay on the list with their
+best figures.
 
 ## Ports
 
@@ -114,7 +134,8 @@ doc/tilref_core.png and doc/tilref_startup.png.
 | isrc | output | sourced 10 uA, into a load that leaves it at most vdd - 0.4 V |
 | isnk | output | sunk 10 uA, the next stage must hold isnk at 0.4 V or more |
 
-The trim gain is (40 + e)/72 with e = trim XOR 100000, so one step is 1/(40 + e) of the
+The datasheet gives the operating conditions and the behaviour of each pin in full. The trim
+gain is (40 + e)/72 with e = trim XOR 100000, so one step is 1/(40 + e) of the
 output. The trim script reads the mid-scale sink current once at 27 C and 1.8 V and
 programs e = round(72 x 10 uA / I_read - 40). It refuses a reading that is not a number or
 that no code can bring to 10 uA (outside 6.96 to 18.23 uA), because a part that did not
@@ -126,11 +147,14 @@ python3 -m tilref.trim 9.73      # prints the pin code and e
 
 ## Getting started
 
-The project needs ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
-with NumPy and SciPy, and the `signoff` tool, which runs every bench at every corner and judges the figures
-against the specification. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
-off.
-`SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+The project needs ngspice (with OSDI), OpenVAF, Magic, Netgen, KLayout, the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with NumPy and SciPy, and the `signoff` tool, which runs every bench at
+every corner and judges the figures against the specification. OpenVAF compiles the
+Verilog-A model (`make model`), and `.ci/run` stops with a message when it or signoff is
+missing, since neither comes from the distribution's packages. `make plots` also needs
+matplotlib, which CI does not use. Only a `signoff run` whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in
+`signoff/pending`.
 
 On a fresh machine, the main job (the design code, then the layouts and the function bench at
 tt) is
@@ -139,8 +163,8 @@ tt) is
 python3 -m pip install numpy scipy && make main
 ```
 
-and the tests (the layouts, the unit tests, the open list, then `signoff run` on every
-configuration in signoff/) are
+and the tests (the layouts, the compiled model, the unit tests, the open list, then `signoff
+run` on every configuration in signoff/) are
 
 ```
 .ci/run
@@ -148,20 +172,24 @@ configuration in signoff/) are
 
 Records too long for CI are make targets, each of which prints what it ran: `make design`
 (the core design code), `make crossings` and `make drift-split` (doc/corners.rst), `make
-trim300` (doc/trim_mismatch.rst) and `make pictures` (the layout pictures in doc/).
+trim300` (doc/trim_mismatch.rst), `make pictures` (the layout pictures in doc/), `make plots`
+(the datasheet's plots, from `signoff sim` on the extracted core and start-up) and `make
+datasheet-rows` (doc/datasheet_rows.rst, the datasheet's tables, from the values.csv of a
+CI run and of a schematic run).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | netlist/ | leaf subcircuits and the top tilref, which only wires them |
+| model/ | Verilog-A model of the outputs |
 | layout/ | Magic scripts of the drawn core and start-up, and the script of their pictures |
 | benches/ | ngspice testbenches, one per group of rows |
 | design/ | core design code, its sweep decks, the drift split and the crossing configurations |
-| tilref/ | measurements (box drift, settling, trim code), the trim script and the command benches |
+| tilref/ | measurements (box drift, settling, trim code, trim steps), the trim script, the command benches, the model bench and its fits, and the datasheet's plots and tables |
 | tests/ | unit tests, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the open list |
-| doc/ | core design and layout, start-up, corners, trim mismatch, design review findings and design failures |
+| doc/ | datasheet, core design and layout, start-up, corners, trim mismatch, design review findings and design failures |
 
 tilref has no clocked logic. The trim bits and pd act statically, and the only digital
 devices are the switch drivers inside tilref_trim and tilref_startup, so there is no
