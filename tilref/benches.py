@@ -69,7 +69,8 @@ def require_environment(name):
     return value
 
 
-def write_deck(bench, folder):
+def signoff_inputs():
+    """SIGNOFF_HEADER and SIGNOFF_NETLIST, checked to hold every leaf."""
     header = Path(require_environment("SIGNOFF_HEADER")).resolve()
     netlist = Path(require_environment("SIGNOFF_NETLIST")).resolve()
     for path in (header, netlist, TOP_NETLIST, BENCH_PINS):
@@ -83,6 +84,11 @@ def write_deck(bench, folder):
         raise BenchError(
             f"SIGNOFF_NETLIST lacks {', '.join(missing)}, so the bench's cell "
             "must list every leaf of tilref")
+    return header, netlist
+
+
+def write_deck(bench, folder):
+    header, netlist = signoff_inputs()
 
     deck = folder / DECK
     deck.write_text(DECK_TEXT.format(
@@ -215,21 +221,37 @@ def trim(session):
     }
 
 
-def read_sweep(path):
+def read_temperature_sweep(path, count):
+    """Temperature and one column per vector of a wrdata file of a temperature sweep."""
     expected = np.arange(SWEEP_START, SWEEP_STOP + SWEEP_STEP / 2, SWEEP_STEP)
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path.name} is unreadable: {error}") from None
-    if table.shape != (expected.size, 6):
+    if table.shape != (expected.size, 2 * count):
         raise BenchError(
-            f"{path.name} has shape {table.shape}, expected ({expected.size}, 6)")
+            f"{path.name} has shape {table.shape}, expected ({expected.size}, {2 * count})")
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path.name} holds a value that is not finite")
-    for column in (0, 2, 4):
+    for column in range(0, 2 * count, 2):
         if not np.allclose(table[:, column], expected, atol=1e-6):
             raise BenchError(f"{path.name} does not hold the expected temperatures")
-    return table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    return table[:, 0], [table[:, column] for column in range(1, 2 * count, 2)]
+
+
+def read_sweep(path):
+    temperature, (sink, source, isnk_v) = read_temperature_sweep(path, 3)
+    return temperature, sink, source, isnk_v
+
+
+def temperature_sweep(session, folder, name, *vectors):
+    """Sweep the temperature, write the vectors to name and read them back."""
+    path = folder / name
+    path.unlink(missing_ok=True)
+    session.run("destroy all",
+                f"dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
+                f"wrdata {name} {' '.join(vectors)}")
+    return read_temperature_sweep(path, len(vectors))
 
 
 def drift(session, folder):
@@ -239,13 +261,8 @@ def drift(session, folder):
 
     session.run(f"alter vsup dc = {vdd}")
     set_trim(session, offset, vdd)
-    sweep = folder / SWEEP_FILE
-    sweep.unlink(missing_ok=True)
-    session.run("destroy all",
-                f"dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
-                f"wrdata {SWEEP_FILE} i(vmsnk) i(vmsrc) v(isnk)")
-
-    temperature, sink, source, isnk_v = read_sweep(sweep)
+    temperature, (sink, source, isnk_v) = temperature_sweep(
+        session, folder, SWEEP_FILE, "i(vmsnk)", "i(vmsrc)", "v(isnk)")
     return {
         "trim_code": offset,
         "sink_ppm_per_c": box_drift_ppm_per_c(temperature, sink),
@@ -296,6 +313,14 @@ def trim_law(session, folder):
 BENCHES = {"trim": trim_bench, "drift": drift, "trim_law": trim_law}
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tilref.benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -319,11 +344,7 @@ def main(argv=None):
         if session is not None:
             session.close()
 
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -29,7 +29,7 @@ class TrimRefused(MeasureError):
     pass
 
 
-def _vector(values, name):
+def finite_vector(values, name):
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
@@ -59,8 +59,8 @@ def box_drift_ppm_per_c(temperature, current):
     The reference is the mean of the current samples over the sweep, so the
     sweep does not need a point at 27 C.
     """
-    temperature = _vector(temperature, "temperature")
-    current = _vector(current, "current")
+    temperature = finite_vector(temperature, "temperature")
+    current = finite_vector(current, "current")
     if temperature.size != current.size:
         raise MeasureError(
             f"temperature has {temperature.size} points, current {current.size}")
@@ -84,8 +84,8 @@ def settling_time(time, current, event, final, band=SETTLE_BAND):
     The exit is interpolated between the last sample outside the band and
     the next one. A record that is still outside at its last sample raises.
     """
-    time = _vector(time, "time")
-    current = _vector(current, "current")
+    time = finite_vector(time, "time")
+    current = finite_vector(current, "current")
     event = _scalar(event, "event time")
     final = _scalar(final, "final value")
     if time.size != current.size:
@@ -167,8 +167,8 @@ def trim_law_steps(codes, current):
     of the output at its own lower code. A negative smallest step means the
     law is not monotonic.
     """
-    codes = _vector(codes, "codes")
-    current = _vector(current, "current")
+    codes = finite_vector(codes, "codes")
+    current = finite_vector(current, "current")
     if codes.size != current.size:
         raise MeasureError(f"codes has {codes.size} points, current {current.size}")
     expected = np.arange(CODE_MAX + 1)

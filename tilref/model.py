@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from tilref.benches import (BENCH_PINS, SWEEP_START, SWEEP_STEP, SWEEP_STOP,
-                            BenchError, Ngspice, operating_point,
-                            require_environment, set_trim, trim, write_deck)
-from tilref.measure import MeasureError, TrimRefused, box_drift_ppm_per_c
+from tilref.benches import (BENCH_PINS, BenchError, Ngspice, operating_point,
+                            print_figures, require_environment, set_trim,
+                            signoff_inputs, temperature_sweep, trim, write_deck)
+from tilref.measure import (MeasureError, TrimRefused, finite_vector,
+                            box_drift_ppm_per_c)
 
 MODULE = "tilref_model"
 REFERENCE_T = 27.0
@@ -92,14 +93,9 @@ class FitError(ValueError):
 
 def _finite(values, name):
     try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise FitError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1 or array.size == 0:
-        raise FitError(f"{name} must be a non-empty list of numbers")
-    if not np.all(np.isfinite(array)):
-        raise FitError(f"{name} holds a value that is not finite")
-    return array
+        return finite_vector(values, name)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 def fit_temperature(temperature, current, reference):
@@ -188,11 +184,7 @@ def largest_error_pct(model, circuit):
 # sessions
 
 def _deck(folder, name, template, **fields):
-    header = Path(require_environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(require_environment("SIGNOFF_NETLIST")).resolve()
-    for path in (header, netlist, BENCH_PINS):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
+    header, netlist = signoff_inputs()
     deck = folder / name
     deck.write_text(template.format(header=header, netlist=netlist, pins=BENCH_PINS, **fields))
     return deck
@@ -201,27 +193,6 @@ def _deck(folder, name, template, **fields):
 def _session(folder, name, template, **fields):
     deck = _deck(folder, f"{name}.sp", template, **fields)
     return Ngspice(deck, folder, log=f"{name}.log")
-
-
-def _sweep(session, folder, name, *vectors):
-    """A temperature sweep of the given vectors, read back as columns."""
-    path = folder / name
-    path.unlink(missing_ok=True)
-    session.run("destroy all",
-                f"dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
-                f"wrdata {name} {' '.join(vectors)}")
-    expected = np.arange(SWEEP_START, SWEEP_STOP + SWEEP_STEP / 2, SWEEP_STEP)
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{name} is unreadable: {error}") from None
-    if table.shape != (expected.size, 2 * len(vectors)):
-        raise BenchError(f"{name} has shape {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{name} holds a value that is not finite")
-    if not np.allclose(table[:, 0], expected, atol=1e-6):
-        raise BenchError(f"{name} does not hold the expected temperatures")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(len(vectors))]
 
 
 def _at(session, temperature, vdd):
@@ -240,7 +211,7 @@ def core_block(folder, vdd):
             points[supply] = (itot, supply - vgp)
 
         _at(session, REFERENCE_T, vdd)
-        temperature, (itot,) = _sweep(session, folder, "model_core_sweep.txt", "i(vmit)")
+        temperature, (itot,) = temperature_sweep(session, folder, "model_core_sweep.txt", "i(vmit)")
     finally:
         session.close()
 
@@ -315,7 +286,7 @@ def measure(session, folder, prefix, code, vdd):
     results = {}
     _at(session, REFERENCE_T, vdd)
     set_trim(session, code, vdd)
-    temperature, (sink, source) = _sweep(
+    temperature, (sink, source) = temperature_sweep(
         session, folder, f"{prefix}_sweep.txt", "i(vmsnk)", "i(vmsrc)")
     results["temperature"] = temperature
     results["sweep"] = np.concatenate([sink, source])
@@ -401,11 +372,7 @@ def main(argv=None):
         print(f"tilref.model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
