@@ -271,8 +271,9 @@ A core fault that the drift row let through
 
 The first core fault candidate made R3 three unit segments long instead of four. The fitted
 model follows the core, as it should, so only the model's drift row could catch it. A sweep
-of the whole circuit with the schematic core at mid-scale put the sink drift at 239 ppm/C at
-ss_cold against 188 ppm/C for the design, inside the 250 ppm/C limit. Two segments gave
+of the whole circuit with the schematic core at mid-scale, by a one-off script that is not
+kept, put the sink drift at 239 ppm/C at ss_cold against 188 ppm/C for the design, inside
+the 250 ppm/C limit. Two segments gave
 314 ppm/C there, so the planted fault now straps R3's second segment to ns3 in the schematic
 and in the layout script. In the faults check it fails the model drift row with 310 ppm/C at
 ss_cold and 294 ppm/C at ff_hot_lowr (extracted core).
@@ -280,8 +281,9 @@ ss_cold and 294 ppm/C at ff_hot_lowr (extracted core).
 Model bench under mismatch
 --------------------------
 
-Over eight mismatch samples at tt the model bench read 0.16 to 1.0% against the 0.5% limit,
-and one sample stopped because the trim law fit left 0.127%. Each block deck draws its own
+Over eight mismatch samples at tt (``signoff sim signoff/tilref.toml model --corner tt
+--samples 8`` on commit a3246d1, extracted) the model bench read 0.16 to 1.0% against the
+0.5% limit, and one sample stopped because the trim law fit left 0.127%. Each block deck draws its own
 mismatch, because it holds other devices in another order than the whole circuit, so a sample
 compares the model of one part with another part. At the process corners, where there is no
 mismatch, the same bench reads 0.07 to 0.22%. The model bench now refuses a mismatch sample
