@@ -34,7 +34,9 @@ The extracted columns come from the CI run, `.ci/run` on a clean clone with an e
 whose `signoff run signoff/tilref.toml` simulates the extracted core and start-up with the
 schematic mirror and trim. It ended `SIGNOFF PASS` with all 52 rows met and both planted
 faults caught, and the drawn blocks' own configurations ended `SIGNOFF PASS` too. The whole
-CI run took 392 s on 8 cores. The schematic columns come from `signoff sim
+CI run took 392 s on 8 cores. A second CI run on commit aca6e96, after the model bench was
+made to share the command benches' code, ended the same way in 423 s with an identical
+values.csv. The schematic columns come from `signoff sim
 signoff/tilref.toml --schematic`, every bench with rows at `--samples 30` and the model and
 trim law benches at `--samples 0`, where the core and start-up carry no wire loads. Note that
 signoff prints "on the schematic" on every row of the main configuration, because the mirror
