@@ -8,7 +8,7 @@ Vsup vsup 0 {vdd}
 * power-down pin, low
 Vpd pdin 0 0
 
-Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
+Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
 
 * isnk forced in place of the next stage
 Vforce nsnk 0 0.9

@@ -8,8 +8,8 @@ Vsup vsup 0 {vdd}
 * power-down pin, low
 Vpd pdin 0 0
 
-Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
-Xsinkload nsnk vdd bench_sink_load
+Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
+Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 
 .control
 dc Vsup 1.62 1.98 0.02

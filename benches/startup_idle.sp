@@ -14,9 +14,13 @@ Vmcore vdd vddcore 0
 Vmit itotcore itot 0
 Xcore vddcore 0 vgn vgp itotcore tilref_core
 Xstartup vddstart 0 vgn vgp pd tilref_startup
-Xmirror vdd 0 pd vgp itot ngate ncasc tsum isrc isnk tilref_mirror
+Xmirror vdd 0 pd vgp itot ngate ncasc tsum netin isrc isnk tilref_mirror
 Xtrim vdd 0 pd ngate ncasc tsum t0 t1 t2 t3 t4 t5 tilref_trim
-Xsinkload nsnk vdd bench_sink_load
+Xnetwork vdd 0 pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 tilref_network
+Xbranch1 vdd 0 pd e1 nleg pleg dn1 dp1 isrc1 isnk1 tilref_branch
+Xbranch2 vdd 0 pd e2 nleg pleg dn2 dp2 isrc2 isnk2 tilref_branch
+Xbranch3 vdd 0 pd e3 nleg pleg dn3 dp3 isrc3 isnk3 tilref_branch
+Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 
 * Gear integration, because trapezoidal steps ring on the stiff supply node.
 .option method=gear

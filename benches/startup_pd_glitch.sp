@@ -6,8 +6,8 @@
 Vsup vsup 0 dc {vdd}
 Vpd pdin 0 pwl(0 0 10u 0 10.001u 1.8)
 
-Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
-Xsinkload nsnk vdd bench_sink_load
+Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
+Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 
 .option method=gear
 

@@ -9,8 +9,8 @@ Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
 * power-down pin, low
 Vpd pdin 0 0
 
-Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
-Xsinkload nsnk vdd bench_sink_load
+Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
+Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 
 * Gear integration, because trapezoidal steps ring on the stiff supply node
 * and show up as an alternating 3% error on the outputs.

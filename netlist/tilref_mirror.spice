@@ -1,5 +1,5 @@
 * tilref_mirror: wide-swing cascoded output mirrors
-.subckt tilref_mirror vdd vss pd vgp itot ngate ncasc tsum isrc isnk
+.subckt tilref_mirror vdd vss pd vgp itot ngate ncasc tsum netin isrc isnk
 
 * itot into the NMOS master MN0
 * body on its source, five times wider than its bias diode XMB5's density
@@ -36,6 +36,13 @@ XMPC1 n1gate pcasc mp1d vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 a
 XMNC1 n1gate ncasc mn1d vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=72 ad=41.76 as=41.76 pd=288.58 ps=288.58
 * 72 units of 4/20, at the model's longest L: in weak inversion only area helps the match
 XMN1 mn1d n1gate vss vss sky130_fd_pr__nfet_01v8 w=288 l=20 nf=72 ad=83.52 as=83.52 pd=576.58 ps=576.58
+
+* bias network feed, half of MP0
+* In the PMOS copy group beside MP0, MP1 and MPO, so the network's master sees
+* the same tsum as both outputs. Half width at MP0's length.
+XMPNa mpnm tsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=14 nf=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XMPNb mpnd tsum mpnm vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=14 nf=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XMPCN netin pcasc mpnd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * sink output, twice MN1
 XMNO mnod n1gate vss vss sky130_fd_pr__nfet_01v8 w=576 l=20 nf=144 ad=167.04 as=167.04 pd=1152.58 ps=1152.58
@@ -78,5 +85,6 @@ Cncasc ncasc vss 30f
 Ctsum tsum vss 30f
 Cpcasc pcasc vss 20f
 Cn1gate n1gate vss 20f
+Cnetin netin vss 10f
 Citotcasc itotcasc vss 5f
 .ends tilref_mirror

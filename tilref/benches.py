@@ -22,7 +22,8 @@ DECK = "tilref_bench.sp"
 LOG = "ngspice.log"
 SWEEP_FILE = "drift_sweep.txt"
 LAW_FILE = "trim_law.txt"
-LEAVES = ("tilref_core", "tilref_startup", "tilref_mirror", "tilref_trim")
+LEAVES = ("tilref_core", "tilref_startup", "tilref_mirror", "tilref_trim",
+          "tilref_network", "tilref_branch")
 
 READ_VDD = 1.8
 READ_TEMP = 27.0
@@ -45,8 +46,8 @@ Vsup vsup 0 dc {vdd}
 * power-down pin, low
 Vpd pdin 0 dc 0
 
-Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk tilref
-Xsinkload nsnk vdd bench_sink_load
+Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
+Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 .end
 """
 
