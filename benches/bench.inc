@@ -1,5 +1,6 @@
 * tilref benches: supply resistance, pins, output meters and next-stage loads
-* A deck gives Vsup (vsup), Vpd (pdin) and the DUT, and places the sink loads.
+* A deck gives Vsup (vsup), Vpd (pdin), the enables (ein1 to ein3, benches/enables.inc
+* holds them static and on) and the DUT, and places the sink loads.
 
 * supply source resistance
 Rsup vsup vdd 10
@@ -19,12 +20,9 @@ Rt4 tin4 t4 1k
 Vt5 tin5 0 dc 0
 Rt5 tin5 t5 1k
 
-* branch enables through 1 kOhm, every branch on unless altered
-Ven1 ein1 0 dc {vdd}
+* branch enables through 1 kOhm
 Ren1 ein1 e1 1k
-Ven2 ein2 0 dc {vdd}
 Ren2 ein2 e2 1k
-Ven3 ein3 0 dc {vdd}
 Ren3 ein3 e3 1k
 
 * output meters

@@ -5,6 +5,7 @@
 .include $ROOT/netlist/tilref_network.spice
 .include $ROOT/netlist/tilref_branch.spice
 .include $ROOT/benches/bench.inc
+.include $ROOT/benches/enables.inc
 
 * supply, ramped through its source resistance
 Vsup vsup 0 pwl(0 0 10u {vdd})

@@ -1,6 +1,7 @@
 * tilref power-down: supply and output currents with pd high, steady supply
 .include netlist/tilref.spice
 .include benches/bench.inc
+.include benches/enables.inc
 
 Vsup vsup 0 dc {vdd}
 

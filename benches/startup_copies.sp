@@ -1,6 +1,7 @@
 * tilref start-up: detector copy currents at the running point, det held at mid-supply
 .include netlist/tilref.spice
 .include benches/bench.inc
+.include benches/enables.inc
 
 * steady supply, pd low
 Vsup vsup 0 dc {vdd}

@@ -1,5 +1,6 @@
 * tilref start-up: idle current once the core runs, and the core's replica ratio
 .include benches/bench.inc
+.include benches/enables.inc
 
 * supply, ramped through its source resistance
 Vsup vsup 0 pwl(0 0 10u {vdd})

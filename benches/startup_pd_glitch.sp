@@ -1,30 +1,35 @@
-* tilref start-up: output glitch when pd rises on a running circuit
+* tilref power-down: output glitch when pd rises on a running circuit, branches on
 .include netlist/tilref.spice
 .include benches/bench.inc
+.include benches/enables.inc
 
-* steady supply, pd rising at 10 us with a 1 ns edge
+* steady supply, pd rising to the supply at 10 us with a 1 ns edge
 Vsup vsup 0 dc {vdd}
-Vpd pdin 0 pwl(0 0 10u 0 10.001u 1.8)
+Vpd pdin 0 pwl(0 0 10u 0 10.001u {vdd})
 
 Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
 Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 
 .option method=gear
 
+.save i(Vmsnk) i(Vmsrc) i(Vmsnk1) i(Vmsrc1) i(Vmsnk2) i(Vmsrc2) i(Vmsnk3) i(Vmsrc3)
 .control
 tran 2n 20u
-meas tran run_sink avg i(Vmsnk) from=8u to=10u
-meas tran run_source avg i(Vmsrc) from=8u to=10u
-meas tran peak_sink max i(Vmsnk) from=10u to=20u
-meas tran peak_source max i(Vmsrc) from=10u to=20u
-meas tran off_sink find i(Vmsnk) at=20u
-meas tran off_source find i(Vmsrc) at=20u
-let run_sink_ua = run_sink*1e6
-let run_source_ua = run_source*1e6
-let peak_sink_ua = peak_sink*1e6
-let peak_source_ua = peak_source*1e6
-let off_sink_na = off_sink*1e9
-let off_source_na = off_source*1e9
-print run_sink_ua run_source_ua peak_sink_ua peak_source_ua off_sink_na off_source_na
+
+* peak after pd rises against the running value, every output
+foreach meter vmsnk vmsrc vmsnk1 vmsrc1 vmsnk2 vmsrc2 vmsnk3 vmsrc3
+  meas tran run_$meter avg i($meter) from=8u to=10u
+  meas tran peak_$meter max i($meter) from=10u to=20u
+  meas tran off_$meter find i($meter) at=20u
+end
+let run_sink_ua = run_vmsnk*1e6
+let run_source_ua = run_vmsrc*1e6
+let sink_peak_ratio = peak_vmsnk/run_vmsnk
+let source_peak_ratio = peak_vmsrc/run_vmsrc
+compose branch_ratios values peak_vmsnk1/run_vmsnk1 peak_vmsrc1/run_vmsrc1 peak_vmsnk2/run_vmsnk2 peak_vmsrc2/run_vmsrc2 peak_vmsnk3/run_vmsnk3 peak_vmsrc3/run_vmsrc3
+let branch_peak_ratio = vecmax(branch_ratios)
+compose off_currents values abs(off_vmsnk) abs(off_vmsrc) abs(off_vmsnk1) abs(off_vmsrc1) abs(off_vmsnk2) abs(off_vmsrc2) abs(off_vmsnk3) abs(off_vmsrc3)
+let off_na = vecmax(off_currents)*1e9
+print run_sink_ua run_source_ua sink_peak_ratio source_peak_ratio branch_peak_ratio off_na
 .endc
 .end

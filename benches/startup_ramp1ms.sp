@@ -1,6 +1,7 @@
 * tilref start-up: outputs settling after a 1 ms supply ramp
 .include netlist/tilref.spice
 .include benches/bench.inc
+.include benches/enables.inc
 
 * supply, ramped through its source resistance
 * The dc value gives the operating point the started supply.
@@ -25,6 +26,16 @@ let op_r3 = v(vdd) - v(xdut.xcore.ns3)
 set op_sink_a = "$&op_sink"
 set op_source_a = "$&op_source"
 set op_r3_v = "$&op_r3"
+foreach branch 1 2 3
+  let op_sink$branch = i(vmsnk$branch)
+  let op_source$branch = i(vmsrc$branch)
+end
+set op_sink1_a = "$&op_sink1"
+set op_source1_a = "$&op_source1"
+set op_sink2_a = "$&op_sink2"
+set op_source2_a = "$&op_source2"
+set op_sink3_a = "$&op_sink3"
+set op_source3_a = "$&op_source3"
 let op_sink_ua = op_sink*1e6
 let op_source_ua = op_source*1e6
 print op_sink_ua op_source_ua
@@ -41,7 +52,13 @@ echo "event_s 1e-03" > startup.txt
 echo "op_sink_a $op_sink_a" >> startup.txt
 echo "op_source_a $op_source_a" >> startup.txt
 echo "op_r3_v $op_r3_v" >> startup.txt
-wrdata startup_wave.txt i(Vmsnk) i(Vmsrc)
+echo "op_sink1_a $op_sink1_a" >> startup.txt
+echo "op_source1_a $op_source1_a" >> startup.txt
+echo "op_sink2_a $op_sink2_a" >> startup.txt
+echo "op_source2_a $op_source2_a" >> startup.txt
+echo "op_sink3_a $op_sink3_a" >> startup.txt
+echo "op_source3_a $op_source3_a" >> startup.txt
+wrdata startup_wave.txt i(Vmsnk) i(Vmsrc) i(Vmsnk1) i(Vmsrc1) i(Vmsnk2) i(Vmsrc2) i(Vmsnk3) i(Vmsrc3)
 wrdata release_wave.txt v(xdut.xstartup.detb) v(vdd)-v(xdut.xcore.ns3) v(vdd)
 .endc
 .end

@@ -1,6 +1,7 @@
-* tilref supply: supply current less the delivered outputs, trim 000000
+* tilref supply: supply current less every delivered output, trim 000000, branches on
 .include netlist/tilref.spice
 .include benches/bench.inc
+.include benches/enables.inc
 
 * supply, ramped through its source resistance
 Vsup vsup 0 pwl(0 0 10u {vdd})
@@ -15,17 +16,20 @@ Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 * ringing of about 2% in the meter currents after the ramp.
 .option method=gear
 
-.save i(Vsup) i(Vmsrc) i(Vmsnk) v(isnk)
+.save i(Vsup) i(Vmsrc) i(Vmsnk) i(Vmsrc1) i(Vmsnk1) i(Vmsrc2) i(Vmsnk2) i(Vmsrc3) i(Vmsnk3) v(isnk)
 .control
 tran 0.2u 150u
 meas tran isup_a avg i(Vsup) from=130u to=150u
-meas tran isrc_a avg i(Vmsrc) from=130u to=150u
-meas tran isnk_a avg i(Vmsnk) from=130u to=150u
 meas tran vsnk_v find v(isnk) at=150u
+foreach meter vmsrc vmsnk vmsrc1 vmsnk1 vmsrc2 vmsnk2 vmsrc3 vmsnk3
+  meas tran out_$meter avg i($meter) from=130u to=150u
+end
 
-* The sink load draws its 10 uA from vdd, so both outputs are taken off.
-let idd_ua = (-isup_a - isrc_a - isnk_a)*1e6
+* The sink loads draw their current from vdd, so every output is taken off.
+let delivered = out_vmsrc + out_vmsnk + out_vmsrc1 + out_vmsnk1 + out_vmsrc2 + out_vmsnk2 + out_vmsrc3 + out_vmsnk3
+let idd_ua = (-isup_a - delivered)*1e6
+let delivered_ua = delivered*1e6
 let isnk_v = vsnk_v
-print idd_ua isnk_v
+print idd_ua delivered_ua isnk_v
 .endc
 .end

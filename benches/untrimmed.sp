@@ -1,6 +1,7 @@
 * tilref untrimmed: outputs at trim 000000 after a supply ramp
 .include netlist/tilref.spice
 .include benches/bench.inc
+.include benches/enables.inc
 
 * supply, ramped through its source resistance
 Vsup vsup 0 pwl(0 0 10u {vdd})

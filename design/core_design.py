@@ -329,6 +329,7 @@ def main(argv=None):
     lines.append(f"Headroom at ss_cold (ss, 1.62 V, -40 C, low resistors): I1 {I1 * 1e6:.3f} uA, I2 {I2 * 1e6:.3f} uA")
     lines.append(f"  branch 1  I1*R3 + VSD3,sat + VGS5 + VGS1 = {sums['branch1']:.3f} V")
     lines.append(f"  branch 2  VSG4 + VDS2,sat + D = {sums['branch2']:.3f} V (D {sums['D']:.3f} V)")
+    lines.append(f"  saturation voltages  VDS2,sat {sums['vds2_sat']:.3f} V  VSD3,sat {sums['vsd3_sat']:.3f} V")
     lines.append("Simulated core alone (schematic), box drift of It over -40 to 125 C")
     lines.append("  corner               It(27 C)  box ppm/C  slope ppm/C  k_ItIt ppm/C^2"
                  "  VSG4  VDS2  VSD3 at the coldest point")

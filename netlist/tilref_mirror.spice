@@ -40,9 +40,9 @@ XMN1 mn1d n1gate vss vss sky130_fd_pr__nfet_01v8 w=288 l=20 nf=72 ad=83.52 as=83
 * bias network feed, half of MP0
 * In the PMOS copy group beside MP0, MP1 and MPO, so the network's master sees
 * the same tsum as both outputs. Half width at MP0's length.
-XMPNa mpnm tsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=14 nf=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XMPNb mpnd tsum mpnm vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=14 nf=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XMPCN netin pcasc mpnd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPNa mpnm tsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=14 nf=4 ad=32.48 as=32.48 pd=224.58 ps=224.58
+XMPNb mpnd tsum mpnm vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=14 nf=4 ad=32.48 as=32.48 pd=224.58 ps=224.58
+XMPCN netin pcasc mpnd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * sink output, twice MN1
 XMNO mnod n1gate vss vss sky130_fd_pr__nfet_01v8 w=576 l=20 nf=144 ad=167.04 as=167.04 pd=1152.58 ps=1152.58
@@ -73,10 +73,21 @@ XMB7 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd
 * power-down
 XPDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* l=1 keeps the off leakage into the mirror gates below 0.01% at 125 C
-XOFFN0 ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOFFN1 n1gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOFFP0 tsum pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slow gate drive for the turn-off devices
+XSLOWNP pdslow pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLOWNN pdslow pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSLOWPP pdbslow pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSLOWPN pdbslow pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascode lines off first
+XOFFNC ncasc pdslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFPC pcasc pdbslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* mirror gates, slowly
+XOFFN0 ngate pdslow vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFFN1 n1gate pdslow vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOFFP0 tsum pdbslow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 Citot itot vss 10f

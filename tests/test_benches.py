@@ -25,6 +25,10 @@ READ_A = UNIT_A * SINK_GAIN
 OFFSET = 44
 SWEEP = np.arange(-40.0, 125.0 + 2.5, 5.0)
 
+# branch outputs of the stand-in network against the trim leg's current
+BRANCH_GAINS = {"sink1": 1.02, "source1": 0.99, "sink2": 0.985, "source2": 1.015,
+                "sink3": 1.01, "source3": 1.0}
+
 
 def run_bench(bench, folder, cells=CELLS, **overrides):
     environment = dict(os.environ, SIGNOFF_HEADER=str(HEADER), SIGNOFF_NETLIST=str(cells),
@@ -66,6 +70,32 @@ class CommandBenches(unittest.TestCase):
         # source against sink: 1/1.01 - 1, so -0.990%, not +1%
         self.assertAlmostEqual(values["source_sink_pct"], (1 / SINK_GAIN - 1) * 100, places=4)
 
+        # branch 1's sink is the highest branch output and branch 2's sink the lowest
+        self.assertAlmostEqual(values["branch_error_high_pct"],
+                               (trimmed * 1.02 / 10e-6 - 1) * 100, places=3)
+        self.assertAlmostEqual(values["branch_error_low_pct"],
+                               (trimmed * 0.985 / 10e-6 - 1) * 100, places=3)
+        for name, gain in BRANCH_GAINS.items():
+            self.assertAlmostEqual(values[f"{name}_sink_pct"], (gain / SINK_GAIN - 1) * 100,
+                                   places=3, msg=name)
+
+    def test_trim_worst_branch_in_either_place(self):
+        # branches 1 and 2 swapped, so the extremes sit on the other branch
+        swapped = self.folder / "swapped_cells.spice"
+        text = CELLS.read_text()
+        text = text.replace("Fdn1 dn1 vss Vin 4.08", "Fdn1 dn1 vss Vin 3.94")
+        text = text.replace("Fdn2 dn2 vss Vin 3.94", "Fdn2 dn2 vss Vin 4.08")
+        swapped.write_text(text)
+        result = run_bench("trim", self.folder, cells=swapped)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result.stdout)
+        trimmed = UNIT_A * (40 + OFFSET) / 72
+        self.assertAlmostEqual(values["branch_error_high_pct"],
+                               (trimmed * 1.02 / 10e-6 - 1) * 100, places=3)
+        self.assertAlmostEqual(values["branch_error_low_pct"],
+                               (trimmed * 0.985 / 10e-6 - 1) * 100, places=3)
+        self.assertAlmostEqual(values["sink2_sink_pct"], (1.02 / SINK_GAIN - 1) * 100, places=3)
+
     def test_drift_known_answer(self):
         result = run_bench("drift", self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -75,9 +105,14 @@ class CommandBenches(unittest.TestCase):
         self.assertAlmostEqual(values["sink_ppm_per_c"], expected, places=1)
         self.assertAlmostEqual(values["source_ppm_per_c"], expected, places=1)
 
-        # lowest isnk at 125 C: 10 kOhm load and 10 Ohm supply resistance at 1.62 V
+        self.assertAlmostEqual(values["branch_ppm_per_c"], expected, places=1)
+
+        # Lowest sink node at 125 C, branch 1's, whose 1.02 beats the main sink's 1.01:
+        # 10 kOhm load and 10 Ohm supply resistance at 1.62 V. The supply carries the
+        # trim leg, both main outputs, the network feed and every branch output.
         hot = UNIT_A * (40 + OFFSET) / 72 * (1 + SLOPE * 98)
-        isnk_v = 1.62 - 10 * (2 + SINK_GAIN) * hot - 10e3 * SINK_GAIN * hot
+        supply = hot * (2 + SINK_GAIN + 0.25 + sum(BRANCH_GAINS.values()))
+        isnk_v = 1.62 - 10 * supply - 10e3 * 1.02 * hot
         self.assertAlmostEqual(values["isnk_v"], isnk_v, places=4)
 
     def test_drift_drives_trim_pins_from_corner_supply(self):

@@ -11,7 +11,8 @@ from tilref import plots
 
 HAVE_MATPLOTLIB = importlib.util.find_spec("matplotlib") is not None
 COMMAND = "signoff sim signoff/tilref.toml drift line compliance startup_ramp1us"
-SIM_OUTPUT = "Not a sign-off. Schematic of tilref_mirror, tilref_trim; runs in build/plots/spec\n"
+SIM_OUTPUT = ("Not a sign-off. Schematic of tilref_mirror, tilref_trim, tilref_network, "
+              "tilref_branch; runs in build/plots/spec\n")
 
 
 def write_sweep(path, sweep, *columns):
@@ -26,7 +27,6 @@ def make_run(out):
     lines = ["row,where,value,unit,netlist"]
     temperature = np.arange(-40.0, 126.0, 5.0)
     supply = np.linspace(1.62, 1.98, 19)
-    voltage = np.linspace(0.4, 1.4, 51)
     time = np.linspace(0, 105e-6, 200)
 
     for index, corner in enumerate(plots.CORNERS):
@@ -36,10 +36,13 @@ def make_run(out):
                     drift, drift, np.full_like(temperature, 0.9))
         write_sweep(spec / "line" / corner / "line_sweep.txt", supply,
                     current * (1 + 0.015 * (supply - 1.8)), current * (1 + 0.014 * (supply - 1.8)))
+        voltage = np.linspace(0.0, plots.CORNER_VDD[corner], 50)
+        sink = current * (1 + 1e-3 * (voltage - 0.9)) * np.tanh(voltage / 0.05)
         write_sweep(spec / "compliance" / corner / "compliance_sweep.txt", voltage,
-                    current * (1 + 1e-3 * (voltage - 0.9)))
+                    sink, sink, sink, sink)
         settle = np.where(time > 25e-6, current, 0.0)
-        write_sweep(spec / "startup_ramp1us" / corner / "startup_wave.txt", time, settle, -settle)
+        write_sweep(spec / "startup_ramp1us" / corner / "startup_wave.txt", time,
+                    *([settle, -settle] * 4))
         lines += [f"drift_sink_corners,{corner},140,ppm/C,schematic",
                   f"line_sink_corners,{corner},1.5,%/V,schematic",
                   f"line_source_corners,{corner},1.4,%/V,schematic",

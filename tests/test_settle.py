@@ -79,6 +79,21 @@ def good_source(time):
     return exponential(time, -1.2e-5, 2e-6)
 
 
+BRANCH_OUTPUTS = ("sink1", "source1", "sink2", "source2", "sink3", "source3")
+
+
+def add_branches(folder, slow, tau=3e-6, slow_tau=7e-6):
+    """Branch outputs settling with tau, the one named slow with slow_tau."""
+    time = np.loadtxt(folder / "startup_wave.txt")[:, 0]
+    columns = [np.loadtxt(folder / "startup_wave.txt")]
+    with open(folder / "startup.txt", "a") as summary:
+        for name in BRANCH_OUTPUTS:
+            summary.write(f"op_{name}_a 1e-05\n")
+            current = exponential(time, 1e-5, slow_tau if name == slow else tau)
+            columns.append(np.column_stack([time, current]))
+    np.savetxt(folder / "startup_wave.txt", np.hstack(columns), fmt="%.10e")
+
+
 class SettleScript(unittest.TestCase):
 
     def setUp(self):
@@ -102,6 +117,31 @@ class SettleScript(unittest.TestCase):
         values = figures(result.stdout)
         self.assertAlmostEqual(values["sink_settle_us"], 5 * math.log(100), delta=0.02)
         self.assertAlmostEqual(values["source_settle_us"], 2 * math.log(100), delta=0.02)
+
+    def test_branches_known_answer(self):
+        # the slowest branch output counts, wherever it stands in the wave
+        for slow in ("sink1", "source3"):
+            with self.subTest(slow=slow):
+                write_case(self.folder, good_sink, good_source)
+                add_branches(self.folder, slow)
+                result = run_settle(self.folder)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                values = figures(result.stdout)
+                self.assertAlmostEqual(values["branch_settle_us"], 7 * math.log(100), delta=0.02)
+                self.assertAlmostEqual(values["sink_settle_us"], 5 * math.log(100), delta=0.02)
+
+    def test_branches_garbled(self):
+        write_case(self.folder, good_sink, good_source)
+        add_branches(self.folder, "sink2")
+        summary = (self.folder / "startup.txt").read_text()
+        (self.folder / "startup.txt").write_text(summary.replace("op_sink2_a 1e-05\n", ""))
+        self.assertRefused("op_sink2_a")
+
+        write_case(self.folder, good_sink, good_source)
+        add_branches(self.folder, "sink2")
+        table = np.loadtxt(self.folder / "startup_wave.txt")
+        np.savetxt(self.folder / "startup_wave.txt", table[:, :12], fmt="%.10e")
+        self.assertRefused("columns")
 
     def test_ringing_case_file(self):
         result = run_settle(CASES / "settle_ringing")

@@ -18,12 +18,22 @@ from tilref.measure import (CODE_MAX, TARGET_A, TRIM_BITS, MeasureError,
 PROJECT = Path(__file__).resolve().parent.parent
 TOP_NETLIST = PROJECT / "netlist" / "tilref.spice"
 BENCH_PINS = PROJECT / "benches" / "bench.inc"
+BENCH_ENABLES = PROJECT / "benches" / "enables.inc"
 DECK = "tilref_bench.sp"
 LOG = "ngspice.log"
 SWEEP_FILE = "drift_sweep.txt"
+BRANCH_SWEEP_FILE = "drift_branch_sweep.txt"
 LAW_FILE = "trim_law.txt"
 LEAVES = ("tilref_core", "tilref_startup", "tilref_mirror", "tilref_trim",
           "tilref_network", "tilref_branch")
+
+# outputs and the meters of benches/bench.inc, main outputs first
+BRANCHES = (1, 2, 3)
+BRANCH_OUTPUTS = tuple(f"{kind}{branch}" for branch in BRANCHES for kind in ("sink", "source"))
+OUTPUTS = ("sink", "source") + BRANCH_OUTPUTS
+METERS = {name: "i(vm" + name.replace("sink", "snk").replace("source", "src") + ")"
+          for name in OUTPUTS}
+BRANCH_SINK_NODES = tuple(f"v(isnk{branch})" for branch in BRANCHES)
 
 READ_VDD = 1.8
 READ_TEMP = 27.0
@@ -39,6 +49,7 @@ DECK_TEXT = """\
 .include {netlist}
 .include {top}
 .include {pins}
+.include {enables}
 
 * supply through its source resistance
 Vsup vsup 0 dc {vdd}
@@ -74,7 +85,7 @@ def signoff_inputs():
     """SIGNOFF_HEADER and SIGNOFF_NETLIST, checked to hold every leaf."""
     header = Path(require_environment("SIGNOFF_HEADER")).resolve()
     netlist = Path(require_environment("SIGNOFF_NETLIST")).resolve()
-    for path in (header, netlist, TOP_NETLIST, BENCH_PINS):
+    for path in (header, netlist, TOP_NETLIST, BENCH_PINS, BENCH_ENABLES):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
 
@@ -94,7 +105,7 @@ def write_deck(bench, folder):
     deck = folder / DECK
     deck.write_text(DECK_TEXT.format(
         bench=bench, header=header, netlist=netlist, top=TOP_NETLIST,
-        pins=BENCH_PINS, vdd=READ_VDD))
+        pins=BENCH_PINS, enables=BENCH_ENABLES, vdd=READ_VDD))
     return deck
 
 
@@ -193,33 +204,53 @@ def set_trim(session, offset, high_v):
                   for bit, level in enumerate(trim_bits(offset))))
 
 
-def operating_point(session):
-    """Sink and source currents in amperes at the present settings."""
+def set_supply(session, vdd):
+    """Supply and the enables, which the host drives from the same supply."""
+    session.run(f"alter vsup dc = {vdd}",
+                *(f"alter ven{branch} dc = {vdd}" for branch in BRANCHES))
+
+
+def output_currents(session):
+    """Every output current in amperes at the present settings, by name."""
     output = session.run("destroy all", "op")
     # A fallback transient op is kept but reported, since it can land in the zero-current state.
     if any("Transient op started" in line for line in output):
         print("tilref.benches: note: the operating point needed a transient op",
               file=sys.stderr)
-    return session.values("i(vmsnk)", "i(vmsrc)")
+    return dict(zip(OUTPUTS, session.values(*(METERS[name] for name in OUTPUTS))))
+
+
+def operating_point(session):
+    """Main sink and source currents in amperes at the present settings."""
+    currents = output_currents(session)
+    return currents["sink"], currents["source"]
 
 
 def trim(session):
-    session.run(f"option temp={READ_TEMP}", f"alter vsup dc = {READ_VDD}")
+    session.run(f"option temp={READ_TEMP}")
+    set_supply(session, READ_VDD)
     set_trim(session, MID_SCALE, READ_VDD)
     reading, _ = operating_point(session)
 
     offset = trim_code(reading)
     set_trim(session, offset, READ_VDD)
-    sink, source = operating_point(session)
+    currents = output_currents(session)
+    sink = currents["sink"]
     if not sink > 0:
         raise BenchError(f"the trimmed sink reads {sink:.4g} A")
-    return {
+    errors = {name: (currents[name] / TARGET_A - 1) * 100 for name in BRANCH_OUTPUTS}
+    figures = {
         "trim_code": offset,
         "read_ua": reading * 1e6,
         "sink_error_pct": (sink / TARGET_A - 1) * 100,
-        "source_error_pct": (source / TARGET_A - 1) * 100,
-        "source_sink_pct": (source / sink - 1) * 100,
+        "source_error_pct": (currents["source"] / TARGET_A - 1) * 100,
+        "source_sink_pct": (currents["source"] / sink - 1) * 100,
+        "branch_error_high_pct": max(errors.values()),
+        "branch_error_low_pct": min(errors.values()),
     }
+    for name in BRANCH_OUTPUTS:
+        figures[f"{name}_sink_pct"] = (currents[name] / sink - 1) * 100
+    return figures
 
 
 def read_temperature_sweep(path, count):
@@ -245,14 +276,18 @@ def read_sweep(path):
     return temperature, sink, source, isnk_v
 
 
-def temperature_sweep(session, folder, name, *vectors):
-    """Sweep the temperature, write the vectors to name and read them back."""
+def write_sweep(session, folder, name, *vectors):
+    """Write vectors of the last temperature sweep to name and read them back."""
     path = folder / name
     path.unlink(missing_ok=True)
-    session.run("destroy all",
-                f"dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
-                f"wrdata {name} {' '.join(vectors)}")
+    session.run(f"wrdata {name} {' '.join(vectors)}")
     return read_temperature_sweep(path, len(vectors))
+
+
+def temperature_sweep(session, folder, name, *vectors):
+    """Sweep the temperature, write the vectors to name and read them back."""
+    session.run("destroy all", f"dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}")
+    return write_sweep(session, folder, name, *vectors)
 
 
 def drift(session, folder):
@@ -260,15 +295,22 @@ def drift(session, folder):
     offset = figures["trim_code"]
     vdd = float(require_environment("SIGNOFF_VDD"))
 
-    session.run(f"alter vsup dc = {vdd}")
+    set_supply(session, vdd)
     set_trim(session, offset, vdd)
     temperature, (sink, source, isnk_v) = temperature_sweep(
         session, folder, SWEEP_FILE, "i(vmsnk)", "i(vmsrc)", "v(isnk)")
+    _, columns = write_sweep(
+        session, folder, BRANCH_SWEEP_FILE,
+        *(METERS[name] for name in BRANCH_OUTPUTS), *BRANCH_SINK_NODES)
+    branches = dict(zip(BRANCH_OUTPUTS, columns))
+    branch_drift = [box_drift_ppm_per_c(temperature, current) for current in branches.values()]
+    nodes = [isnk_v] + list(columns[len(BRANCH_OUTPUTS):])
     return {
         "trim_code": offset,
         "sink_ppm_per_c": box_drift_ppm_per_c(temperature, sink),
         "source_ppm_per_c": box_drift_ppm_per_c(temperature, source),
-        "isnk_v": float(np.min(isnk_v)),
+        "branch_ppm_per_c": max(branch_drift),
+        "isnk_v": float(min(np.min(node) for node in nodes)),
     }
 
 
@@ -290,7 +332,8 @@ def trim_law(session, folder):
     # KLU cuts the gmin stepping that every op here needs by a sixth and moves
     # the currents by less than 1e-7. Source stepping is faster but fails at
     # ss_cold, and the transient op after it lands in the zero-current state.
-    session.run("option klu", f"option temp={temperature}", f"alter vsup dc = {vdd}")
+    session.run("option klu", f"option temp={temperature}")
+    set_supply(session, vdd)
 
     codes = np.arange(CODE_MAX + 1)
     sink = np.full(codes.size, np.nan)

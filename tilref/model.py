@@ -6,10 +6,12 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
-from tilref.benches import (BENCH_PINS, BenchError, Ngspice, operating_point,
-                            print_figures, require_environment, set_trim,
-                            signoff_inputs, temperature_sweep, trim, write_deck)
+from tilref.benches import (BENCH_ENABLES, BENCH_PINS, BRANCHES, METERS, OUTPUTS,
+                            TOP_NETLIST, BenchError, Ngspice, output_currents,
+                            print_figures, require_environment, set_supply, set_trim,
+                            signoff_inputs, temperature_sweep, trim)
 from tilref.measure import (MeasureError, TrimRefused, finite_vector,
                             box_drift_ppm_per_c)
 
@@ -21,14 +23,41 @@ MID_SCALE = 32
 LAW_CODES = (16, 32, 48)
 CHECK_CODES = (0, 63)
 
+# model pins by output name: sink is isnk, source1 is isrc1
+PINS = {name: name.replace("sink", "isnk").replace("source", "isrc") for name in OUTPUTS}
+
 # A fit that leaves more than this cannot hold the 0.5% agreement row.
 FIT_RESIDUAL_MAX_PCT = 0.1
+
+# knee sweeps: headroom from the rail, each output against its current at 0.4 V
+KNEE_STEP = 0.005
+KNEE_REFERENCE_V = 0.4
+KNEE_CHECKS = (0.05, 0.1, 0.2)
+KNEE_CLOSED_OHM = 1e-3
+# The knee is fitted in points of the current at 0.4 V; more than this misses its shape.
+KNEE_RESIDUAL_MAX_PCT = 1.0
+
+FORCING = """\
+* next stage on every sink output
+* The loads hang on vsup, not vdd, because the knee sweep drives them into
+* milliamperes that would otherwise drop the DUT's supply across Rsup.
+Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vsup bench_sink_loads
+
+* knee forcing: sinks vhead above vss, sources vhead below vdd
+* Every output is tied to its forcing source through 1e15 Ohm, which is open for
+* the other measurements. The knee sweep alters the ties to 1 mOhm.
+Vhead head 0 dc {reference}
+Esinks fsnk 0 head 0 1
+Esources fsrc 0 vdd head 1
+{ties}
+"""
 
 CORE_DECK = """\
 * tilref model bench, core block: It into the mirror's input, outputs unfed
 .include {header}
 .include {netlist}
 .include {pins}
+.include {enables}
 
 * supply through its source resistance
 Vsup vsup 0 dc {vdd}
@@ -40,16 +69,21 @@ Vpd pdin 0 dc 0
 Vmit itotcore itot 0
 Xcore vdd 0 vgn vgp itotcore tilref_core
 Xstart vdd 0 vgn vgp pd tilref_startup
-Xmirror vdd 0 pd vgp itot ngate ncasc tsum isrc isnk tilref_mirror
-Xsinkload nsnk vdd bench_sink_load
+Xmirror vdd 0 pd vgp itot ngate ncasc tsum netin isrc isnk tilref_mirror
+
+* netin into an NMOS diode in place of the network
+XLnet netin netin 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+{forcing}
 .end
 """
 
-MIRROR_DECK = """\
-* tilref model bench, mirror and trim: fed with the core block's It and vgp
+BLOCK_DECK = """\
+* tilref model bench, mirror, trim and network: fed with the core block's It and vgp
 .include {header}
 .include {netlist}
 .include {pins}
+.include {enables}
 
 * supply through its source resistance
 Vsup vsup 0 dc {vdd}
@@ -61,9 +95,34 @@ Vpd pdin 0 dc 0
 Iitot vdd itot dc {itot}
 Vvgp vdd vgp dc {vsg}
 
-Xmirror vdd 0 pd vgp itot ngate ncasc tsum isrc isnk tilref_mirror
+Xmirror vdd 0 pd vgp itot ngate ncasc tsum netin isrc isnk tilref_mirror
 Xtrim vdd 0 pd ngate ncasc tsum t0 t1 t2 t3 t4 t5 tilref_trim
-Xsinkload nsnk vdd bench_sink_load
+Xnetwork vdd 0 pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 tilref_network
+Xbranch1 vdd 0 pd e1 nleg pleg dn1 dp1 isrc1 isnk1 tilref_branch
+Xbranch2 vdd 0 pd e2 nleg pleg dn2 dp2 isrc2 isnk2 tilref_branch
+Xbranch3 vdd 0 pd e3 nleg pleg dn3 dp3 isrc3 isnk3 tilref_branch
+
+{forcing}
+.end
+"""
+
+CIRCUIT_DECK = """\
+* tilref model bench, the whole circuit
+.include {header}
+.include {netlist}
+.include {top}
+.include {pins}
+.include {enables}
+
+* supply through its source resistance
+Vsup vsup 0 dc {vdd}
+
+* power-down pin, low
+Vpd pdin 0 dc 0
+
+Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
+
+{forcing}
 .end
 """
 
@@ -71,6 +130,7 @@ MODEL_DECK = """\
 * tilref model bench, the compiled model into the same loads
 .include {header}
 .include {pins}
+.include {enables}
 
 * supply through its source resistance
 Vsup vsup 0 dc {vdd}
@@ -79,8 +139,9 @@ Vsup vsup 0 dc {vdd}
 Vpd pdin 0 dc 0
 
 {card}
-Ndut vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk fitted
-Xsinkload nsnk vdd bench_sink_load
+Ndut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 fitted
+
+{forcing}
 .end
 """
 
@@ -156,6 +217,29 @@ def fit_trim_law(codes, gains):
     return float(trim_a), float(slope * (trim_a + MID_SCALE)), residual
 
 
+def fit_ratio(codes, gains, trim_a):
+    """Gain at mid-scale of an output that follows the fitted law (trim_a + e)/(trim_a + 32).
+
+    Only the scale is fitted, since every output copies the trimmed tsum. Returns
+    the gain and the largest residual in percent.
+    """
+    codes = _finite(codes, "codes")
+    gains = _finite(gains, "gains")
+    if codes.size != gains.size:
+        raise FitError(f"{codes.size} codes but {gains.size} gains")
+    if np.unique(codes).size < 2:
+        raise FitError("a ratio needs at least two distinct codes to test the law")
+    if np.any(gains <= 0):
+        raise FitError("a gain is not positive")
+    if not np.isfinite(trim_a) or trim_a <= 0:
+        raise FitError(f"trim_a = {trim_a!r} is not positive")
+
+    shares = (trim_a + codes) / (trim_a + MID_SCALE)
+    ratio = float(np.mean(gains / shares))
+    residual = float(np.max(np.abs(ratio * shares / gains - 1))) * 100
+    return ratio, residual
+
+
 def supply_term(supplies, ratios):
     """g of 1 + g*(vdd - 1.8), per volt, from the current ratios at two supplies."""
     supplies = _finite(supplies, "supplies")
@@ -167,6 +251,63 @@ def supply_term(supplies, ratios):
     if np.any(ratios <= 0):
         raise FitError("a current ratio is not positive")
     return float((ratios[1] - ratios[0]) / (supplies[1] - supplies[0]))
+
+
+def held(headroom, knee, sharpness):
+    """Share of its current that an output keeps at a headroom, as model/tilref.va has it."""
+    x = np.asarray(headroom, dtype=float) / knee
+    return x / (1 + (x * x + 1e-12) ** (sharpness / 2)) ** (1 / sharpness)
+
+
+def knee_shares(headroom, current, at):
+    """An output's current at the headrooms in at, as shares of its current at 0.4 V.
+
+    The sweep must run from the rail (no more than one step from it) past 0.4 V.
+    """
+    headroom = _finite(headroom, "headroom")
+    current = _finite(current, "current")
+    if headroom.size != current.size:
+        raise FitError(f"headroom has {headroom.size} points, current {current.size}")
+    if headroom.size < 2 or np.any(np.diff(headroom) <= 0):
+        raise FitError("headroom is not strictly increasing")
+    if headroom[0] > KNEE_STEP + 1e-9:
+        raise FitError(f"the sweep starts {headroom[0]:.3g} V from the rail")
+    if headroom[-1] < KNEE_REFERENCE_V - 1e-9:
+        raise FitError(f"the sweep stops at {headroom[-1]:.3g} V, short of "
+                       f"{KNEE_REFERENCE_V} V")
+    reference = float(np.interp(KNEE_REFERENCE_V, headroom, current))
+    if not reference > 0:
+        raise FitError(f"the output carries {reference:.4g} A at {KNEE_REFERENCE_V} V")
+    return np.interp(at, headroom, current) / reference
+
+
+def fit_knee(headroom, current):
+    """knee (V) and sharpness of current(h)/current(0.4 V) = held(h)/held(0.4 V).
+
+    Fitted over the sweep from the rail to 0.4 V of headroom. Returns both and
+    the largest residual in percent of the current at 0.4 V.
+    """
+    headroom = _finite(headroom, "headroom")
+    window = headroom <= KNEE_REFERENCE_V + 1e-9
+    if np.count_nonzero(window) < 10:
+        raise FitError("a knee fit needs at least ten points below 0.4 V")
+    shares = knee_shares(headroom, current, headroom[window])
+    headroom = headroom[window]
+    if shares[0] > 0.5:
+        raise FitError(f"the output keeps {shares[0] * 100:.3g}% of its current "
+                       f"{headroom[0]:.3g} V from the rail")
+
+    def misfit(parameters):
+        knee, sharpness = parameters
+        return held(headroom, knee, sharpness) / held(KNEE_REFERENCE_V, knee, sharpness) - shares
+
+    # knee from 1 mV to 0.4 V, sharpness from a plain hyperbola (1) to a near corner (12)
+    result = optimize.least_squares(misfit, (0.05, 3.0), bounds=([1e-3, 1.0], [0.4, 12.0]))
+    if not result.success:
+        raise FitError(f"the knee fit did not converge: {result.message}")
+    knee, sharpness = (float(value) for value in result.x)
+    residual = float(np.max(np.abs(misfit(result.x)))) * 100
+    return knee, sharpness, residual
 
 
 def largest_error_pct(model, circuit):
@@ -181,26 +322,86 @@ def largest_error_pct(model, circuit):
     return float(errors[np.argmax(np.abs(errors))])
 
 
+def largest_difference(model, circuit):
+    """Largest |model - circuit|, signed as found."""
+    model = _finite(model, "model values")
+    circuit = _finite(circuit, "circuit values")
+    if model.size != circuit.size:
+        raise FitError(f"{model.size} model points but {circuit.size} circuit points")
+    differences = model - circuit
+    return float(differences[np.argmax(np.abs(differences))])
+
+
 # sessions
 
-def _deck(folder, name, template, **fields):
-    header, netlist = signoff_inputs()
-    deck = folder / name
-    deck.write_text(template.format(header=header, netlist=netlist, pins=BENCH_PINS, **fields))
-    return deck
+def _forcing():
+    ties = []
+    for name in OUTPUTS:
+        node = METERS[name][4:-1]
+        rail = "fsnk" if node.startswith("snk") else "fsrc"
+        ties.append(f"Rf{node} n{node} {rail} 1e15")
+    return FORCING.format(reference=KNEE_REFERENCE_V, ties="\n".join(ties))
 
 
 def _session(folder, name, template, **fields):
-    deck = _deck(folder, f"{name}.sp", template, **fields)
+    header, netlist = signoff_inputs()
+    deck = folder / f"{name}.sp"
+    deck.write_text(template.format(
+        header=header, netlist=netlist, top=TOP_NETLIST, pins=BENCH_PINS,
+        enables=BENCH_ENABLES, forcing=_forcing(), **fields))
     return Ngspice(deck, folder, log=f"{name}.log")
 
 
-def _at(session, temperature, vdd):
-    session.run(f"option temp={temperature}", f"alter vsup dc = {vdd}")
+def _at(session, temperature, vdd, code=None):
+    session.run(f"option temp={temperature}")
+    set_supply(session, vdd)
+    if code is not None:
+        set_trim(session, code, vdd)
 
 
-def core_block(folder, vdd):
-    """It over temperature at the corner's supply, and It and vgp at 27 C."""
+def _currents(session):
+    currents = output_currents(session)
+    return np.array([currents[name] for name in OUTPUTS])
+
+
+def read_knee_sweep(path, count, vdd):
+    """Headroom and one column per vector of a wrdata file of a knee sweep."""
+    expected = np.arange(0.0, vdd + KNEE_STEP / 2, KNEE_STEP)
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path.name} is unreadable: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 2 * count or table.shape[0] < expected.size - 1:
+        raise BenchError(f"{path.name} has shape {table.shape}, expected about "
+                         f"({expected.size}, {2 * count})")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path.name} holds a value that is not finite")
+    headroom = table[:, 0]
+    for column in range(0, 2 * count, 2):
+        if not np.array_equal(table[:, column], headroom):
+            raise BenchError(f"{path.name} holds columns of different sweeps")
+    if not np.allclose(headroom, expected[:headroom.size], atol=1e-6):
+        raise BenchError(f"{path.name} does not hold the expected headrooms")
+    return headroom, [table[:, column] for column in range(1, 2 * count, 2)]
+
+
+def knee_sweep(session, folder, name, temperature, vdd, code):
+    """Every output from its rail to the other rail, sinks and sources together.
+
+    The ties stay closed afterwards, so this is the session's last measurement.
+    """
+    _at(session, temperature, vdd, code)
+    session.run(*(f"alter rf{METERS[output][4:-1]} = {KNEE_CLOSED_OHM}" for output in OUTPUTS),
+                "destroy all", f"dc vhead 0 {vdd} {KNEE_STEP}")
+    path = folder / name
+    path.unlink(missing_ok=True)
+    session.run(f"wrdata {name} {' '.join(METERS[output] for output in OUTPUTS)}")
+    headroom, columns = read_knee_sweep(path, len(OUTPUTS), vdd)
+    return headroom, dict(zip(OUTPUTS, columns))
+
+
+def core_block(folder, vdd, temperature):
+    """It over temperature at the corner's supply, and It and vgp at 27 C and at the corner."""
     session = _session(folder, "model_core", CORE_DECK, vdd=vdd)
     try:
         points = {}
@@ -210,102 +411,166 @@ def core_block(folder, vdd):
             itot, vgp = session.values("i(vmit)", "v(vgp)")
             points[supply] = (itot, supply - vgp)
 
+        _at(session, temperature, vdd)
+        session.run("destroy all", "op")
+        itot, vgp = session.values("i(vmit)", "v(vgp)")
+        corner = (itot, vdd - vgp)
+
         _at(session, REFERENCE_T, vdd)
-        temperature, (itot,) = temperature_sweep(session, folder, "model_core_sweep.txt", "i(vmit)")
+        temperatures, (itot,) = temperature_sweep(session, folder, "model_core_sweep.txt",
+                                                  "i(vmit)")
     finally:
         session.close()
 
-    for supply, (current, _) in points.items():
+    for label, (current, _) in [*points.items(), ("the corner", corner)]:
         if not current > 0:
-            raise BenchError(f"the core block carries {current:.4g} A at {supply} V")
-    return points, temperature, itot
+            where = f"{label} V" if label != "the corner" else label
+            raise BenchError(f"the core block carries {current:.4g} A at {where}")
+    return points, corner, temperatures, itot
 
 
-def mirror_block(folder, points):
-    """Sink and source gains at a few codes, and at both supply ends at mid-scale."""
+def mirror_block(folder, points, corner, temperature, vdd, code):
+    """Every output's gain at a few codes and at both supply ends, and its knee sweep."""
     itot, vsg = points[REFERENCE_VDD]
-    session = _session(folder, "model_mirror", MIRROR_DECK, vdd=REFERENCE_VDD,
+    session = _session(folder, "model_block", BLOCK_DECK, vdd=REFERENCE_VDD,
                        itot=f"{itot:.9g}", vsg=f"{vsg:.9g}")
     try:
-        _at(session, REFERENCE_T, REFERENCE_VDD)
         law = []
-        for code in LAW_CODES:
-            set_trim(session, code, REFERENCE_VDD)
-            sink, source = operating_point(session)
-            law.append((sink / itot, source / itot))
+        for offset in LAW_CODES:
+            _at(session, REFERENCE_T, REFERENCE_VDD, offset)
+            law.append(_currents(session) / itot)
 
-        set_trim(session, MID_SCALE, REFERENCE_VDD)
         ends = []
         for supply in SUPPLY_ENDS:
-            _at(session, REFERENCE_T, supply)
-            set_trim(session, MID_SCALE, supply)
+            _at(session, REFERENCE_T, supply, MID_SCALE)
             session.run(f"alter vvgp dc = {points[supply][1]:.9g}")
-            sink, _ = operating_point(session)
-            ends.append(sink / itot)
+            ends.append(_currents(session) / itot)
+
+        # the knee at the corner's own temperature and supply, at the trimmed code
+        session.run(f"alter iitot dc = {corner[0]:.9g}", f"alter vvgp dc = {corner[1]:.9g}")
+        knee = knee_sweep(session, folder, "model_block_knee.txt", temperature, vdd, code)
     finally:
         session.close()
-    return np.array(law), np.array(ends)
+    return np.array(law), np.array(ends), knee
 
 
-def fit(points, temperature, itot, vdd, law, ends):
+def supply_draw(session, code):
+    """Supply current besides the delivered outputs at 27 C and 1.8 V, branches on and off."""
+    draw = {}
+    for state, level in (("on", REFERENCE_VDD), ("off", 0.0)):
+        _at(session, REFERENCE_T, REFERENCE_VDD, code)
+        session.run(*(f"alter ven{branch} dc = {level}" for branch in BRANCHES))
+        outputs = _currents(session)
+        (supply,) = session.values("i(vsup)")
+        draw[state] = -supply - float(np.sum(outputs))
+    _at(session, REFERENCE_T, REFERENCE_VDD, code)
+    return draw
+
+
+def fit(points, temperature, itot, vdd, law, ends, knees, code, draw):
     (a, b, c), temperature_residual = fit_temperature(temperature, itot, points[vdd][0])
-    trim_a, sink_gain, law_residual = fit_trim_law(LAW_CODES, law[:, 0])
+    sink = OUTPUTS.index("sink")
+    trim_a, sink_gain, law_residual = fit_trim_law(LAW_CODES, law[:, sink])
 
-    # the source shares the law, so only its scale is fitted
-    shares = (trim_a + MID_SCALE) / (trim_a + np.array(LAW_CODES))
-    source_gain = float(np.mean(law[:, 1] * shares))
+    # every other output shares the law, so only its scale is fitted
+    ratios = {"sink": sink_gain}
+    residuals = {"temperature": temperature_residual, "trim law": law_residual}
+    for index, name in enumerate(OUTPUTS):
+        if name != "sink":
+            ratios[name], residuals[f"{name} ratio"] = fit_ratio(LAW_CODES, law[:, index], trim_a)
 
     # supply term of both blocks, each against its own 1.8 V point
     reference, _ = points[REFERENCE_VDD]
-    sink_mid = law[LAW_CODES.index(MID_SCALE), 0]
-    ratios = [points[supply][0] / reference * gain / sink_mid
-              for supply, gain in zip(SUPPLY_ENDS, ends)]
-    g = supply_term(SUPPLY_ENDS, ratios)
+    sink_mid = law[LAW_CODES.index(MID_SCALE), sink]
+    supply_ratios = [points[supply][0] / reference * gain / sink_mid
+                     for supply, gain in zip(SUPPLY_ENDS, ends[:, sink])]
+    g = supply_term(SUPPLY_ENDS, supply_ratios)
 
-    for name, residual in (("temperature", temperature_residual), ("trim law", law_residual)):
+    for name, residual in residuals.items():
         if residual > FIT_RESIDUAL_MAX_PCT:
             raise FitError(f"the {name} fit leaves {residual:.3g}%, more than "
                            f"{FIT_RESIDUAL_MAX_PCT}%")
-    return {
-        "i27_sink": reference * sink_gain,
-        "i27_source": reference * source_gain,
-        "a": a, "b": b, "c": c, "g": g,
+
+    headroom, currents = knees
+    shapes = {}
+    for name in OUTPUTS:
+        try:
+            shapes[name] = fit_knee(headroom, currents[name])
+        except FitError as error:
+            raise FitError(f"{name} knee: {error}") from None
+        if shapes[name][2] > KNEE_RESIDUAL_MAX_PCT:
+            raise FitError(f"the {name} knee fit leaves {shapes[name][2]:.3g}% of its "
+                           f"current, more than {KNEE_RESIDUAL_MAX_PCT}%")
+
+    # draw as shares of the law current at the code it was read at
+    base = reference * (trim_a + code) / (trim_a + MID_SCALE)
+    supply_share = draw["off"] / base
+    branch_share = (draw["on"] - draw["off"]) / len(BRANCHES) / base
+    if supply_share < 0 or branch_share < 0:
+        raise FitError(f"the supply draw reads {draw['off'] * 1e6:.4g} uA with every branch "
+                       f"off and {draw['on'] * 1e6:.4g} uA with every branch on")
+
+    parameters = {
+        "i27": reference, "a": a, "b": b, "c": c, "g": g,
         "trim_a": trim_a, "e0": float(MID_SCALE),
-        "residual_pct": max(temperature_residual, law_residual),
+        "supply_share": supply_share, "branch_share": branch_share,
     }
+    for name in OUTPUTS:
+        pin = PINS[name]
+        parameters[f"ratio_{pin}"] = ratios[name]
+        parameters[f"knee_{pin}"], parameters[f"sharpness_{pin}"], _ = shapes[name]
+    return parameters, max(residuals.values()), max(shape[2] for shape in shapes.values())
 
 
 def model_card(parameters):
-    names = ("i27_sink", "i27_source", "a", "b", "c", "g", "trim_a", "e0")
-    values = " ".join(f"{name}={parameters[name]:.9g}" for name in names)
-    return f".model fitted {MODULE} {values}"
+    lines = [f".model fitted {MODULE}"]
+    names = list(parameters)
+    for start in range(0, len(names), 4):
+        lines.append("+ " + " ".join(f"{name}={parameters[name]:.9g}"
+                                     for name in names[start:start + 4]))
+    return "\n".join(lines)
 
 
 def measure(session, folder, prefix, code, vdd):
-    """Sweep and DC points shared by the circuit and the model."""
+    """Sweep and DC points shared by the circuit and the model, every output."""
     results = {}
-    _at(session, REFERENCE_T, vdd)
-    set_trim(session, code, vdd)
-    temperature, (sink, source) = temperature_sweep(
-        session, folder, f"{prefix}_sweep.txt", "i(vmsnk)", "i(vmsrc)")
+    meters = [METERS[name] for name in OUTPUTS]
+    _at(session, REFERENCE_T, vdd, code)
+    temperature, columns = temperature_sweep(session, folder, f"{prefix}_sweep.txt", *meters)
     results["temperature"] = temperature
-    results["sweep"] = np.concatenate([sink, source])
-    results["sink_sweep"] = sink
+    results["outputs"] = dict(zip(OUTPUTS, columns))
+    results["sweep"] = np.concatenate(columns)
 
     codes = []
-    _at(session, REFERENCE_T, REFERENCE_VDD)
     for check in CHECK_CODES:
-        set_trim(session, check, REFERENCE_VDD)
-        codes.extend(operating_point(session))
-    results["codes"] = np.array(codes)
+        _at(session, REFERENCE_T, REFERENCE_VDD, check)
+        codes.append(_currents(session))
+    results["codes"] = np.concatenate(codes)
 
     ends = []
     for supply in SUPPLY_ENDS:
-        _at(session, REFERENCE_T, supply)
-        set_trim(session, code, supply)
-        ends.extend(operating_point(session))
-    results["ends"] = np.array(ends)
+        _at(session, REFERENCE_T, supply, code)
+        ends.append(_currents(session))
+    results["ends"] = np.concatenate(ends)
     return results
+
+
+def knee_comparison(model, circuit):
+    """Largest difference of any output's current at 0.05, 0.1 and 0.2 V from its rail.
+
+    Each current is taken as a share of the same output's current at 0.4 V, so
+    this covers the knee's shape and not the level that error_pct covers.
+    Returns that difference in percent of the current at 0.4 V, and the smallest
+    share that an output of the circuit keeps at each checked headroom.
+    """
+    model_headroom, model_currents = model
+    circuit_headroom, circuit_currents = circuit
+    model_shares, circuit_shares = [], []
+    for name in OUTPUTS:
+        model_shares.append(knee_shares(model_headroom, model_currents[name], KNEE_CHECKS))
+        circuit_shares.append(knee_shares(circuit_headroom, circuit_currents[name], KNEE_CHECKS))
+    error = largest_difference(np.concatenate(model_shares), np.concatenate(circuit_shares))
+    return error * 100, np.min(circuit_shares, axis=0) * 100
 
 
 def model_bench(folder):
@@ -315,48 +580,67 @@ def model_bench(folder):
         raise BenchError("the model is compared at process corners only, and "
                          "SIGNOFF_SEED asks for a mismatch sample")
     vdd = float(require_environment("SIGNOFF_VDD"))
+    temperature = float(require_environment("SIGNOFF_TEMP"))
 
-    # blocks
-    points, temperature, itot = core_block(folder, vdd)
-    law, ends = mirror_block(folder, points)
-    parameters = fit(points, temperature, itot, vdd, law, ends)
-    card = model_card(parameters)
-    (folder / "model_card.spice").write_text(card + "\n")
+    points, corner, temperatures, itot = core_block(folder, vdd, temperature)
 
     # whole circuit, trimmed from its own mid-scale reading
-    session = Ngspice(write_deck("model", folder), folder, log="model_circuit.log")
+    session = _session(folder, "model_circuit", CIRCUIT_DECK, vdd=REFERENCE_VDD)
     try:
         code = trim(session)["trim_code"]
         circuit = measure(session, folder, "model_circuit", code, vdd)
+        draw = supply_draw(session, code)
+        circuit_knee = knee_sweep(session, folder, "model_circuit_knee.txt",
+                                  temperature, vdd, code)
     finally:
         session.close()
 
-    session = _session(folder, "model_compiled", MODEL_DECK, vdd=vdd, card=card)
+    # blocks
+    law, ends, block_knee = mirror_block(folder, points, corner, temperature, vdd, code)
+    parameters, residual, knee_residual = fit(points, temperatures, itot, vdd, law, ends,
+                                              block_knee, code, draw)
+    card = model_card(parameters)
+    (folder / "model_card.spice").write_text(card + "\n")
+
+    session = _session(folder, "model_compiled", MODEL_DECK, vdd=REFERENCE_VDD, card=card)
     try:
         model = measure(session, folder, "model_compiled", code, vdd)
+        model_knee = knee_sweep(session, folder, "model_compiled_knee.txt",
+                                temperature, vdd, code)
     finally:
         session.close()
 
     errors = {part: largest_error_pct(model[part], circuit[part])
               for part in ("sweep", "codes", "ends")}
-    return {
+    knee_error, circuit_held = knee_comparison(model_knee, circuit_knee)
+    figures = {
         "error_pct": max(abs(value) for value in errors.values()),
         "temperature_error_pct": errors["sweep"],
         "code_error_pct": errors["codes"],
         "supply_error_pct": errors["ends"],
-        "drift_ppm_per_c": box_drift_ppm_per_c(model["temperature"], model["sink_sweep"]),
-        "circuit_drift_ppm_per_c": box_drift_ppm_per_c(
-            circuit["temperature"], circuit["sink_sweep"]),
+        "knee_error_pct": knee_error,
+        "drift_ppm_per_c": max(box_drift_ppm_per_c(model["temperature"], current)
+                               for current in model["outputs"].values()),
+        "circuit_drift_ppm_per_c": max(box_drift_ppm_per_c(circuit["temperature"], current)
+                                       for current in circuit["outputs"].values()),
         "trim_code": code,
-        "i27_sink_ua": parameters["i27_sink"] * 1e6,
-        "i27_source_ua": parameters["i27_source"] * 1e6,
+    }
+    for check, share in zip(KNEE_CHECKS, circuit_held):
+        figures[f"held_{round(check * 1000)}mv_pct"] = float(share)
+    for name in OUTPUTS:
+        figures[f"i27_{name}_ua"] = parameters["i27"] * parameters[f"ratio_{PINS[name]}"] * 1e6
+    figures.update({
         "a_ppm_per_c": parameters["a"] * 1e6,
         "b_ppm_per_c2": parameters["b"] * 1e6,
         "c_ppm_per_c3": parameters["c"] * 1e6,
         "g_pct_per_v": parameters["g"] * 100,
         "trim_a": parameters["trim_a"],
-        "fit_residual_pct": parameters["residual_pct"],
-    }
+        "supply_share": parameters["supply_share"],
+        "branch_share": parameters["branch_share"],
+        "fit_residual_pct": residual,
+        "knee_residual_pct": knee_residual,
+    })
+    return figures
 
 
 def main(argv=None):

@@ -19,7 +19,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "ff_lowv", "ff_hot_lowr")
 STARTUP_CORNERS = ("tt", "ss_cold")
 LAYOUT_PICTURES = ("doc/tilref_core.png", "doc/tilref_startup.png")
 NETLISTS = "Extracted core and start-up, schematic mirror and trim"
-SCHEMATIC_CELLS = {"tilref_mirror", "tilref_trim"}
+SCHEMATIC_CELLS = {"tilref_mirror", "tilref_trim", "tilref_network", "tilref_branch"}
 
 WIDTH_IN = 8.0
 HEIGHT_IN = 4.6
@@ -28,7 +28,8 @@ SIZE_LIMIT_BYTES = 100_000
 PALETTE_COLOURS = 128
 
 SUPPLY_RANGE = (1.62, 1.98)
-COMPLIANCE_RANGE = (0.4, 1.4)
+COMPLIANCE_WINDOW = (0.4, 1.4)
+CORNER_VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98, "ff_lowv": 1.62, "ff_hot_lowr": 1.98}
 COMPLIANCE_MID_V = 0.9
 STYLES = {"tt": "-", "ss_cold": "-", "ff_hot": "-", "ff_lowv": "--", "ff_hot_lowr": "-"}
 CAPTION_WIDTH = 150
@@ -149,13 +150,14 @@ def load(out):
         data["line"][corner] = (table, {
             name: figure(figures, f"line_{name}_corners", corner) for name in ("sink", "source")})
 
-        table = read_table(run_folder(out, "compliance", corner) / "compliance_sweep.txt", 2)
-        check_span(table, COMPLIANCE_RANGE, "compliance", corner)
+        # main sink and the three branch sinks, forced from 0 V to the supply
+        table = read_table(run_folder(out, "compliance", corner) / "compliance_sweep.txt", 8)
+        check_span(table, (0.0, CORNER_VDD[corner]), "compliance", corner)
         data["compliance"][corner] = (table, figure(figures, "sink_compliance_corners", corner))
 
     for corner in STARTUP_CORNERS:
         data["startup"][corner] = (
-            read_table(run_folder(out, "startup_ramp1us", corner) / "startup_wave.txt", 4),
+            read_table(run_folder(out, "startup_ramp1us", corner) / "startup_wave.txt", 16),
             {name: figure(figures, f"startup_ramp1us_{name}_corners", corner)
              for name in ("sink", "source")})
     return data
@@ -237,6 +239,9 @@ def compliance_plot(plt, data, caption, doc):
     absolute.set_title("tt", fontsize=10)
     absolute.set_ylabel("Sink current (uA)")
     absolute.ticklabel_format(axis="y", useOffset=False)
+    for side in (absolute, relative):
+        side.axvspan(*COMPLIANCE_WINDOW, color="0.92", label="0.4 to 1.4 V window")
+    relative.set_ylim(-2, 0.5)
     relative.set_title(f"Change from the current at {COMPLIANCE_MID_V} V", fontsize=10)
     relative.set_ylabel("Change (%)")
     relative.legend(fontsize=7, title="Corner (compliance)", title_fontsize=7)

@@ -13,6 +13,8 @@ SUMMARY = "startup.txt"
 WAVE = "startup_wave.txt"
 RELEASE_WAVE = "release_wave.txt"
 SUMMARY_KEYS = ("event_s", "op_sink_a", "op_source_a", "op_r3_v")
+BRANCH_OUTPUTS = tuple(f"{kind}{branch}" for branch in (1, 2, 3) for kind in ("sink", "source"))
+BRANCH_KEYS = tuple(f"op_{name}_a" for name in BRANCH_OUTPUTS)
 OP_MIN_A = 7e-6
 OP_MAX_A = 14e-6
 RECORD_AFTER_EVENT_S = 50e-6
@@ -35,7 +37,7 @@ def read_summary(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 or fields[0] not in SUMMARY_KEYS:
+        if len(fields) != 2 or fields[0] not in SUMMARY_KEYS + BRANCH_KEYS:
             raise SettleError(f"{path.name} line {number} is garbled: {line!r}")
         if fields[0] in values:
             raise SettleError(f"{path.name} gives {fields[0]} twice")
@@ -78,10 +80,10 @@ def read_pairs(path, names):
     return (table[:, 0],) + tuple(table[:, column] for column in range(1, table.shape[1], 2))
 
 
-def read_wave(path):
-    """Time and current magnitudes of the sink and source outputs."""
-    time, sink, source = read_pairs(path, ("isnk", "isrc"))
-    return time, np.abs(sink), np.abs(source)
+def read_wave(path, names=("sink", "source")):
+    """Time and the current magnitude of each named output, in that order."""
+    time, *currents = read_pairs(path, names)
+    return time, [np.abs(current) for current in currents]
 
 
 class Unsettled(float):
@@ -141,7 +143,14 @@ def release_pct(detb, r3, supply, op_r3):
 
 def measure(folder):
     summary = read_summary(folder / SUMMARY)
-    time, sink, source = read_wave(folder / WAVE)
+
+    # With the branches in the summary, the wave carries their outputs after the main two.
+    given = [key for key in BRANCH_KEYS if key in summary]
+    if given and len(given) != len(BRANCH_KEYS):
+        missing = sorted(set(BRANCH_KEYS) - set(given))
+        raise SettleError(f"{SUMMARY} lacks {', '.join(missing)}")
+    names = ("sink", "source") + (BRANCH_OUTPUTS if given else ())
+    time, currents = read_wave(folder / WAVE, names)
     event = summary["event_s"]
 
     if time[-1] - event < RECORD_AFTER_EVENT_S:
@@ -149,12 +158,14 @@ def measure(folder):
             f"the record ends {(time[-1] - event) * 1e6:.4g} us after the "
             f"event, short of {RECORD_AFTER_EVENT_S * 1e6:g} us")
 
+    settled = {name: settle_us(name, time, current, event, abs(summary[f"op_{name}_a"]))
+               for name, current in zip(names, currents)}
     figures = {
-        "sink_settle_us": settle_us(
-            "sink", time, sink, event, abs(summary["op_sink_a"])),
-        "source_settle_us": settle_us(
-            "source", time, source, event, abs(summary["op_source_a"])),
+        "sink_settle_us": settled["sink"],
+        "source_settle_us": settled["source"],
     }
+    if given:
+        figures["branch_settle_us"] = max(settled[name] for name in BRANCH_OUTPUTS)
 
     _, detb, r3, supply = read_pairs(folder / RELEASE_WAVE, ("detb", "r3", "vdd"))
     figures["release_i1_pct"] = release_pct(detb, r3, supply, summary["op_r3_v"])
