@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/tilref.toml
 
-.PHONY: main design function model trim300 layout pictures plots datasheet-rows crossings drift-split unit signoff pending test clean
+.PHONY: main design function model trim300 layout pictures plots datasheet-rows crossings modes drift-split unit signoff pending test clean
 
 main: design function
 
@@ -70,12 +70,23 @@ datasheet-rows:
 
 # records outside CI, written to build/ and quoted in doc/corners.rst
 CROSSING_CORNERS = ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr
-CROSSING_BENCHES = function trim drift compliance startup_ramp1us startup_collapse startup_idle
+CROSSING_BENCHES = function trim drift compliance compliance_source startup_ramp1us startup_collapse startup_idle
 
 crossings: layout model
 	mkdir -p build
 	$(SIGNOFF) sim design/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
 		--out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
+
+# mode changes with every branch on, and each branch switched, at every crossing
+MODE_BENCHES = startup_pd_glitch startup_pd startup_ramp1us startup_ramp100us
+
+modes: layout model
+	mkdir -p build
+	$(SIGNOFF) sim design/crossings.toml enable --corner $(CROSSING_CORNERS) --at switched=1,2,3 \
+		--samples 0 -j 4 --out build/modes_enable > build/modes_enable.txt 2>&1; status=$$?; \
+		cat build/modes_enable.txt; [ $$status -eq 0 ] || exit $$status
+	$(SIGNOFF) sim design/crossings.toml $(MODE_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
+		--out build/modes > build/modes.txt 2>&1; status=$$?; cat build/modes.txt; exit $$status
 
 drift-split: layout model
 	mkdir -p build

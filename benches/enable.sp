@@ -1,4 +1,4 @@
-* tilref enable: branch 2 switched on and off while the other outputs run
+* tilref enable: one branch switched on and off while the other outputs run
 .include netlist/tilref.spice
 .include benches/bench.inc
 
@@ -6,10 +6,13 @@
 Vsup vsup 0 dc {vdd}
 Vpd pdin 0 0
 
-* branches 1 and 3 on, branch 2 off, on at 10 us and off again at 50 us, 1 ns edges
-Ven1 ein1 0 dc {vdd}
-Ven2 ein2 0 pwl(0 0 10u 0 10.001u {vdd} 50u {vdd} 50.001u 0)
-Ven3 ein3 0 dc {vdd}
+* The switched branch starts off, turns on at 10 us and off again at 50 us, with
+* 1 ns edges. The other two stay on.
+.param switched=2
+Ven1 ein1 0 pwl(0 {vdd*(switched!=1)} 10u {vdd*(switched!=1)} 10.001u {vdd} 50u {vdd} 50.001u {vdd*(switched!=1)})
+Ven2 ein2 0 pwl(0 {vdd*(switched!=2)} 10u {vdd*(switched!=2)} 10.001u {vdd} 50u {vdd} 50.001u {vdd*(switched!=2)})
+Ven3 ein3 0 pwl(0 {vdd*(switched!=3)} 10u {vdd*(switched!=3)} 10.001u {vdd} 50u {vdd} 50.001u {vdd*(switched!=3)})
+.csparam switched_branch={switched}
 
 Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
 Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
@@ -19,9 +22,9 @@ Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 
 .save i(Vmsnk) i(Vmsrc) i(Vmsnk1) i(Vmsrc1) i(Vmsnk2) i(Vmsrc2) i(Vmsnk3) i(Vmsrc3)
 .control
-* The transient starts from the operating point with branch 2 off.
+* The transient starts from the operating point with the switched branch off.
 tran 20n 90u
-echo "branch 2" > enable.txt
+echo "branch $&switched_branch" > enable.txt
 echo "on_s 10e-06" >> enable.txt
 echo "off_s 50e-06" >> enable.txt
 wrdata enable_wave.txt i(Vmsnk) i(Vmsrc) i(Vmsnk1) i(Vmsrc1) i(Vmsnk2) i(Vmsrc2) i(Vmsnk3) i(Vmsrc3)

@@ -7,12 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from design import fits
-from tilref.benches import BenchError, Ngspice, set_trim
+from tilref.benches import BenchError, Ngspice, set_supply, set_trim
 from tilref.measure import box_drift_ppm_per_c, trim_code
 
 ROOT = fits.ROOT
 BUILD = ROOT / "build" / "drift_split"
-LEAVES = ("tilref_core", "tilref_startup", "tilref_mirror", "tilref_trim")
+LEAVES = ("tilref_core", "tilref_startup", "tilref_mirror", "tilref_trim", "tilref_network",
+          "tilref_branch")
 SWEEP = (-40.0, 125.0, 5.0)
 
 # name, process, resistors and capacitors, supply
@@ -32,7 +33,9 @@ DECK = """\
 .include corner.spice
 {leaves}
 .include {pins}
+.include {enables}
 
+.param vdd={vdd}
 Vsup vsup 0 dc {vdd}
 Vpd pdin 0 dc 0
 
@@ -42,9 +45,13 @@ Vmsu vdd vddstart 0
 Vmit itotcore itot 0
 Vmtsum tsumtrim tsum 0
 Xcore vddcore 0 vgn vgp itotcore tilref_core
-{startup}Xmirror vdd 0 pd vgp itot ngate ncasc tsum isrc isnk tilref_mirror
+{startup}Xmirror vdd 0 pd vgp itot ngate ncasc tsum netin isrc isnk tilref_mirror
 Xtrim vdd 0 pd ngate ncasc tsumtrim t0 t1 t2 t3 t4 t5 tilref_trim
-Xsinkload nsnk vdd bench_sink_load
+Xnetwork vdd 0 pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 tilref_network
+Xbranch1 vdd 0 pd e1 nleg pleg dn1 dp1 isrc1 isnk1 tilref_branch
+Xbranch2 vdd 0 pd e2 nleg pleg dn2 dp2 isrc2 isnk2 tilref_branch
+Xbranch3 vdd 0 pd e3 nleg pleg dn3 dp3 isrc3 isnk3 tilref_branch
+Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 {nodeset}
 .end
 """
@@ -59,7 +66,8 @@ def write_deck(folder, process, res, vdd, startup=True, nodeset=""):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     leaves = "\n".join(f".include {ROOT / 'netlist' / (leaf + '.spice')}" for leaf in LEAVES)
     text = DECK.format(
-        leaves=leaves, pins=ROOT / "benches" / "bench.inc", vdd=vdd, nodeset=nodeset,
+        leaves=leaves, pins=ROOT / "benches" / "bench.inc", enables=ROOT / "benches" / "enables.inc",
+        vdd=vdd, nodeset=nodeset,
         startup="Xstartup vddstart 0 vgn vgp pd tilref_startup\n" if startup else "")
     deck = folder / "split.sp"
     deck.write_text(text)
@@ -82,11 +90,12 @@ def run_case(name, process, res, vdd, folder):
     deck = write_deck(folder / "with_startup", process, res, vdd)
     session = Ngspice(deck, deck.parent)
     try:
-        session.run("option temp=27", "alter vsup dc = 1.8")
+        session.run("option temp=27")
+        set_supply(session, 1.8)
         session.run("destroy all", "op")
         reading, vgn, vgp = session.values("i(vmsnk)", "v(vgn)", "v(vgp)")
         offset = trim_code(abs(reading))
-        session.run(f"alter vsup dc = {vdd}")
+        set_supply(session, vdd)
         set_trim(session, offset, vdd)
         attached = sweep(session, deck.parent, "sweep")
     finally:
