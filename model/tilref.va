@@ -27,8 +27,15 @@ module tilref_model(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, trim5, en1,
     parameter real b = 0.0;
     parameter real c = 0.0;
 
-    // supply term, per volt from 1.8 V
-    parameter real g = 0.0;
+    // supply terms, per volt from 1.8 V, each output through its own mirrors
+    parameter real g_isnk = 0.0;
+    parameter real g_isrc = 0.0;
+    parameter real g_isnk1 = 0.0;
+    parameter real g_isrc1 = 0.0;
+    parameter real g_isnk2 = 0.0;
+    parameter real g_isrc2 = 0.0;
+    parameter real g_isnk3 = 0.0;
+    parameter real g_isrc3 = 0.0;
 
     // trim law (trim_a + e)/(trim_a + e0), e = trim XOR 100000
     parameter real trim_a = 40.0 from (0:inf);
@@ -41,25 +48,27 @@ module tilref_model(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, trim5, en1,
     // pin thresholds at half the supply, with a smooth edge this wide
     parameter real pin_edge = 0.02 from (0:inf);
 
-    // output knees: headroom (V) where the triode line meets the held current, and sharpness
-    parameter real knee_isnk = 0.05 from (0:inf);
-    parameter real knee_isrc = 0.05 from (0:inf);
-    parameter real knee_isnk1 = 0.05 from (0:inf);
-    parameter real knee_isrc1 = 0.05 from (0:inf);
-    parameter real knee_isnk2 = 0.05 from (0:inf);
-    parameter real knee_isrc2 = 0.05 from (0:inf);
-    parameter real knee_isnk3 = 0.05 from (0:inf);
-    parameter real knee_isrc3 = 0.05 from (0:inf);
-    parameter real sharpness_isnk = 4.0 from [1:inf);
-    parameter real sharpness_isrc = 4.0 from [1:inf);
-    parameter real sharpness_isnk1 = 4.0 from [1:inf);
-    parameter real sharpness_isrc1 = 4.0 from [1:inf);
-    parameter real sharpness_isnk2 = 4.0 from [1:inf);
-    parameter real sharpness_isrc2 = 4.0 from [1:inf);
-    parameter real sharpness_isnk3 = 4.0 from [1:inf);
-    parameter real sharpness_isrc3 = 4.0 from [1:inf);
+    // output knees: EKV forward less reverse current of a device that pinches off
+    // pinch (V) from the rail, with a bend knee (V) wide. They hold at the temperature
+    // they were fitted at.
+    parameter real knee_isnk = 0.03 from (0:inf);
+    parameter real knee_isrc = 0.03 from (0:inf);
+    parameter real knee_isnk1 = 0.03 from (0:inf);
+    parameter real knee_isrc1 = 0.03 from (0:inf);
+    parameter real knee_isnk2 = 0.03 from (0:inf);
+    parameter real knee_isrc2 = 0.03 from (0:inf);
+    parameter real knee_isnk3 = 0.03 from (0:inf);
+    parameter real knee_isrc3 = 0.03 from (0:inf);
+    parameter real pinch_isnk = 0.1 from [-1:1];
+    parameter real pinch_isrc = 0.1 from [-1:1];
+    parameter real pinch_isnk1 = 0.1 from [-1:1];
+    parameter real pinch_isrc1 = 0.1 from [-1:1];
+    parameter real pinch_isnk2 = 0.1 from [-1:1];
+    parameter real pinch_isrc2 = 0.1 from [-1:1];
+    parameter real pinch_isnk3 = 0.1 from [-1:1];
+    parameter real pinch_isrc3 = 0.1 from [-1:1];
 
-    real half, dt, code, on, on1, on2, on3, law;
+    real half, dt, code, on, on1, on2, on3, law, supply;
 
     analog function real high;
         input v, threshold, width;
@@ -67,16 +76,21 @@ module tilref_model(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, trim5, en1,
         high = 0.5 * (1.0 + tanh((v - threshold) / width));
     endfunction
 
-    // Share of the current an output keeps at this headroom: the smooth minimum of the
-    // held current and the triode line through the knee. The floor under x^2 keeps pow
-    // away from zero at the rail.
-    analog function real held;
-        input headroom, knee, sharpness;
-        real headroom, knee, sharpness, x;
+    // ln(1 + exp(u))^2, written so that exp never overflows
+    analog function real spread;
+        input u;
+        real u, softplus;
         begin
-            x = headroom / knee;
-            held = x / pow(1.0 + pow(x * x + 1e-12, 0.5 * sharpness), 1.0 / sharpness);
+            softplus = max(u, 0.0) + ln(1.0 + exp(-abs(u)));
+            spread = softplus * softplus;
         end
+    endfunction
+
+    // share of its current that an output keeps at this headroom
+    analog function real held;
+        input headroom, knee, pinch;
+        real headroom, knee, pinch;
+        held = 1.0 - spread(0.5 * (pinch - headroom) / knee) / spread(0.5 * pinch / knee);
     endfunction
 
     analog begin
@@ -94,23 +108,32 @@ module tilref_model(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, trim5, en1,
         on2 = on * high(V(en2, vss), half, pin_edge);
         on3 = on * high(V(en3, vss), half, pin_edge);
 
+        supply = V(vdd, vss) - 1.8;
         law = i27 * (1.0 + a * dt + b * dt * dt + c * dt * dt * dt)
-            * (1.0 + g * (V(vdd, vss) - 1.8))
             * (trim_a + code) / (trim_a + e0);
 
         // main outputs
-        I(isnk, vss) <+ law * on * ratio_isnk * held(V(isnk, vss), knee_isnk, sharpness_isnk);
-        I(vdd, isrc) <+ law * on * ratio_isrc * held(V(vdd, isrc), knee_isrc, sharpness_isrc);
+        I(isnk, vss) <+ law * on * ratio_isnk * (1.0 + g_isnk * supply)
+            * held(V(isnk, vss), knee_isnk, pinch_isnk);
+        I(vdd, isrc) <+ law * on * ratio_isrc * (1.0 + g_isrc * supply)
+            * held(V(vdd, isrc), knee_isrc, pinch_isrc);
 
         // branches
-        I(isnk1, vss) <+ law * on1 * ratio_isnk1 * held(V(isnk1, vss), knee_isnk1, sharpness_isnk1);
-        I(vdd, isrc1) <+ law * on1 * ratio_isrc1 * held(V(vdd, isrc1), knee_isrc1, sharpness_isrc1);
-        I(isnk2, vss) <+ law * on2 * ratio_isnk2 * held(V(isnk2, vss), knee_isnk2, sharpness_isnk2);
-        I(vdd, isrc2) <+ law * on2 * ratio_isrc2 * held(V(vdd, isrc2), knee_isrc2, sharpness_isrc2);
-        I(isnk3, vss) <+ law * on3 * ratio_isnk3 * held(V(isnk3, vss), knee_isnk3, sharpness_isnk3);
-        I(vdd, isrc3) <+ law * on3 * ratio_isrc3 * held(V(vdd, isrc3), knee_isrc3, sharpness_isrc3);
+        I(isnk1, vss) <+ law * on1 * ratio_isnk1 * (1.0 + g_isnk1 * supply)
+            * held(V(isnk1, vss), knee_isnk1, pinch_isnk1);
+        I(vdd, isrc1) <+ law * on1 * ratio_isrc1 * (1.0 + g_isrc1 * supply)
+            * held(V(vdd, isrc1), knee_isrc1, pinch_isrc1);
+        I(isnk2, vss) <+ law * on2 * ratio_isnk2 * (1.0 + g_isnk2 * supply)
+            * held(V(isnk2, vss), knee_isnk2, pinch_isnk2);
+        I(vdd, isrc2) <+ law * on2 * ratio_isrc2 * (1.0 + g_isrc2 * supply)
+            * held(V(vdd, isrc2), knee_isrc2, pinch_isrc2);
+        I(isnk3, vss) <+ law * on3 * ratio_isnk3 * (1.0 + g_isnk3 * supply)
+            * held(V(isnk3, vss), knee_isnk3, pinch_isnk3);
+        I(vdd, isrc3) <+ law * on3 * ratio_isrc3 * (1.0 + g_isrc3 * supply)
+            * held(V(vdd, isrc3), knee_isrc3, pinch_isrc3);
 
         // supply draw
-        I(vdd, vss) <+ law * (supply_share * on + branch_share * (on1 + on2 + on3));
+        I(vdd, vss) <+ law * (1.0 + g_isnk * supply)
+                     * (supply_share * on + branch_share * (on1 + on2 + on3));
     end
 endmodule

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from tilref.measure import box_drift_ppm_per_c
-from tilref.model import (FitError, fit_temperature, fit_trim_law, largest_error_pct,
-                          supply_term)
+from tilref.model import (FitError, fit_knee, fit_ratio, fit_temperature, fit_trim_law,
+                          held, knee_shares, largest_error_pct, supply_term)
 
 from tests.helpers import figures
 
@@ -22,6 +22,17 @@ SWEEP = np.arange(-40.0, 125.0 + 2.5, 5.0)
 
 # the stand-in core of model_cells.spice
 A, B, C, G = 2e-4, -3e-6, 1e-8, 0.02
+
+# its outputs against It, and their knees (knee, pinch) in volts
+GAINS = {"sink": 2.02, "source": 2.0, "sink1": 2.04, "source1": 1.98, "sink2": 1.97,
+         "source2": 2.03, "sink3": 2.02, "source3": 2.0}
+KNEES = {"sink": (0.02, 0.05), "source": (0.035, 0.2)}
+KNEES.update({f"sink{branch}": (0.025, 0.15) for branch in (1, 2, 3)})
+KNEES.update({f"source{branch}": (0.03, 0.3) for branch in (1, 2, 3)})
+
+# knee sweep of a sink like the circuit's at tt: 79% of its current 50 mV from the rail
+HEADROOM = np.linspace(0.0, 1.8, 361)
+KNEE, PINCH = 0.021, 0.043
 
 
 def curve(temperature, a=A, b=B, c=C):
@@ -120,6 +131,83 @@ class Fits(unittest.TestCase):
                 with self.assertRaises(FitError):
                     supply_term(*arguments)
 
+    def test_ratio_known(self):
+        codes = [16, 32, 48]
+        ratio, residual = fit_ratio(codes, [2.04 * (40 + code) / 72 for code in codes], 40)
+        self.assertAlmostEqual(ratio, 2.04, places=9)
+        self.assertLess(residual, 1e-9)
+
+        # a branch whose gain grows 1% faster than the law from 16 to 48
+        straying = [2.04 * (40 + code) / 72 * (1 + 0.01 * (code - 32) / 32) for code in codes]
+        ratio, residual = fit_ratio(codes, straying, 40)
+        self.assertAlmostEqual(ratio, 2.04, places=3)
+        self.assertGreater(residual, 0.3)
+
+    def test_ratio_garbled(self):
+        cases = {
+            "one code": ([32, 32, 32], [2.0, 2.0, 2.0], 40),
+            "unequal": ([16, 32, 48], [1.0, 2.0], 40),
+            "nan": ([16, 32, 48], [1.0, np.nan, 2.0], 40),
+            "dead": ([16, 32, 48], [1.0, 0.0, 2.0], 40),
+            "trim_a": ([16, 32, 48], [1.0, 1.5, 2.0], 0.0),
+        }
+        for name, arguments in cases.items():
+            with self.subTest(name):
+                with self.assertRaises(FitError):
+                    fit_ratio(*arguments)
+
+    def test_knee_known_answer(self):
+        # a little output resistance past the knee does not move the fit
+        current = 9.4e-6 * held(HEADROOM, KNEE, PINCH) * (1 + 1e-3 * HEADROOM)
+        knee, pinch, residual = fit_knee(HEADROOM, current)
+        self.assertAlmostEqual(knee / KNEE, 1, delta=0.02)
+        self.assertAlmostEqual(pinch / PINCH, 1, delta=0.05)
+        self.assertLess(residual, 0.05)
+
+        # the circuit's sink holds 73 to 84% at 50 mV, 94.5 to 97.3% at 0.1 V and
+        # 99.5% or more at 0.2 V
+        shares = knee_shares(HEADROOM, current, [0.05, 0.1, 0.2])
+        self.assertTrue(0.73 < shares[0] < 0.84, shares)
+        self.assertTrue(0.945 < shares[1] < 0.973, shares)
+        self.assertGreater(shares[2], 0.995)
+
+        # a knee twice as wide is told apart
+        knee, _, _ = fit_knee(HEADROOM, held(HEADROOM, 2 * KNEE, PINCH))
+        self.assertAlmostEqual(knee / (2 * KNEE), 1, delta=0.02)
+
+    def test_knee_of_a_source(self):
+        # a soft knee, pinching off 0.2 V from the rail
+        knee, pinch, residual = fit_knee(HEADROOM, held(HEADROOM, 0.035, 0.2))
+        self.assertAlmostEqual(knee, 0.035, places=4)
+        self.assertAlmostEqual(pinch, 0.2, places=3)
+        self.assertLess(residual, 0.01)
+
+    def test_knee_garbled(self):
+        good = held(HEADROOM, KNEE, PINCH)
+        with_nan = good.copy()
+        with_nan[20] = np.nan
+        cases = {
+            "off the rail": (HEADROOM[10:], good[10:]),
+            "short of 0.4 V": (HEADROOM[:60], good[:60]),
+            "unequal": (HEADROOM, good[:-1]),
+            "nan": (HEADROOM, with_nan),
+            "falling": (HEADROOM[::-1], good),
+            "dead": (HEADROOM, 0 * good),
+            "no knee": (HEADROOM, np.ones_like(good)),
+            "sparse": (HEADROOM[::40], good[::40]),
+            "text": (HEADROOM, ["x"] * HEADROOM.size),
+            "empty": ([], []),
+        }
+        for name, arguments in cases.items():
+            with self.subTest(name):
+                with self.assertRaises(FitError):
+                    fit_knee(*arguments)
+
+    def test_knee_shares(self):
+        line = np.linspace(0.0, 1.0, 11)
+        shares = knee_shares(line, 1 + line, [0.0, 0.4, 0.05])
+        np.testing.assert_allclose(shares, [1 / 1.4, 1.0, 1.05 / 1.4])
+
     def test_largest_error_either_order(self):
         circuit = [1.0, 1.0, 1.0]
         self.assertAlmostEqual(largest_error_pct([1.003, 0.99, 1.0], circuit), -1.0)
@@ -161,16 +249,32 @@ class ModelBench(unittest.TestCase):
         self.assertAlmostEqual(values["b_ppm_per_c2"], B * 1e6, places=3)
         self.assertAlmostEqual(values["c_ppm_per_c3"], C * 1e6, places=4)
         self.assertAlmostEqual(values["g_pct_per_v"], G * 100, places=2)
+        self.assertLess(values["g_spread_pct_per_v"], 1e-3)
         self.assertAlmostEqual(values["trim_a"], 40, places=3)
-        self.assertAlmostEqual(values["i27_sink_ua"], 4.25 * 2 * 1.01, places=3)
-        self.assertAlmostEqual(values["i27_source_ua"], 4.25 * 2, places=3)
+        for name, gain in GAINS.items():
+            self.assertAlmostEqual(values[f"i27_{name}_ua"], 4.25 * gain, places=3, msg=name)
+        self.assertLess(values["ratio_residual_pct"], 1e-4)
 
         # mid-scale reads 8.585 uA at 1.8 V, so e = round(720/8.585 - 40) = 44
         self.assertEqual(values["trim_code"], 44)
         self.assertLess(values["error_pct"], 0.005)
         expected = box_drift_ppm_per_c(SWEEP, curve(SWEEP))
         self.assertAlmostEqual(values["drift_ppm_per_c"], expected, places=1)
-        self.assertAlmostEqual(values["circuit_drift_ppm_per_c"], expected, places=1)
+        # the circuit is swept every 15 C, which still holds both ends of this curve
+        self.assertAlmostEqual(values["circuit_drift_ppm_per_c"], expected, delta=0.5)
+
+        # each output's knee is fitted from the block, so the model follows the circuit
+        self.assertLess(abs(values["knee_error_pct"]), 0.1)
+        self.assertLess(values["knee_residual_pct"], 0.2)
+        for kind in ("sink", "source"):
+            for check in (50, 100, 200):
+                shares = [held(check / 1000, *knee) / held(0.4, *knee)
+                          for name, knee in KNEES.items() if name.startswith(kind)]
+                self.assertAlmostEqual(values[f"{kind}_held_{check}mv_pct"], min(shares) * 100,
+                                       delta=0.1, msg=f"{kind} at {check} mV")
+
+        # each enabled branch draws 0.3 uA, against 4.25 uA * (40 + 44)/72 of law current
+        self.assertAlmostEqual(values["branch_share"], 0.3 / (4.25 * 84 / 72), places=4)
 
     def test_mirror_drift_is_an_error(self):
         # the model has no temperature term of the mirror, so it reads low when hot
@@ -191,6 +295,15 @@ class ModelBench(unittest.TestCase):
         result = run_model_bench(self.folder, cells=kinked)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("temperature fit leaves", result.stderr)
+        self.assertEqual(result.stdout.strip(), "")
+
+    def test_output_without_knee_fails(self):
+        # a source that keeps its current up to the rail has no knee to fit
+        flat = self.folder / "flat_cells.spice"
+        flat.write_text(CELLS.read_text().replace("keep(v(vdd,isrc), 0.035, 0.2)", "1"))
+        result = run_model_bench(self.folder, cells=flat)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("source knee", result.stderr)
         self.assertEqual(result.stdout.strip(), "")
 
     def test_simulation_failure(self):
@@ -228,21 +341,24 @@ class ModelBench(unittest.TestCase):
                 self.assertIn(name, result.stderr)
 
 
+PINS = ("isnk", "isrc", "isnk1", "isrc1", "isnk2", "isrc2", "isnk3", "isrc3")
+CARD = {"i27": 5e-6, "a": 1e-3, "b": -1e-5, "c": 0, "supply_share": 4.0, "branch_share": 0.1}
+CARD.update({f"g_{pin}": 0.05 - 0.01 * index for index, pin in enumerate(PINS)})
+CARD.update({f"ratio_{pin}": 2.0 - 0.05 * index for index, pin in enumerate(PINS)})
+CARD.update({f"knee_{pin}": 0.02 + 0.005 * index for index, pin in enumerate(PINS)})
+CARD.update({f"pinch_{pin}": 0.05 + 0.02 * index for index, pin in enumerate(PINS)})
+
 MODEL_DECK = """\
 * compiled model at one point
-.model card tilref_model i27_sink=10u i27_source=9u a=1e-3 b=-1e-5 c=0 g=0.05
+.model card tilref_model {card}
 Vdd vdd 0 {vdd}
 Vpd pd 0 {pd}
-{trims}
-Vsnk vdd nsnk 0
-Rsnk nsnk isnk {load}
-Vsrc nsrc 0 0
-Rsrc isrc nsrc {load}
-N1 vdd 0 pd t0 t1 t2 t3 t4 t5 isrc isnk card
+{pins}
+N1 vdd 0 pd t0 t1 t2 t3 t4 t5 en1 en2 en3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 card
 .option temp={temp}
 .control
 op
-print i(vsnk) i(vsrc) i(vdd)
+print {meters} i(vdd)
 .endc
 .end
 """
@@ -250,13 +366,26 @@ print i(vsnk) i(vsrc) i(vdd)
 
 class CompiledModel(unittest.TestCase):
 
-    def point(self, word=0, vdd=1.8, pd=0.0, temp=27.0, load="50k"):
-        levels = "\n".join(f"Vt{bit} t{bit} 0 {vdd * ((word >> bit) & 1)}" for bit in range(6))
+    def point(self, word=0, vdd=1.8, pd=0.0, temp=27.0, enables=(1, 1, 1), headroom=0.9):
+        """Every output current (positive out of a source, into a sink) and the draw.
+
+        Each output is forced headroom from its rail, sinks above vss and sources
+        below vdd.
+        """
+        lines = [f"Vt{bit} t{bit} 0 {vdd * ((word >> bit) & 1)}" for bit in range(6)]
+        lines += [f"Ven{branch} en{branch} 0 {vdd * level}"
+                  for branch, level in enumerate(enables, 1)]
+        for pin in PINS:
+            rail = "0" if pin.startswith("isnk") else "vdd"
+            level = headroom if pin.startswith("isnk") else -headroom
+            lines.append(f"V{pin} {pin} {rail} {level}")
+        card = " ".join(f"{name}={value}" for name, value in CARD.items())
+        meters = " ".join(f"i(v{pin})" for pin in PINS)
         with tempfile.TemporaryDirectory() as directory:
             folder = Path(directory)
             deck = folder / "point.sp"
-            deck.write_text(MODEL_DECK.format(vdd=vdd, pd=pd, trims=levels, temp=temp,
-                                              load=load))
+            deck.write_text(MODEL_DECK.format(card=card, vdd=vdd, pd=pd, temp=temp,
+                                              pins="\n".join(lines), meters=meters))
             environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init(folder / "init")))
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
                                     capture_output=True, text=True, timeout=60)
@@ -264,42 +393,88 @@ class CompiledModel(unittest.TestCase):
         for line in result.stdout.splitlines():
             if "=" in line and line.strip().startswith("i("):
                 name, value = line.split("=")
-                found[name.strip()] = float(value)
-        self.assertEqual(len(found), 3, result.stdout + result.stderr)
-        return found["i(vsnk)"], found["i(vsrc)"], -found["i(vdd)"]
+                found[name.strip()[3:-1]] = float(value)
+        self.assertEqual(len(found), len(PINS) + 1, result.stdout + result.stderr)
+
+        # A source's current returns to vdd through its forcing source, so Vdd
+        # carries the draw alone.
+        currents = {pin: -found[pin] if pin.startswith("isnk") else found[pin] for pin in PINS}
+        return currents, -found["dd"]
+
+    def law(self, pin, headroom=0.9):
+        """An output at mid-scale, 27 C and 1.8 V, forced headroom from its rail."""
+        return (CARD["i27"] * CARD[f"ratio_{pin}"]
+                * held(headroom, CARD[f"knee_{pin}"], CARD[f"pinch_{pin}"]))
 
     def test_mid_scale(self):
-        sink, source, supply = self.point()
-        self.assertAlmostEqual(sink, 10e-6, places=10)
-        self.assertAlmostEqual(source, 9e-6, places=10)
-        # the draw besides the outputs is twice the sink
-        self.assertAlmostEqual(supply, 9e-6 + 3 * 10e-6, places=10)
+        currents, draw = self.point()
+        for pin in PINS:
+            with self.subTest(pin):
+                self.assertAlmostEqual(currents[pin], self.law(pin), places=10)
+        # the draw besides the outputs: four law currents, and 0.1 for each branch
+        self.assertAlmostEqual(draw, 5e-6 * (4.0 + 3 * 0.1), places=10)
 
     def test_trim_law(self):
         # word 100000 is e = 0, 011111 is e = 63, 000001 is e = 33
         for word, offset in ((0b100000, 0), (0b011111, 63), (0b000001, 33)):
             with self.subTest(word=word):
-                sink, _, _ = self.point(word=word)
-                self.assertAlmostEqual(sink / 10e-6, (40 + offset) / 72, places=6)
+                currents, _ = self.point(word=word)
+                for pin in ("isnk", "isrc2"):
+                    self.assertAlmostEqual(currents[pin] / self.law(pin), (40 + offset) / 72,
+                                           places=6)
 
     def test_temperature_and_supply(self):
-        sink, _, _ = self.point(temp=77.0)
-        self.assertAlmostEqual(sink / 10e-6, 1 + 1e-3 * 50 - 1e-5 * 2500, places=6)
-        sink, _, _ = self.point(vdd=1.98)
-        self.assertAlmostEqual(sink / 10e-6, 1 + 0.05 * 0.18, places=6)
+        currents, _ = self.point(temp=77.0)
+        self.assertAlmostEqual(currents["isnk3"] / self.law("isnk3"),
+                               1 + 1e-3 * 50 - 1e-5 * 2500, places=6)
+        # each output has its own supply term, and the draw follows the main sink's
+        currents, draw = self.point(vdd=1.98)
+        for pin in PINS:
+            with self.subTest(pin):
+                self.assertAlmostEqual(currents[pin] / self.law(pin),
+                                       1 + CARD[f"g_{pin}"] * 0.18, places=6)
+        self.assertAlmostEqual(draw, 5e-6 * 4.3 * (1 + 0.05 * 0.18), places=10)
 
     def test_output_knee(self):
-        # 1 MOhm leaves the outputs no room, so each settles where its knee meets the load
-        sink, source, _ = self.point(load="1meg")
-        self.assertLess(sink, 1.8 / 1e6)
-        self.assertGreater(sink, 1.0e-6)
-        self.assertLess(source, 1.8 / 1e6)
+        # the compiled knee is the one the bench fits
+        for headroom in (0.02, 0.05, 0.1, 0.2):
+            currents, _ = self.point(headroom=headroom)
+            for pin in PINS:
+                with self.subTest(pin=pin, headroom=headroom):
+                    expected = held(headroom, CARD[f"knee_{pin}"], CARD[f"pinch_{pin}"])
+                    self.assertAlmostEqual(currents[pin] / self.law(pin, headroom=10.0),
+                                           expected, places=6)
+
+        # and no current at the rail
+        currents, _ = self.point(headroom=0.0)
+        for pin in PINS:
+            self.assertLess(abs(currents[pin]), 1e-15, pin)
+
+    def test_enables(self):
+        for branch in (1, 2, 3):
+            enables = [1, 1, 1]
+            enables[branch - 1] = 0
+            with self.subTest(off=branch):
+                currents, draw = self.point(enables=enables)
+                for pin in PINS:
+                    if pin.endswith(str(branch)):
+                        self.assertLess(abs(currents[pin]), 1e-15, pin)
+                    else:
+                        self.assertAlmostEqual(currents[pin], self.law(pin), places=10)
+                self.assertAlmostEqual(draw, 5e-6 * (4.0 + 2 * 0.1), places=10)
+
+        # every branch off leaves the main outputs and their own draw
+        currents, draw = self.point(enables=(0, 0, 0))
+        self.assertAlmostEqual(currents["isnk"], self.law("isnk"), places=10)
+        self.assertLess(max(abs(currents[pin]) for pin in PINS[2:]), 1e-15)
+        self.assertAlmostEqual(draw, 5e-6 * 4.0, places=10)
 
     def test_power_down(self):
-        sink, source, supply = self.point(pd=1.8)
-        self.assertLess(abs(sink), 1e-15)
-        self.assertLess(abs(source), 1e-15)
-        self.assertLess(abs(supply), 1e-15)
+        # pd turns every output off, enabled branches too
+        currents, draw = self.point(pd=1.8)
+        for pin in PINS:
+            self.assertLess(abs(currents[pin]), 1e-15, pin)
+        self.assertLess(abs(draw), 1e-15)
 
 
 if __name__ == "__main__":

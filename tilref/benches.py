@@ -253,9 +253,9 @@ def trim(session):
     return figures
 
 
-def read_temperature_sweep(path, count):
+def read_temperature_sweep(path, count, step=SWEEP_STEP):
     """Temperature and one column per vector of a wrdata file of a temperature sweep."""
-    expected = np.arange(SWEEP_START, SWEEP_STOP + SWEEP_STEP / 2, SWEEP_STEP)
+    expected = np.arange(SWEEP_START, SWEEP_STOP + step / 2, step)
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -276,18 +276,18 @@ def read_sweep(path):
     return temperature, sink, source, isnk_v
 
 
-def write_sweep(session, folder, name, *vectors):
+def write_sweep(session, folder, name, *vectors, step=SWEEP_STEP):
     """Write vectors of the last temperature sweep to name and read them back."""
     path = folder / name
     path.unlink(missing_ok=True)
     session.run(f"wrdata {name} {' '.join(vectors)}")
-    return read_temperature_sweep(path, len(vectors))
+    return read_temperature_sweep(path, len(vectors), step)
 
 
-def temperature_sweep(session, folder, name, *vectors):
+def temperature_sweep(session, folder, name, *vectors, step=SWEEP_STEP):
     """Sweep the temperature, write the vectors to name and read them back."""
-    session.run("destroy all", f"dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}")
-    return write_sweep(session, folder, name, *vectors)
+    session.run("destroy all", f"dc temp {SWEEP_START} {SWEEP_STOP} {step}")
+    return write_sweep(session, folder, name, *vectors, step=step)
 
 
 def drift(session, folder):

@@ -1,6 +1,7 @@
 * stand-in leaf cells for the model bench: cubic core, ideal trim law, 1% sink gain,
 * branch outputs at their own gains and every output with a knee of known shape
-.func keep(v, knee, sharpness) {v/knee/pow(1 + pow(abs(v/knee), sharpness), 1/sharpness)}
+.func spread(u) {ln(1 + exp(u))*ln(1 + exp(u))}
+.func keep(v, knee, pinch) {1 - spread((pinch - v)/2/knee)/spread(pinch/2/knee)}
 .subckt tilref_core vdd vss vgn vgp itot
 Bcore vdd itot i = 4.25u * (1 + 2e-4*(temper-27) - 3e-6*(temper-27)^2 + 1e-8*(temper-27)^3) * (1 + 0.02*(v(vdd,vss)-1.8))
 Rvgp1 vdd vgp 100k
@@ -12,8 +13,8 @@ Rvgp2 vgp vss 400k
 Vin itot vss 0
 Hgate ngate vss Vin 1e5
 Vsum tsum vss 0
-Bsrc vdd isrc i = i(Vsum) * keep(v(vdd,isrc), 0.04, 4)
-Bsnk isnk vss i = 1.01 * i(Vsum) * (1 + 0*(temper-27)) * keep(v(isnk,vss), 0.03, 3)
+Bsrc vdd isrc i = i(Vsum) * keep(v(vdd,isrc), 0.035, 0.2)
+Bsnk isnk vss i = 1.01 * i(Vsum) * (1 + 0*(temper-27)) * keep(v(isnk,vss), 0.02, 0.05)
 Bnet vdd netin i = 0.5 * i(Vsum)
 .ends tilref_mirror
 .subckt tilref_trim vdd vss pd ngate ncasc tsum trim0 trim1 trim2 trim3 trim4 trim5
@@ -36,7 +37,7 @@ Rpleg pleg vss 1meg
 .subckt tilref_branch vdd vss pd en nleg pleg dn dp isrc isnk
 Bon on vss v = (v(en,vss) > 0.5*v(vdd,vss)) * (v(pd,vss) < 0.5*v(vdd,vss))
 Ron on vss 1meg
-Bsnk isnk vss i = 1e-5 * v(dn) * v(on) * keep(v(isnk,vss), 0.06, 3)
-Bsrc vdd isrc i = 1e-5 * v(dp) * v(on) * keep(v(vdd,isrc), 0.05, 5)
+Bsnk isnk vss i = 1e-5 * v(dn) * v(on) * keep(v(isnk,vss), 0.025, 0.15)
+Bsrc vdd isrc i = 1e-5 * v(dp) * v(on) * keep(v(vdd,isrc), 0.03, 0.3)
 Bleg vdd vss i = 0.3u * v(on)
 .ends tilref_branch
