@@ -71,23 +71,36 @@ XMB6 pcasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.5
 XMB7 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down
+* pd takes the output cascodes off first, which isolates the mirror gates, and
+* only then are the gates pulled to their rails. Pulled down at once, the 150 pF
+* on n1gate sent part of MNO's channel charge out of isnk (2.6 times the sink).
 XPDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* slow gate drive for the turn-off devices
-XSLOWNP pdslow pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* slow turn-off edges
+* Each stage is weak on the turn-off side and strong on release. A fast edge on a
+* PMOS gate draws its gate charge from vdd, and a fast edge on XOFFNC kicks ncasc,
+* and both show up on the outputs as a spike.
+XSLOWNP pdslow pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSLOWNN pdslow pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSLOWPP pdbslow pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSLOWPN pdbslow pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLOWPP pdbslow pdslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSLOWPN pdbslow pdslow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cascode lines off first
+* Weak, so ncasc and pcasc take about 0.5 us to reach their rails. A faster fall
+* couples through the cascodes' gate-drain capacitance into isnk and isrc.
 XOFFNC ncasc pdslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFFPC pcasc pdbslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * mirror gates, slowly
-XOFFN0 ngate pdslow vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOFFN1 n1gate pdslow vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOFFP0 tsum pdbslow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Small gates, so the channel charge each one takes at turn-on barely moves its
+* mirror gate, and l of at least 1 keeps their off leakage negligible at 125 C.
+* The n1gate and ngate pulls stay at l=4 because at l=1 n1gate falls before
+* XOFFNC has cut MNCO off, and the sink peaks at 1.07 times again.
+XOFFN0 ngate pdslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFN1 n1gate pdslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* shortens the lvt source's leakage tail at 125 C while tsum rises
+XOFFP0 tsum pdbslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
 Citot itot vss 10f

@@ -135,6 +135,9 @@ best figures.
 | trim0 to trim5 | input | trim code, two's complement, 000000 is mid-scale |
 | isrc | output | sourced 10 uA, into a load that leaves it at most vdd - 0.4 V |
 | isnk | output | sunk 10 uA, the next stage must hold isnk at 0.4 V or more |
+| en1 to en3 | input | branch enable, active high, 1.8 V CMOS |
+| isrc1 to isrc3 | output | sourced 10 uA of branch k while enk is high, same window as isrc |
+| isnk1 to isnk3 | output | sunk 10 uA of branch k while enk is high, same window as isnk |
 
 The datasheet gives the operating conditions and the behaviour of each pin in full. The trim
 gain is (40 + e)/72 with e = trim XOR 100000, so one step is 1/(40 + e) of the
