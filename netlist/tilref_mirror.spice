@@ -79,8 +79,8 @@ XPDN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.
 
 * slow turn-off edges
 * Each stage is weak on the turn-off side and strong on release. A fast edge on a
-* PMOS gate draws its gate charge from vdd, and a fast edge on XOFFNC kicks ncasc,
-* and both show up on the outputs as a spike.
+* PMOS gate draws its gate charge from vdd, and one on XOFFNC kicks ncasc. Either
+* shows up on the outputs as a spike.
 XSLOWNP pdslow pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSLOWNN pdslow pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSLOWPP pdbslow pdslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
