@@ -37,9 +37,9 @@ XMNC1 n1gate ncasc mn1d vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=72 ad=41.76 as=
 * 72 units of 4/20, at the model's longest L: in weak inversion only area helps the match
 XMN1 mn1d n1gate vss vss sky130_fd_pr__nfet_01v8 w=288 l=20 nf=72 ad=83.52 as=83.52 pd=576.58 ps=576.58
 
-* bias network feed, half of MP0
-* In the PMOS copy group beside MP0, MP1 and MPO, so the network's master sees
-* the same tsum as both outputs. Half width at MP0's length.
+* bias network feed, a copy of MP1 at 5 uA
+* In the PMOS copy group beside MP0, MP1 and MPO. At half size the feed alone
+* spread 0.27% against MP1, at full size 0.23%.
 XMPNa mpnm tsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=14 nf=4 ad=32.48 as=32.48 pd=224.58 ps=224.58
 XMPNb mpnd tsum mpnm vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=14 nf=4 ad=32.48 as=32.48 pd=224.58 ps=224.58
 XMPCN netin pcasc mpnd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
