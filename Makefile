@@ -80,13 +80,16 @@ crossings: layout model
 # mode changes with every branch on, and each branch switched, at every crossing
 MODE_BENCHES = startup_pd_glitch startup_pd startup_ramp1us startup_ramp100us
 
+# A missed row makes signoff sim exit non-zero, so both runs are made before the status.
 modes: layout model
 	mkdir -p build
+	@status=0; \
 	$(SIGNOFF) sim design/crossings.toml enable --corner $(CROSSING_CORNERS) --at switched=1,2,3 \
-		--samples 0 -j 4 --out build/modes_enable > build/modes_enable.txt 2>&1; status=$$?; \
-		cat build/modes_enable.txt; [ $$status -eq 0 ] || exit $$status
+		--samples 0 -j 4 --out build/modes_enable > build/modes_enable.txt 2>&1 || status=1; \
+	cat build/modes_enable.txt; \
 	$(SIGNOFF) sim design/crossings.toml $(MODE_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
-		--out build/modes > build/modes.txt 2>&1; status=$$?; cat build/modes.txt; exit $$status
+		--out build/modes > build/modes.txt 2>&1 || status=1; \
+	cat build/modes.txt; exit $$status
 
 drift-split: layout model
 	mkdir -p build

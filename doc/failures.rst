@@ -297,3 +297,72 @@ Source stepping alone was twice as fast, but with reltol at 1e-5 it failed at ev
 ss_cold, and ngspice's fallback transient op landed in the zero-current state. The bench keeps
 the default homotopy with KLU (25.6 s of one core at ss_cold), and the step measurement
 refuses any current below 1 uA, so a part stuck at zero cannot pass as monotonic.
+
+Output glitch when pd rises
+---------------------------
+
+XOFFN1 (w=1 l=1) pulled n1gate, about 150 pF of MNO and MN1 gate, down in about 0.2 us
+while MNCO was still biased. The kit's models hand about 40% of MNO's channel charge to its
+drain, and the cascode passed it out of isnk: the sink peaked at 2.0 to 3.9 times its running
+value over the five corners and five crossings, and the source at up to 1.05 times. The
+power-down now takes the output cascodes off first (ncasc and pcasc pulled to their rails by
+weak devices over about 0.5 us) and only then pulls the mirror gates, through long devices,
+over about 10 us. Pulls of w=0.42 l=20 on the mirror gates made ngspice stop with a time step
+too small at ss_cold, pulls at l=1 let n1gate fall before MNCO was off (1.07 times at
+ff_hot), and a fast pdb on a long PMOS gate drew its gate charge through the supply
+resistance (1.05 times), so the drive inverters are weak on their turn-off side. The worst
+peak in the design runs became 1.031 times (sink at ff_cold_lowr). About 2% of what is left
+comes from the trim's own cascode switches and the core's clamps.
+
+Leakage tail after power-down
+-----------------------------
+
+With MNCO off first, n1gate finishes falling with mnod isolated, and MNO pulls mnod to about
+-0.2 V. MNCO, whose gate is at 0 V, then conducts from isnk: 52 to 77 nA 10 us after pd rises,
+decaying over tens of microseconds, against about 1.5 nA before. It is under 1% of the
+running current and no peak, so the sequence was kept and the datasheet states the tail.
+
+Network matching against the switching step
+-------------------------------------------
+
+The first network used small devices, so a switched branch hardly moved the others, but the
+branches spread by 1.4 to 1.6% against the main sink over 30 samples. Devices of today's area
+with a fast cascode-gate ramp moved the other outputs by 13.8% when a branch turned on,
+because a mirror copy leaving triode returns about a third of its channel charge to its gate
+line. Ramped gates, leg switches on the drain side and decoupled leg lines brought it to 1.4
+to 4.4%, and dead-zone kicks with cancelling capacitors to 1.0 to 1.5%. The matching still
+misses, 0.33 to 0.38% for the sinks and 0.93 to 1.0% for the sources against 0.3%, since
+pfet_01v8_lvt mismatches with an AVT of 8 to 10 mV um. doc/network.rst gives the analysis and
+the rows stay on the open list.
+
+Stacked network masters
+-----------------------
+
+To gain area without more switched charge, the masters were tried as series stacks of two
+units. The branch ratio then moved by 3.7 to 8% between corners, because a stacked device does
+not copy its single-unit copies at every bias, so every master is one unit wide and one unit
+long.
+
+lvt cascodes of a disabled branch
+---------------------------------
+
+A disabled branch's PMOS cascode sits at VSG = 0. As pfet_01v8_lvt it leaked 64 to 390 nA at
+ff_hot (13 nA even at 40/8), against the 10 nA a disabled output may carry. The branch's PMOS
+cascode and its bias diode are regular VT, and the disabled output now carries 2.4 nA there.
+
+Operating point of a narrow long NMOS at ss_cold
+------------------------------------------------
+
+nfet_01v8 at w=0.42 l=20 made the operating point fail with NaN at ss_cold in the network's
+bias legs. The long NMOS devices of the network and the branches are 0.5 um wide.
+
+Model output knee
+-----------------
+
+The model's fixed 50 mV tanh knee agreed with the circuit at tt but missed it by a few
+percent at ss_cold and ff_hot, and the source and branch outputs bend much earlier than the
+main sink (36% and 47% of their current at 50 mV of headroom, against 79%). Each output now
+has its own two-parameter knee fitted at each corner. A DC sweep of the whole circuit for
+the fit needed gmin stepping at every point (about 0.7 s a point, 7.5 minutes a corner), so
+the model bench forces the outputs with a 10 ms transient ramp instead, slow enough that the
+output capacitance carries under 0.01% of the current.
