@@ -18,7 +18,7 @@ BENCHES = ("drift", "line", "compliance", "startup_ramp1us")
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_lowv", "ff_hot_lowr")
 STARTUP_CORNERS = ("tt", "ss_cold")
 LAYOUT_PICTURES = ("doc/tilref_core.png", "doc/tilref_startup.png")
-NETLISTS = "Extracted core and start-up, schematic mirror and trim"
+NETLISTS = "Extracted core and start-up, schematic mirror, trim, network and branches"
 SCHEMATIC_CELLS = {"tilref_mirror", "tilref_trim", "tilref_network", "tilref_branch"}
 
 WIDTH_IN = 8.0
