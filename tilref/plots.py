@@ -260,13 +260,16 @@ def startup_plot(plt, data, caption, doc):
             line, = side.plot(time_us, np.abs(table[:, column]) * 1e6,
                               label=f"{name}, settled {settle[name]:.1f} us after the ramp")
             side.axvline(1 + settle[name], color=line.get_color(), linestyle=":", linewidth=1)
+        for name, column in (("branch 1 sink", 5), ("branch 1 source", 7)):
+            side.plot(time_us, np.abs(table[:, column]) * 1e6, linestyle="--", linewidth=1,
+                      label=name)
         side.axvspan(0, 1, color="0.85", label="supply ramp")
         side.set_title(corner, fontsize=10)
         side.set_xlabel("Time from the start of the ramp (us)")
         side.set_ylabel("Output current (uA)")
         side.grid(True, alpha=0.3)
         side.legend(fontsize=7, loc="lower right")
-    save(plt, plot, "Start-up after a 1 us supply ramp at trim 000000", caption,
+    save(plt, plot, "Start-up after a 1 us supply ramp at trim 000000, every branch on", caption,
          doc / "tilref_startup_ramp.png")
 
 
