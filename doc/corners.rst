@@ -110,6 +110,63 @@ The least margin is in the drift at ss_cold (188 ppm/C against 250) and in the f
 current at ff_lowv (7.59 uA against the untrimmed window's 7 uA). The core's branch 2 is
 thinnest at ss_cold, where VDS2 is 0.231 V.
 
+Branch switching
+----------------
+
+The enable bench switches one branch on at 10 us and off at 50 us, with 1 ns edges through
+1 kOhm, while the main outputs and the other two branches run. It reads the settling of the
+switched branch, the largest deviation of every other output from its value just before each
+edge, and the current of the switched branch while it is off. At the crossings, each branch
+in turn (``signoff sim design/crossings.toml enable --corner
+ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr --at
+switched=1,2,3 --samples 0 -j 4``, the first half of ``make modes``, commit b101217, extracted
+core and start-up, schematic mirror, trim and network), the three branches read the same to
+the last digit, since they are the same circuit and there is no mismatch:
+
+.. list-table:: Branch switching (settling in us, step in %, disabled current in nA)
+   :header-rows: 1
+
+   * - Corner
+     - Settling, limit 20
+     - Step on the others, limit 1
+     - Disabled output, limit 10
+   * - ss_cold
+     - 19.4
+     - 0.96
+     - 0.11
+   * - ff_lowv
+     - 21.9
+     - 1.32
+     - 2.35
+   * - ff_hot_lowr
+     - 16.4
+     - 1.48
+     - 2.26
+   * - ss_highr
+     - 25.9
+     - 0.95
+     - 0.15
+   * - ss_hot
+     - 18.9
+     - 1.29
+     - 1.66
+   * - ff_cold_lowr
+     - 18.2
+     - 0.99
+     - 0.10
+   * - tt_lowr
+     - 17.9
+     - 1.09
+     - 0.14
+   * - tt_highr
+     - 22.2
+     - 1.05
+     - 0.19
+
+The settling and the step miss at several crossings as they do at the sign-off corners, and
+both stay on the open list (doc/network.rst gives the trade between them). The disabled
+current holds everywhere, with the most at the fast, hot corners.
+
 Drift split
 -----------
 

@@ -4,7 +4,9 @@ Design review findings
 The plan of tilref went through one design review before any circuit work, a second reading
 of the plan later added three cases (S1 to S3), and the first cut was then measured against
 its plan at more corners, crossings and mismatch samples (C1 to C8), after which the revised
-plan was read once more (P1 to P5). This table keeps each finding with the case that fails,
+plan was read once more (P1 to P5). The landed IP with its extracted core and start-up was
+then reviewed (D1 to D7), and so was the plan of the bias network and the drawn macro (B1 to
+B5). This table keeps each finding with the case that fails,
 its severity, what the design does about it, and the test or run that covers it. Figures
 quoted here come from the runs named in the README's results table or in the document that
 the row names.
@@ -193,13 +195,13 @@ the row names.
      - DRC and LVS of both drawn blocks in signoff/tilref_core.toml and
        signoff/tilref_startup.toml.
    * - C8
-     - When pd rises the sink peaks at 27 uA and the source at 32 uA for under a
-       microsecond. No row limits it.
+     - When pd rises the sink peaked at 24.2 uA at tt and 33.1 uA at ss_cold (2.6 and 2.9
+       times its running value), and no row limited it.
      - low
-     - The datasheet states it, with the peak at each corner and the advice to ignore
-       the outputs while pd rises.
-     - The power-down section of doc/datasheet.rst, from the startup_pd_glitch record
-       (24.2 uA sink peak at tt, 33.1 uA at ss_cold, extracted).
+     - Became D1: the power-down turns the output cascodes off before the mirror gates.
+     - pd_glitch_sink, pd_glitch_source and pd_glitch_branch at the five corners (CI run
+       named in the README) and at the crossings in doc/startup.rst (1.006 to 1.029 times,
+       circuits of commit b101217).
    * - P1
      - A flat det pull-down cannot meet both the release margin and the collapse bench. At
        ff_hot a 1.5 margin leaves at most 6 nA for it, and 6 nA on 0.22 pF settles the
@@ -246,3 +248,100 @@ the row names.
        labelled as without them.
      - signoff/tilref_core.toml and signoff/tilref_startup.toml, and the README's schematic
        and extracted columns.
+   * - D1
+     - When pd rises, XOFFN1 discharges n1gate in about 0.2 us while MNCO is biased, and
+       MNO's channel charge leaves through isnk: 2.6 times the running sink at tt, up to
+       3.96 times at ss with high resistors.
+     - high
+     - The mirror pulls ncasc and pcasc off over about 0.5 us first, and the mirror gates
+       over about 10 us after, through weak, long devices. The branches and the network
+       keep the same order.
+     - pd_glitch_sink, pd_glitch_source and pd_glitch_branch (at most 1.1 times) at the
+       five corners, the crossing table in doc/startup.rst, and the power-down section of
+       the datasheet.
+   * - D2
+     - No bench moves isrc, so the source window up to vdd - 0.4 V is promised but never
+       simulated.
+     - medium
+     - The compliance_source bench forces every source from 0 V to the supply.
+     - source_compliance and branch_source_compliance (at most 1% from 0 to vdd - 0.4 V) at
+       the five corners.
+   * - D3
+     - VDS2 and the isnk voltage are printed but judged by no row, so a core with M2 in
+       triode at a plausible current would pass. The compliance bench printed isnk at its
+       own forced point.
+     - medium
+     - Rows on both. The floor of VDS2 is 0.15 V, twice the VDS2,sat of 0.065 V that the
+       design code gives at ss_cold and above 4 kT/q at 125 C. The isnk figure is the lowest
+       of the four sink nodes, and the compliance bench no longer prints it.
+     - core_vds2, function_isnk_window and drift_isnk_window at the five corners.
+   * - D4
+     - The model's 50 mV output knee was assumed, and nothing checked the model below
+       0.4 V of headroom.
+     - low
+     - Both compliance sweeps reach the rail. The model bench fits a two-parameter knee
+       for each output at each corner from its own sweep of the blocks and compares the
+       model with the whole circuit at 0.05, 0.1 and 0.2 V from the rail.
+     - model_knee (within 2 points of the current at 0.4 V) at the five corners, and the
+       compliance bench's sink_100mv_pct and sink_200mv_pct in the datasheet.
+   * - D5
+     - Half of the IP is schematic, with no top layout, abstract, area, load or test
+       access.
+     - medium
+     - The mirror, trim and network are drawn next, then the macro with its LEF.
+     - Open: mirror_layout, trim_layout, network_layout, branch_layout and macro in
+       signoff/pending.
+   * - D6
+     - Figures in the review table and the datasheet came from runs that did not support
+       them (C8 and the glitch at five corners only).
+     - low
+     - The glitch figures were re-taken with the new power-down, and each names its run.
+     - The C8 row above, doc/startup.rst and the datasheet's power-down section.
+   * - D7
+     - pd benches drove pd to 1.8 V, not to the corner's supply.
+     - low
+     - pd swings to the corner's vdd in startup_pd and startup_pd_glitch, and the enables
+       follow the supply in the command benches and the line bench.
+     - startup_pd and the pd_glitch rows at 1.62 and 1.98 V corners.
+   * - B1
+     - Switching one branch disturbs the others: a shared cascode line dips by about 0.2 V,
+       and an inverted copy hands its channel charge to the shared master line (8% with
+       output-sized devices).
+     - high
+     - Each branch has its own cascode bias, switched with it, from leg lines that only
+       bias cascodes. The network runs near 0.2 V of overdrive, the cascode gates ramp,
+       and small capacitors return charge of the other sign to each line. The step is still
+       1.0 to 1.5%, so the row stays open (doc/network.rst).
+     - enable_disturbance and enable_settle at the five corners for each branch (open,
+       with their figures in signoff/pending), and fault_branch, caught by
+       disabled_leakage.
+   * - B2
+     - Copies at the outputs' density cannot meet matching, start-up and supply together.
+     - high
+     - Unit-matched masters and copies near 0.2 V of overdrive, a 5 uA NMOS master and a
+       2.5 uA PMOS master. Measured, pfet_01v8_lvt mismatches with an AVT of 8 to 10 mV um,
+       so the source branches spread about 1% against the main sink, and the matching rows
+       stay open.
+     - branch1_sink_match to branch3_source_match (open), branch_ramp1us and
+       branch_pd_release (met, at most 50 us), supply_network (met, at most 30 uA).
+   * - B3
+     - The macro area budget did not fit at the drawn core's density.
+     - medium
+     - The network runs at a higher density, and the budget is re-set from the drawn
+       mirror.
+     - Open until the leaves are drawn (signoff/pending).
+   * - B4
+     - Separate leaves cannot share a centroid, so a branch far from its master carries the
+       threshold gradient.
+     - medium
+     - tilref_network holds the masters and every branch's mirror devices, and the tsum
+       copy that feeds it is a device of tilref_mirror beside MP0 and MP1.
+     - The leaf partition of the netlists now; the network's layout and LVS when it is
+       drawn.
+   * - B5
+     - Every bench on the flat macro would take CI past 30 minutes.
+     - medium
+     - signoff/tilref.toml stays on the leaves, and the macro gets one start-up row of its
+       own.
+     - The CI time in the README, and the macro's row when it exists.
+

@@ -402,52 +402,122 @@ drift bench reads 173, 172 and 137 ppm/C.
 Power-down
 ----------
 
-When pd rises on a running circuit the clamps pull vgp to vdd and vgn to vss, and the
-outputs pass through a short glitch before they turn off. The sink peaks at 1.9 to 2.9
-times its running value, while the source rises by at most 5%. The figures below come from
-``signoff sim design/startup.toml startup_pd_glitch --corner
-tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 -j 2``, with the extracted core and
-start-up. pd rises at 10 us with a 1 ns edge, and the residual current is read 10 us later.
+When pd rises on a running part the mirror turns its output cascodes off before it lets go
+of the mirror gates. Weak devices pull ncasc to vss and pcasc to vdd over about 0.5 us, which
+cuts MNCO and MPCO off, and only then do long devices pull ngate, n1gate and tsum to their
+rails, over about 10 us. The branches and the network follow the same order: each branch
+pulls its cascode gates off over about 1.5 us, and the network's line clamps wait about 2 us
+behind them. A mirror gate that moved under a running cascode would push the channel charge
+of the 576/20 MNO into isnk. In the first design it did, and the sink peaked at 2.0 to 3.9
+times its running value.
 
-.. list-table:: Outputs when pd rises (uA running and at peak, nA 10 us after)
+Each output's peak after pd rises is held to 1.1 times its running value by the pd_glitch
+rows, at the five corners in CI (the figures are in the datasheet). At the crossings, with
+pd swinging to the corner's supply and every branch on (``signoff sim design/crossings.toml
+startup_pd_glitch startup_pd startup_ramp1us startup_ramp100us --corner
+ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr --samples 0 -j 6
+--out build/modes``, the circuits of commit b101217, extracted core and start-up, schematic
+mirror, trim and network):
+
+.. list-table:: Peak after pd rises over the running value
    :header-rows: 1
 
    * - Corner
-     - Sink running
-     - Sink peak
-     - Source running
-     - Source peak
-     - Sink, source after 10 us
-   * - tt
-     - 9.41
-     - 24.2
-     - 9.40
-     - 9.77
-     - 3.9, 1.3
+     - Sink
+     - Source
+     - Worst branch output
    * - ss_cold
-     - 11.4
-     - 33.1
-     - 11.4
-     - 11.5
-     - 3.2, 0.27
-   * - ff_hot
-     - 7.63
-     - 16.7
-     - 7.63
-     - 7.99
-     - 13.2, 21.3
+     - 1.011
+     - 1.015
+     - 1.009
    * - ff_lowv
-     - 7.59
-     - 16.7
-     - 7.58
-     - 7.82
-     - 13.2, 21.6
+     - 1.018
+     - 1.007
+     - 1.021
    * - ff_hot_lowr
-     - 11.0
-     - 20.5
-     - 11.0
-     - 11.4
-     - 12.8, 21.0
+     - 1.020
+     - 1.008
+     - 1.018
+   * - ss_highr
+     - 1.014
+     - 1.016
+     - 1.012
+   * - ss_hot
+     - 1.011
+     - 1.006
+     - 1.013
+   * - ff_cold_lowr
+     - 1.029
+     - 1.020
+     - 1.020
+   * - tt_lowr
+     - 1.016
+     - 1.012
+     - 1.015
+   * - tt_highr
+     - 1.021
+     - 1.014
+     - 1.021
+
+About 2% of what is left comes from the trim's own cascode switches and the core's clamps,
+which still turn off at the pd edge. Once MNCO is off, n1gate finishes falling with MNO's
+drain isolated, MNO pulls that drain about 0.2 V below vss, and MNCO then conducts a small
+tail out of isnk. It reads 50 to 80 nA 10 us after pd rises (58 nA at ss_cold in the run
+above) and decays over tens of microseconds, so a next stage that measures its bias in
+power-down must wait for it.
+
+Mode changes with the bias network
+----------------------------------
+
+Every start-up bench runs with the three branches enabled, and each prints the slowest
+branch output besides the main two. The same run as above gives, in us after the event:
+
+.. list-table:: Settling within 1% with every branch on (main sink, main source, slowest branch output)
+   :header-rows: 1
+
+   * - Corner
+     - 1 us ramp
+     - 100 us ramp
+     - pd release
+   * - ss_cold
+     - 26.8, 26.0, 30.6
+     - 0, 0, 1.9
+     - 26.2, 25.4, 30.2
+   * - ff_lowv
+     - 29.6, 28.2, 43.4
+     - 0, 0, 0.8
+     - 29.3, 27.9, 42.0
+   * - ff_hot_lowr
+     - 21.8, 20.8, 35.2
+     - 0, 0, 0.7
+     - 21.6, 20.6, 34.2
+   * - ss_highr
+     - 33.9, 32.8, 36.8
+     - 3.8, 2.7, 7.3
+     - 32.6, 31.5, 35.6
+   * - ss_hot
+     - 28.1, 27.0, 40.9
+     - 0, 0, 2.4
+     - 28.0, 27.0, 40.3
+   * - ff_cold_lowr
+     - 24.9, 24.0, 27.6
+     - 0, 0, 0.5
+     - 23.6, 22.7, 25.8
+   * - tt_lowr
+     - 25.0, 24.1, 31.9
+     - 0, 0, 0.3
+     - 24.5, 23.6, 31.4
+   * - tt_highr
+     - 31.4, 30.2, 37.7
+     - 0, 0, 0.6
+     - 30.5, 29.2, 36.3
+
+Every case is within the 50 us of the start-up rows. The branches come up last, because
+their cascode gates ramp by design (doc/network.rst), and at ff_lowv and ss_hot they take
+longer than the plan's 40 us target. The enable bench at the same crossings, each branch in
+turn (``signoff sim design/crossings.toml enable --corner
+ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr --at
+switched=1,2,3 --samples 0 -j 4``, commit b101217), is in doc/corners.rst.
 
 Layout
 ------

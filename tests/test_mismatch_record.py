@@ -56,8 +56,8 @@ class MismatchRecord(unittest.TestCase):
         self.assertIn("row trimmed_source, missed on the schematic", text)
         self.assertIn("row source_sink_match", text)
         self.assertNotIn("trimmed_sink_corners", text)
-        self.assertIn("on the schematic of tilref_startup, tilref_mirror, tilref_trim and the extracted "
-                      "layout of tilref_core.", words)
+        self.assertIn("on the schematic of tilref_startup, tilref_mirror, tilref_trim, tilref_network, "
+                      "tilref_branch and the extracted layout of tilref_core.", words)
 
     def test_all_schematic(self):
         path = self.case / "sim.txt"
@@ -66,7 +66,8 @@ class MismatchRecord(unittest.TestCase):
         schematic, extracted = record.netlists(path)
         self.assertEqual(extracted, [])
         self.assertEqual(record.netlist_words(schematic, extracted),
-                         "the schematic of tilref_core, tilref_startup, tilref_mirror, tilref_trim")
+                         "the schematic of tilref_core, tilref_startup, tilref_mirror, tilref_trim, "
+                         "tilref_network, tilref_branch")
 
     def test_broken_runs_fail(self):
         def drop_sample():
@@ -102,7 +103,7 @@ class MismatchRecord(unittest.TestCase):
 
         def stranger_cell():
             path = self.case / "sim.txt"
-            path.write_text(path.read_text().replace("tilref_trim;", "nokit_trim;"))
+            path.write_text(path.read_text().replace("tilref_branch;", "nokit_branch;"))
 
         for name, damage in [("missing sample", drop_sample), ("unparsed line", garble),
                              ("missing figure", lose_figure), ("nan", not_finite),
