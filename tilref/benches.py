@@ -44,7 +44,7 @@ SWEEP_STEP = 5.0
 COMMAND_TIMEOUT_S = 300
 
 DECK_TEXT = """\
-* tilref {bench}: one mid-scale reading, trimmed outputs into their loads
+* tilref {bench}: the whole circuit, outputs into their loads
 .include {header}
 .include {netlist}
 .include {top}
@@ -58,9 +58,11 @@ Vsup vsup 0 dc {vdd}
 Vpd pdin 0 dc 0
 
 Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
-Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
+
+{loads}
 .end
 """
+SINK_LOADS = "Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads"
 
 # ngspice reports most failures on lines of its own, not through its exit code
 FAILURE = re.compile(
@@ -105,7 +107,7 @@ def write_deck(bench, folder):
     deck = folder / DECK
     deck.write_text(DECK_TEXT.format(
         bench=bench, header=header, netlist=netlist, top=TOP_NETLIST,
-        pins=BENCH_PINS, enables=BENCH_ENABLES, vdd=READ_VDD))
+        pins=BENCH_PINS, enables=BENCH_ENABLES, vdd=READ_VDD, loads=SINK_LOADS))
     return deck
 
 

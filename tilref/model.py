@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from tilref.benches import (BENCH_ENABLES, BENCH_PINS, BRANCHES, METERS, OUTPUTS,
+from tilref.benches import (BENCH_ENABLES, BENCH_PINS, BRANCHES, DECK_TEXT, METERS, OUTPUTS,
                             SWEEP_STEP, TOP_NETLIST, BenchError, Ngspice,
                             output_currents, print_figures, require_environment,
                             set_supply, set_trim, signoff_inputs, temperature_sweep, trim)
@@ -119,25 +119,6 @@ Xbranch3 vdd 0 pd e3 nleg pleg dn3 dp3 isrc3 isnk3 tilref_branch
 .end
 """
 
-CIRCUIT_DECK = """\
-* tilref model bench, the whole circuit
-.include {header}
-.include {netlist}
-.include {top}
-.include {pins}
-.include {enables}
-
-* supply through its source resistance
-Vsup vsup 0 dc {vdd}
-
-* power-down pin, low
-Vpd pdin 0 dc 0
-
-Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
-
-{forcing}
-.end
-"""
 
 MODEL_DECK = """\
 * tilref model bench, the compiled model into the same loads
@@ -206,19 +187,25 @@ def fit_temperature(temperature, current, reference):
     return tuple(float(value) for value in coefficients), residual
 
 
+def _law_points(codes, gains, distinct, what):
+    """Codes and positive gains of equal count, with at least distinct different codes."""
+    codes = _finite(codes, "codes")
+    gains = _finite(gains, "gains")
+    if codes.size != gains.size:
+        raise FitError(f"{codes.size} codes but {gains.size} gains")
+    if np.unique(codes).size < distinct:
+        raise FitError(f"{what} needs at least {distinct} distinct codes")
+    if np.any(gains <= 0):
+        raise FitError("a gain is not positive")
+    return codes, gains
+
+
 def fit_trim_law(codes, gains):
     """trim_a and the gain at mid-scale of gain = slope * (trim_a + e).
 
     Returns trim_a, the gain at e = 32 and the largest residual in percent.
     """
-    codes = _finite(codes, "codes")
-    gains = _finite(gains, "gains")
-    if codes.size != gains.size:
-        raise FitError(f"{codes.size} codes but {gains.size} gains")
-    if np.unique(codes).size < 3:
-        raise FitError("the trim law needs at least three distinct codes")
-    if np.any(gains <= 0):
-        raise FitError("a gain is not positive")
+    codes, gains = _law_points(codes, gains, 3, "the trim law")
 
     slope, intercept = np.polyfit(codes, gains, 1)
     if slope <= 0:
@@ -236,14 +223,7 @@ def fit_ratio(codes, gains, trim_a):
     Only the scale is fitted, since every output copies the trimmed tsum. Returns
     the gain and the largest residual in percent.
     """
-    codes = _finite(codes, "codes")
-    gains = _finite(gains, "gains")
-    if codes.size != gains.size:
-        raise FitError(f"{codes.size} codes but {gains.size} gains")
-    if np.unique(codes).size < 2:
-        raise FitError("a ratio needs at least two distinct codes to test the law")
-    if np.any(gains <= 0):
-        raise FitError("a gain is not positive")
+    codes, gains = _law_points(codes, gains, 2, "a ratio")
     if not np.isfinite(trim_a) or trim_a <= 0:
         raise FitError(f"trim_a = {trim_a!r} is not positive")
 
@@ -381,9 +361,11 @@ def _session(folder, name, template, supply, **fields):
     """A session on a deck whose knee ramp runs to the supply given."""
     header, netlist = signoff_inputs()
     deck = folder / f"{name}.sp"
+    forcing = _forcing(supply)
+    # the whole circuit's deck is the command benches' one, with the forcing as its loads
     deck.write_text(template.format(
         header=header, netlist=netlist, top=TOP_NETLIST, pins=BENCH_PINS,
-        enables=BENCH_ENABLES, forcing=_forcing(supply), **fields))
+        enables=BENCH_ENABLES, forcing=forcing, loads=forcing, **fields))
     return Ngspice(deck, folder, log=f"{name}.log")
 
 
@@ -654,7 +636,8 @@ def model_bench(folder):
     points, corner, temperatures, itot = core_block(folder, vdd, temperature)
 
     # whole circuit, trimmed from its own mid-scale reading
-    session = _session(folder, "model_circuit", CIRCUIT_DECK, vdd, vdd=REFERENCE_VDD)
+    session = _session(folder, "model_circuit", DECK_TEXT, vdd, vdd=REFERENCE_VDD,
+                       bench="model bench")
     try:
         code = trim(session)["trim_code"]
         draw = supply_draw(session, code)
