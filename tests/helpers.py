@@ -1,5 +1,12 @@
 """Shared helpers of the unit tests."""
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+PROJECT = Path(__file__).resolve().parent.parent
+
 
 def figures(stdout):
     """Figures printed as 'name = number' lines."""
@@ -8,3 +15,11 @@ def figures(stdout):
         name, value = line.split("=")
         values[name.strip()] = float(value)
     return values
+
+
+def run_post(module, folder):
+    """A post script of a deck bench, run on a run folder as signoff runs it."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(
+        [sys.executable, "-m", module], cwd=PROJECT, env=environment,
+        capture_output=True, text=True, timeout=60)

@@ -1,15 +1,11 @@
-import os
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
 
-from tests.helpers import figures
+from tests.helpers import figures, run_post
 
-PROJECT = Path(__file__).resolve().parent.parent
 OUTPUTS = ("sink", "source", "sink1", "source1", "sink2", "source2", "sink3", "source3")
 ON_S = 10e-6
 OFF_S = 50e-6
@@ -21,10 +17,7 @@ TAU_S = 2e-6
 
 
 def run_enable(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "tilref.enable"], cwd=PROJECT, env=environment,
-        capture_output=True, text=True, timeout=60)
+    return run_post("tilref.enable", folder)
 
 
 def switched_wave(time, tau=TAU_S):

@@ -1,16 +1,12 @@
 import math
-import os
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
 
-from tests.helpers import figures
+from tests.helpers import figures, run_post
 
-PROJECT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 EVENT_S = 20e-6
@@ -18,10 +14,7 @@ STEP_S = 10e-9
 
 
 def run_settle(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "tilref.settle"], cwd=PROJECT, env=environment,
-        capture_output=True, text=True, timeout=60)
+    return run_post("tilref.settle", folder)
 
 
 def exponential(time, final, tau):
