@@ -16,6 +16,8 @@ op
 let pd_supply_na = -i(Vsup)*1e9
 let pd_sink_na = i(Vmsnk)*1e9
 let pd_source_na = i(Vmsrc)*1e9
-print pd_supply_na pd_sink_na pd_source_na
+compose branch_outputs values abs(i(Vmsnk1)) abs(i(Vmsrc1)) abs(i(Vmsnk2)) abs(i(Vmsrc2)) abs(i(Vmsnk3)) abs(i(Vmsrc3))
+let pd_branch_na = vecmax(branch_outputs)*1e9
+print pd_supply_na pd_sink_na pd_source_na pd_branch_na
 .endc
 .end

@@ -11,17 +11,17 @@ design/crossings.toml, and ``make crossings`` runs them.
 Crossings
 ---------
 
-Every figure below comes from one run of ``make crossings`` on commit d89a745 (``signoff sim
-design/crossings.toml function trim drift compliance startup_ramp1us startup_collapse
-startup_idle --samples 0``), with the extracted core and start-up and the schematic mirror
-and trim. Every row of the specification and of our own was met at every crossing. The core
-is represented by the function bench (its current and VDS2), the trim by the trim bench, the
-mirror by the compliance bench, and the start-up by the 1 us ramp, the collapse and the
-idle draw. The drift bench runs the whole circuit, and ss_hot is the slow ramp case of the
-start-up at 125 C. Trim and drift read at 27 C and 1.8 V, so ff_cold_lowr repeats
-ff_hot_lowr there.
+Every figure below comes from one run of ``make crossings`` on commit 1f282b6 (``signoff sim
+design/crossings.toml function trim drift compliance compliance_source startup_ramp1us
+startup_collapse startup_idle --samples 0 -j 4``), with the extracted core and start-up and
+the schematic mirror, trim, network and branches, every branch on. Every row of the
+specification and of our own was met at every crossing. The core is represented by the
+function bench (its current and VDS2), the trim by the trim bench, the mirrors by the two
+compliance benches, and the start-up by the 1 us ramp, the collapse and the idle draw. The
+drift bench runs the whole circuit, and ss_hot is the slow ramp case of the start-up at
+125 C. Trim and drift read at 27 C and 1.8 V, so ff_cold_lowr repeats ff_hot_lowr there.
 
-.. list-table:: Crossings (``make crossings``, extracted core and start-up)
+.. list-table:: Crossings, main outputs (``make crossings``, extracted core and start-up)
    :header-rows: 1
 
    * - Corner
@@ -29,86 +29,154 @@ ff_hot_lowr there.
      - VDS2 (V)
      - Trimmed source (%)
      - Drift sink (ppm/C)
-     - Compliance (%)
+     - Sink compliance (%)
+     - Source compliance (%)
      - 1 us ramp, sink (us)
      - Collapse, sink (us)
      - Idle (uA)
    * - ss_cold (ss, 1.62 V, -40 C, low R)
      - 11.36
-     - 0.231
+     - 0.230
      - -0.70
      - 188
-     - 0.100
-     - 25.3
-     - 17.0
+     - 0.098
+     - 0.11
+     - 26.8
+     - 18.1
      - 0.028
    * - ff_lowv (ff, 1.62 V, 125 C, high R)
      - 7.59
-     - 0.791
+     - 0.790
      - +0.02
      - 172
-     - 0.075
-     - 28.1
-     - 12.0
+     - 0.074
+     - 0.38
+     - 29.6
+     - 14.4
      - 0.029
    * - ff_hot_lowr (ff, 1.98 V, 125 C, low R)
      - 11.04
-     - 1.062
+     - 1.061
      - +0.69
      - 168
-     - 0.065
-     - 20.9
-     - 9.6
+     - 0.064
+     - 0.73
+     - 21.8
+     - 11.9
      - 0.043
    * - ss_highr (ss, 1.62 V, -40 C, high R)
      - 8.12
      - 0.282
      - -0.28
      - 168
-     - 0.121
-     - 31.9
-     - 20.7
+     - 0.119
+     - 0.13
+     - 33.9
+     - 22.2
      - 0.020
    * - ss_hot (ss, 1.62 V, 125 C)
      - 9.43
-     - 0.550
+     - 0.549
      - +0.52
      - 130
-     - 0.060
-     - 26.8
-     - 21.5
+     - 0.059
+     - 0.30
+     - 28.1
+     - 21.9
      - 0.026
    * - ff_cold_lowr (ff, 1.98 V, -40 C, low R)
      - 10.88
-     - 0.785
+     - 0.784
      - +0.69
      - 168
-     - 0.124
-     - 23.3
-     - 16.9
+     - 0.122
+     - 0.21
+     - 24.9
+     - 18.2
      - 0.039
    * - tt_lowr (tt, 1.8 V, 27 C, low R)
      - 11.44
-     - 0.616
+     - 0.615
      - +0.03
      - 179
-     - 0.081
-     - 23.5
-     - 19.1
+     - 0.079
+     - 0.22
+     - 25.0
+     - 20.4
      - 0.037
    * - tt_highr (tt, 1.8 V, 27 C, high R)
      - 8.04
-     - 0.684
+     - 0.683
      - +0.48
      - 178
-     - 0.097
-     - 29.4
-     - 23.5
+     - 0.095
+     - 0.20
+     - 31.4
+     - 25.3
      - 0.026
 
-The least margin is in the drift at ss_cold (188 ppm/C against 250) and in the function
-current at ff_lowv (7.59 uA against the untrimmed window's 7 uA). The core's branch 2 is
-thinnest at ss_cold, where VDS2 is 0.231 V.
+.. list-table:: Crossings, branch outputs (same run), the worst of the three branches
+   :header-rows: 1
+
+   * - Corner
+     - Branch error after trim (%)
+     - Branch drift (ppm/C)
+     - Branch sink compliance (%)
+     - Branch, 1 us ramp (us)
+     - Branch, collapse (us)
+   * - ss_cold (ss, 1.62 V, -40 C, low R)
+     - -0.72 to -0.61
+     - 189
+     - 0.13
+     - 30.6
+     - 24.5
+   * - ff_lowv (ff, 1.62 V, 125 C, high R)
+     - +0.15 to +0.41
+     - 165
+     - 0.28
+     - 43.4
+     - 28.6
+   * - ff_hot_lowr (ff, 1.98 V, 125 C, low R)
+     - +0.68 to +0.88
+     - 172
+     - 0.26
+     - 35.2
+     - 25.4
+   * - ss_highr (ss, 1.62 V, -40 C, high R)
+     - -0.25 to -0.15
+     - 166
+     - 0.16
+     - 36.8
+     - 27.4
+   * - ss_hot (ss, 1.62 V, 125 C)
+     - +0.52 to +0.63
+     - 131
+     - 0.15
+     - 40.9
+     - 34.0
+   * - ff_cold_lowr (ff, 1.98 V, -40 C, low R)
+     - +0.68 to +0.88
+     - 172
+     - 0.22
+     - 27.6
+     - 21.2
+   * - tt_lowr (tt, 1.8 V, 27 C, low R)
+     - +0.06 to +0.09
+     - 180
+     - 0.16
+     - 31.9
+     - 27.8
+   * - tt_highr (tt, 1.8 V, 27 C, high R)
+     - +0.59 to +0.66
+     - 174
+     - 0.20
+     - 37.7
+     - 31.0
+
+The least margin is in the drift at ss_cold (188 ppm/C against 250, 189 for the worst branch
+output), in the function current at ff_lowv (7.59 uA against the untrimmed window's 7 uA),
+and in the main source's compliance at ff_hot_lowr (0.73% against 1%). The core's branch 2 is
+thinnest at ss_cold, where VDS2 is 0.230 V against the 0.15 V floor.
 
 Branch switching
 ----------------
