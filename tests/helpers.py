@@ -3,6 +3,8 @@
 import os
 import subprocess
 import sys
+import tempfile
+import unittest
 from pathlib import Path
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -23,3 +25,14 @@ def run_post(module, folder):
     return subprocess.run(
         [sys.executable, "-m", module], cwd=PROJECT, env=environment,
         capture_output=True, text=True, timeout=60)
+
+
+class FolderTest(unittest.TestCase):
+    """A test case that works in a fresh temporary folder, self.folder."""
+
+    def setUp(self):
+        self.directory = tempfile.TemporaryDirectory()
+        self.folder = Path(self.directory.name)
+
+    def tearDown(self):
+        self.directory.cleanup()

@@ -10,7 +10,7 @@ import numpy as np
 
 from tilref.benches import BenchError, read_sweep
 
-from tests.helpers import figures
+from tests.helpers import FolderTest, figures
 
 PROJECT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -44,14 +44,7 @@ def run_bench(bench, folder, cells=CELLS, **overrides):
         capture_output=True, text=True, timeout=120)
 
 
-class CommandBenches(unittest.TestCase):
-
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.folder = Path(self.directory.name)
-
-    def tearDown(self):
-        self.directory.cleanup()
+class CommandBenches(FolderTest):
 
     def test_trim_known_answer(self):
         result = run_bench("trim", self.folder)

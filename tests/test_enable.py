@@ -1,10 +1,8 @@
-import tempfile
 import unittest
-from pathlib import Path
 
 import numpy as np
 
-from tests.helpers import figures, run_post
+from tests.helpers import FolderTest, figures, run_post
 
 OUTPUTS = ("sink", "source", "sink1", "source1", "sink2", "source2", "sink3", "source3")
 ON_S = 10e-6
@@ -51,14 +49,7 @@ def write_case(folder, branch=2, disturbed=None, tau=TAU_S, events=None):
     (folder / "enable.txt").write_text(events)
 
 
-class Enable(unittest.TestCase):
-
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.folder = Path(self.directory.name)
-
-    def tearDown(self):
-        self.directory.cleanup()
+class Enable(FolderTest):
 
     def test_known_answer(self):
         write_case(self.folder, disturbed="sink3")

@@ -11,7 +11,7 @@ from tilref.measure import box_drift_ppm_per_c
 from tilref.model import (FitError, fit_knee, fit_ratio, fit_temperature, fit_trim_law,
                           held, knee_shares, largest_error_pct, supply_term)
 
-from tests.helpers import figures
+from tests.helpers import FolderTest, figures
 
 PROJECT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -231,14 +231,7 @@ def run_model_bench(folder, cells=CELLS, init=True, **overrides):
         capture_output=True, text=True, timeout=300)
 
 
-class ModelBench(unittest.TestCase):
-
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.folder = Path(self.directory.name)
-
-    def tearDown(self):
-        self.directory.cleanup()
+class ModelBench(FolderTest):
 
     def test_known_answer(self):
         result = run_model_bench(self.folder)

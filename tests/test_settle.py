@@ -1,11 +1,10 @@
 import math
-import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
 
-from tests.helpers import figures, run_post
+from tests.helpers import FolderTest, figures, run_post
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -87,14 +86,7 @@ def add_branches(folder, slow, tau=3e-6, slow_tau=7e-6):
     np.savetxt(folder / "startup_wave.txt", np.hstack(columns), fmt="%.10e")
 
 
-class SettleScript(unittest.TestCase):
-
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.folder = Path(self.directory.name)
-
-    def tearDown(self):
-        self.directory.cleanup()
+class SettleScript(FolderTest):
 
     def assertRefused(self, pattern=None):
         result = run_settle(self.folder)

@@ -65,8 +65,8 @@ Esources fsrc 0 vdd head 1
 {ties}
 """
 
-CORE_DECK = """\
-* tilref model bench, core block: It into the mirror's input, outputs unfed
+# every block deck opens with the pins, the supply and pd
+BLOCK_PRELUDE = """\
 .include {header}
 .include {netlist}
 .include {pins}
@@ -77,6 +77,11 @@ Vsup vsup 0 dc {vdd}
 
 * power-down pin, low
 Vpd pdin 0 dc 0
+"""
+
+CORE_DECK = """\
+* tilref model bench, core block: It into the mirror's input, outputs unfed
+""" + BLOCK_PRELUDE + """\
 
 * The trim is left out, so tsum draws nothing and the mirror only loads itot.
 Vmit itotcore itot 0
@@ -93,16 +98,7 @@ XLnet netin netin 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 
 BLOCK_DECK = """\
 * tilref model bench, mirror, trim and network: fed with the core block's It and vgp
-.include {header}
-.include {netlist}
-.include {pins}
-.include {enables}
-
-* supply through its source resistance
-Vsup vsup 0 dc {vdd}
-
-* power-down pin, low
-Vpd pdin 0 dc 0
+""" + BLOCK_PRELUDE + """\
 
 * the core's replica and upper mirror, as read from the core block
 Iitot vdd itot dc {itot}
