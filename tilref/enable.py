@@ -1,6 +1,5 @@
 """Branch enable: settling of the switched branch and the disturbance of the other outputs."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from tilref.measure import MeasureError, settling_time
-from tilref.settle import SettleError, read_pairs
+from tilref.settle import SettleError, read_pairs, read_values
 
 EVENTS = "enable.txt"
 WAVE = "enable_wave.txt"
@@ -31,25 +30,14 @@ class EnableError(Exception):
 
 def read_events(path):
     """Switched branch and the on and off times of its enable."""
-    if not path.is_file():
-        raise EnableError(f"{path.name} is missing")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 or fields[0] not in ("branch", "on_s", "off_s") or fields[0] in values:
-            raise EnableError(f"{path.name} line {number} is garbled: {line!r}")
-        try:
-            values[fields[0]] = float(fields[1])
-        except ValueError:
-            raise EnableError(f"{path.name} line {number} is garbled: {line!r}") from None
-    missing = [key for key in ("branch", "on_s", "off_s") if key not in values]
-    if missing:
-        raise EnableError(f"{path.name} lacks {', '.join(missing)}")
+    keys = ("branch", "on_s", "off_s")
+    try:
+        values = read_values(path, keys, keys)
+    except SettleError as error:
+        raise EnableError(str(error)) from None
     if values["branch"] not in BRANCHES:
         raise EnableError(f"{path.name} names branch {values['branch']:g}, not one of {BRANCHES}")
-    if not (math.isfinite(values["on_s"]) and 0 < values["on_s"] < values["off_s"]):
+    if not 0 < values["on_s"] < values["off_s"]:
         raise EnableError(f"{path.name} gives on at {values['on_s']:g} s and off at "
                           f"{values['off_s']:g} s")
     return int(values["branch"]), values["on_s"], values["off_s"]

@@ -28,7 +28,8 @@ class SettleError(Exception):
     pass
 
 
-def read_summary(path):
+def read_values(path, allowed, required):
+    """Finite values of a file of 'key value' lines, each key allowed and given once."""
     if not path.is_file():
         raise SettleError(f"{path.name} is missing")
 
@@ -37,7 +38,7 @@ def read_summary(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 or fields[0] not in SUMMARY_KEYS + BRANCH_KEYS:
+        if len(fields) != 2 or fields[0] not in allowed:
             raise SettleError(f"{path.name} line {number} is garbled: {line!r}")
         if fields[0] in values:
             raise SettleError(f"{path.name} gives {fields[0]} twice")
@@ -50,10 +51,14 @@ def read_summary(path):
             raise SettleError(f"{path.name} gives {fields[0]} = {fields[1]}")
         values[fields[0]] = value
 
-    missing = [key for key in SUMMARY_KEYS if key not in values]
+    missing = [key for key in required if key not in values]
     if missing:
         raise SettleError(f"{path.name} lacks {', '.join(missing)}")
     return values
+
+
+def read_summary(path):
+    return read_values(path, SUMMARY_KEYS + BRANCH_KEYS, SUMMARY_KEYS)
 
 
 def read_pairs(path, names):
