@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tilref.measure import (CODE_MAX, TARGET_A, TRIM_BITS, MeasureError,
-                            TrimRefused, box_drift_ppm_per_c, trim_bits,
+from tilref.measure import (BRANCH_OUTPUTS, BRANCHES, CODE_MAX, OUTPUTS, TARGET_A, TRIM_BITS,
+                            MeasureError, TrimRefused, box_drift_ppm_per_c, trim_bits,
                             trim_code, trim_law_steps, trim_word)
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -27,10 +27,7 @@ LAW_FILE = "trim_law.txt"
 LEAVES = ("tilref_core", "tilref_startup", "tilref_mirror", "tilref_trim",
           "tilref_network", "tilref_branch")
 
-# outputs and the meters of benches/bench.inc, main outputs first
-BRANCHES = (1, 2, 3)
-BRANCH_OUTPUTS = tuple(f"{kind}{branch}" for branch in BRANCHES for kind in ("sink", "source"))
-OUTPUTS = ("sink", "source") + BRANCH_OUTPUTS
+# the meters of benches/bench.inc
 METERS = {name: "i(vm" + name.replace("sink", "snk").replace("source", "src") + ")"
           for name in OUTPUTS}
 BRANCH_SINK_NODES = tuple(f"v(isnk{branch})" for branch in BRANCHES)
@@ -304,9 +301,8 @@ def drift(session, folder):
     _, columns = write_sweep(
         session, folder, BRANCH_SWEEP_FILE,
         *(METERS[name] for name in BRANCH_OUTPUTS), *BRANCH_SINK_NODES)
-    branches = dict(zip(BRANCH_OUTPUTS, columns))
-    branch_drift = [box_drift_ppm_per_c(temperature, current) for current in branches.values()]
-    nodes = [isnk_v] + list(columns[len(BRANCH_OUTPUTS):])
+    currents, nodes = columns[:len(BRANCH_OUTPUTS)], [isnk_v] + columns[len(BRANCH_OUTPUTS):]
+    branch_drift = [box_drift_ppm_per_c(temperature, current) for current in currents]
     return {
         "trim_code": offset,
         "sink_ppm_per_c": box_drift_ppm_per_c(temperature, sink),

@@ -6,14 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from tilref.measure import MeasureError, settling_time
-from tilref.settle import SettleError, read_pairs, read_values
+from tilref.measure import BRANCHES, OUTPUTS, MeasureError, settling_time
+from tilref.settle import SettleError, read_values, read_wave
 
 EVENTS = "enable.txt"
 WAVE = "enable_wave.txt"
-BRANCHES = (1, 2, 3)
-OUTPUTS = ("sink", "source") + tuple(
-    f"{kind}{branch}" for branch in BRANCHES for kind in ("sink", "source"))
 
 # reference windows: before each event for the other outputs and the leakage,
 # and before the off event for the switched branch's final value
@@ -62,10 +59,10 @@ def largest_deviation_pct(time, current, start, stop, reference):
 def measure(folder):
     branch, on_s, off_s = read_events(folder / EVENTS)
     try:
-        time, *currents = read_pairs(folder / WAVE, OUTPUTS)
+        time, currents = read_wave(folder / WAVE, OUTPUTS)
     except SettleError as error:
         raise EnableError(str(error)) from None
-    currents = dict(zip(OUTPUTS, (np.abs(current) for current in currents)))
+    currents = dict(zip(OUTPUTS, currents))
     if time[0] > on_s - REFERENCE_S or time[-1] < off_s + REFERENCE_S:
         raise EnableError(f"{WAVE} runs from {time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us, "
                           "short of the events and their reference windows")

@@ -17,6 +17,11 @@ READ_MAX_A = TRIM_B * TARGET_A / (TRIM_A - 0.5)
 
 SETTLE_BAND = 0.01
 
+# outputs in the order the benches write them, main outputs first
+BRANCHES = (1, 2, 3)
+BRANCH_OUTPUTS = tuple(f"{kind}{branch}" for branch in BRANCHES for kind in ("sink", "source"))
+OUTPUTS = ("sink", "source") + BRANCH_OUTPUTS
+
 # A part left in its zero-current state reads about 0.1 uA at every code.
 LIVE_MIN_A = 1e-6
 

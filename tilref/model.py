@@ -8,11 +8,11 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from tilref.benches import (BENCH_ENABLES, BENCH_PINS, BRANCHES, DECK_TEXT, METERS, OUTPUTS,
-                            SWEEP_STEP, TOP_NETLIST, BenchError, Ngspice,
+from tilref.benches import (BENCH_ENABLES, BENCH_PINS, DECK_TEXT, METERS, SWEEP_STEP,
+                            TOP_NETLIST, BenchError, Ngspice,
                             output_currents, print_figures, require_environment,
                             set_supply, set_trim, signoff_inputs, temperature_sweep, trim)
-from tilref.measure import (MeasureError, TrimRefused, finite_vector,
+from tilref.measure import (BRANCHES, OUTPUTS, MeasureError, TrimRefused, finite_vector,
                             box_drift_ppm_per_c)
 
 MODULE = "tilref_model"

@@ -7,13 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from tilref.measure import SETTLE_BAND, MeasureError, settling_time
+from tilref.measure import BRANCH_OUTPUTS, SETTLE_BAND, MeasureError, settling_time
 
 SUMMARY = "startup.txt"
 WAVE = "startup_wave.txt"
 RELEASE_WAVE = "release_wave.txt"
 SUMMARY_KEYS = ("event_s", "op_sink_a", "op_source_a", "op_r3_v")
-BRANCH_OUTPUTS = tuple(f"{kind}{branch}" for branch in (1, 2, 3) for kind in ("sink", "source"))
 BRANCH_KEYS = tuple(f"op_{name}_a" for name in BRANCH_OUTPUTS)
 OP_MIN_A = 7e-6
 OP_MAX_A = 14e-6
