@@ -51,12 +51,12 @@ OPEN`: 76 of 86 items met, and the 10 that are not are on the open list in
 `signoff/pending` with their figures. All three planted faults were caught. The drawn blocks'
 own configurations ended `SIGNOFF PASS`. signoff prints "on the schematic" on every row of
 the main configuration, because the mirror, trim and network are schematic, although the
-core and start-up are extracted. No schematic-only run was made of this commit. Three more
+core and start-up are extracted. No schematic-only run was made of this commit. Four more
 CI runs, on commit 35383d4 after the crossing and power-down records, on commit f8453b4
-after the model bench and the tests shared more of their code, and on commit 0846b6d after
-the two post scripts shared one file reader, ended the same way in 1167 s, 1245 s and 1233 s
-with a values.csv identical to that of 1f282b6. The commits after 0846b6d change only the
-documents.
+after the model bench and the tests shared more of their code, on commit 0846b6d after the
+two post scripts shared one file reader, and on commit e6952a9 after the output names moved
+into one place, ended the same way in 1167 s, 1245 s, 1233 s and 1249 s with a values.csv
+identical to that of 1f282b6. The commits after e6952a9 change only the documents.
 
 The locked rows hold their 30 mismatch samples at tt, so each has a row of ours at the other
 four corners with the same limit: ss_cold, ff_hot, and our own ff_lowv (ff, 1.62 V, 125 C,
