@@ -77,18 +77,24 @@ crossings: layout model
 	$(SIGNOFF) sim design/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
 		--out build/crossings > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
 
-# mode changes with every branch on, and each branch switched, at every crossing
+# mode changes and branch switching at every crossing, with none disabled and with branch 2
+# disabled
 MODE_BENCHES = startup_pd_glitch startup_pd startup_ramp1us startup_ramp100us
 
-# A missed row makes signoff sim exit non-zero, so both runs are made before the status.
+# A missed row makes signoff sim exit non-zero, so every run is made before the status.
+# Two --at options run every combination of their values.
 modes: layout model
 	mkdir -p build
 	@status=0; \
 	$(SIGNOFF) sim design/crossings.toml enable --corner $(CROSSING_CORNERS) --at switched=1,2,3 \
 		--samples 0 -j 4 --out build/modes_enable > build/modes_enable.txt 2>&1 || status=1; \
 	cat build/modes_enable.txt; \
-	$(SIGNOFF) sim design/crossings.toml $(MODE_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
-		--out build/modes > build/modes.txt 2>&1 || status=1; \
+	$(SIGNOFF) sim design/crossings.toml enable --corner $(CROSSING_CORNERS) --at switched=1,3 \
+		--at disabled=2 --samples 0 -j 4 --out build/modes_enable_disabled \
+		> build/modes_enable_disabled.txt 2>&1 || status=1; \
+	cat build/modes_enable_disabled.txt; \
+	$(SIGNOFF) sim design/crossings.toml $(MODE_BENCHES) --corner $(CROSSING_CORNERS) --at disabled=0,2 \
+		--samples 0 -j 4 --out build/modes > build/modes.txt 2>&1 || status=1; \
 	cat build/modes.txt; exit $$status
 
 drift-split: layout model

@@ -1,7 +1,6 @@
 * tilref start-up: outputs settling after a 1 us supply ramp
 .include netlist/tilref.spice
 .include benches/bench.inc
-.include benches/enables.inc
 
 * supply, ramped through its source resistance
 * The dc value gives the operating point the started supply.
@@ -9,6 +8,14 @@ Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
 
 * power-down pin, low
 Vpd pdin 0 0
+
+* branch enables, static
+* The branch named by disabled (0 for none) is held off for the whole record.
+.param disabled=0
+Ven1 ein1 0 dc {vdd*(disabled!=1)}
+Ven2 ein2 0 dc {vdd*(disabled!=2)}
+Ven3 ein3 0 dc {vdd*(disabled!=3)}
+.csparam disabled_branch={disabled}
 
 Xdut vdd 0 pd t0 t1 t2 t3 t4 t5 e1 e2 e3 isrc isnk isrc1 isnk1 isrc2 isnk2 isrc3 isnk3 tilref
 Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
@@ -49,6 +56,7 @@ meas tran vsnk_v find v(isnk) at=105u
 let isnk_v = vsnk_v
 print isnk_v
 echo "event_s 1e-06" > startup.txt
+echo "disabled $&disabled_branch" >> startup.txt
 echo "op_sink_a $op_sink_a" >> startup.txt
 echo "op_source_a $op_source_a" >> startup.txt
 echo "op_r3_v $op_r3_v" >> startup.txt

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from tilref.measure import box_drift_ppm_per_c
-from tilref.model import (FitError, fit_knee, fit_ratio, fit_temperature, fit_trim_law,
-                          held, knee_shares, largest_error_pct, supply_term)
+from tilref.model import (FitError, draw_shares, fit_knee, fit_ratio, fit_temperature,
+                          fit_trim_law, held, knee_shares, largest_error_pct, supply_term)
 
 from tests.helpers import FolderTest, figures
 
@@ -130,6 +130,34 @@ class Fits(unittest.TestCase):
             with self.subTest(name):
                 with self.assertRaises(FitError):
                     supply_term(*arguments)
+
+    def test_draw_shares_known(self):
+        # 30 uA with every branch enabled and 12 uA more with all three disabled, on 5 uA
+        supply_share, dump_share = draw_shares(30e-6, 42e-6, 5e-6)
+        self.assertAlmostEqual(supply_share, 6.0, places=9)
+        self.assertAlmostEqual(dump_share, 0.8, places=9)
+
+        # no dump at all is a share of zero, not a failure
+        self.assertEqual(draw_shares(30e-6, 30e-6, 5e-6)[1], 0.0)
+
+    def test_draw_shares_refused(self):
+        # a circuit that draws less with its branches disabled
+        with self.assertRaises(FitError) as caught:
+            draw_shares(42e-6, 30e-6, 5e-6)
+        self.assertIn("42 uA with every branch enabled", str(caught.exception))
+        self.assertIn("30 uA with every branch disabled", str(caught.exception))
+
+        cases = {
+            "negative draw": (-1e-6, 5e-6, 5e-6),
+            "nan": (30e-6, np.nan, 5e-6),
+            "text": ("x", 42e-6, 5e-6),
+            "missing": (30e-6, None, 5e-6),
+            "dead core": (30e-6, 42e-6, 0.0),
+        }
+        for name, arguments in cases.items():
+            with self.subTest(name):
+                with self.assertRaises(FitError):
+                    draw_shares(*arguments)
 
     def test_ratio_known(self):
         codes = [16, 32, 48]
@@ -266,8 +294,14 @@ class ModelBench(FolderTest):
                 self.assertAlmostEqual(values[f"{kind}_held_{check}mv_pct"], min(shares) * 100,
                                        delta=0.1, msg=f"{kind} at {check} mV")
 
-        # each enabled branch draws 0.3 uA, against 4.25 uA * (40 + 44)/72 of law current
-        self.assertAlmostEqual(values["branch_share"], 0.3 / (4.25 * 84 / 72), places=4)
+        # Against 4.25 uA * (40 + 44)/72 of law current, every branch enabled draws the
+        # core, the trim (2 law currents), netin (1), the vgp divider (3.6 uA) and three
+        # cascode biases (0.3 uA each). Each disabled branch dumps its source current,
+        # 1.98, 2.03 and 2.00 law currents.
+        base = 4.25 * 84 / 72
+        self.assertAlmostEqual(values["supply_share"], 3 + (4.25 + 3.6 + 3 * 0.3) / base,
+                               delta=1e-3)
+        self.assertAlmostEqual(values["dump_share"], (1.98 + 2.03 + 2.00) / 3, delta=1e-3)
 
     def test_mirror_drift_is_an_error(self):
         # the model has no temperature term of the mirror, so it reads low when hot
@@ -297,6 +331,18 @@ class ModelBench(FolderTest):
         result = run_model_bench(self.folder, cells=flat)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("source knee", result.stderr)
+        self.assertEqual(result.stdout.strip(), "")
+
+    def test_draw_falls_when_disabled(self):
+        # branches switched off at their mirror copies draw less when disabled
+        switched = self.folder / "switched_cells.spice"
+        switched.write_text(CELLS.read_text()
+                            .replace("0.3u * v(run)", "0.3u * v(on)")
+                            .replace("1e-5 * v(dp) * (v(run) - v(on))", "0"))
+        result = run_model_bench(self.folder, cells=switched)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("with every branch enabled and", result.stderr)
+        self.assertIn("with every branch disabled", result.stderr)
         self.assertEqual(result.stdout.strip(), "")
 
     def test_simulation_failure(self):
@@ -335,7 +381,7 @@ class ModelBench(FolderTest):
 
 
 PINS = ("isnk", "isrc", "isnk1", "isrc1", "isnk2", "isrc2", "isnk3", "isrc3")
-CARD = {"i27": 5e-6, "a": 1e-3, "b": -1e-5, "c": 0, "supply_share": 4.0, "branch_share": 0.1}
+CARD = {"i27": 5e-6, "a": 1e-3, "b": -1e-5, "c": 0, "supply_share": 4.0, "dump_share": 1.7}
 CARD.update({f"g_{pin}": 0.05 - 0.01 * index for index, pin in enumerate(PINS)})
 CARD.update({f"ratio_{pin}": 2.0 - 0.05 * index for index, pin in enumerate(PINS)})
 CARD.update({f"knee_{pin}": 0.02 + 0.005 * index for index, pin in enumerate(PINS)})
@@ -404,8 +450,8 @@ class CompiledModel(unittest.TestCase):
         for pin in PINS:
             with self.subTest(pin):
                 self.assertAlmostEqual(currents[pin], self.law(pin), places=10)
-        # the draw besides the outputs: four law currents, and 0.1 for each branch
-        self.assertAlmostEqual(draw, 5e-6 * (4.0 + 3 * 0.1), places=10)
+        # every branch enabled draws supply_share alone besides the outputs
+        self.assertAlmostEqual(draw, 5e-6 * 4.0, places=10)
 
     def test_trim_law(self):
         # word 100000 is e = 0, 011111 is e = 63, 000001 is e = 33
@@ -426,7 +472,9 @@ class CompiledModel(unittest.TestCase):
             with self.subTest(pin):
                 self.assertAlmostEqual(currents[pin] / self.law(pin),
                                        1 + CARD[f"g_{pin}"] * 0.18, places=6)
-        self.assertAlmostEqual(draw, 5e-6 * 4.3 * (1 + 0.05 * 0.18), places=10)
+        self.assertAlmostEqual(draw, 5e-6 * 4.0 * (1 + 0.05 * 0.18), places=10)
+        _, draw = self.point(vdd=1.98, enables=(1, 0, 1))
+        self.assertAlmostEqual(draw, 5e-6 * 5.7 * (1 + 0.05 * 0.18), places=10)
 
     def test_output_knee(self):
         # the compiled knee is the one the bench fits
@@ -454,13 +502,18 @@ class CompiledModel(unittest.TestCase):
                         self.assertLess(abs(currents[pin]), 1e-15, pin)
                     else:
                         self.assertAlmostEqual(currents[pin], self.law(pin), places=10)
-                self.assertAlmostEqual(draw, 5e-6 * (4.0 + 2 * 0.1), places=10)
+                # the disabled branch dumps 1.7 law currents
+                self.assertAlmostEqual(draw, 5e-6 * (4.0 + 1.7), places=10)
 
-        # every branch off leaves the main outputs and their own draw
+        # every branch disabled leaves the main outputs and three dumps
         currents, draw = self.point(enables=(0, 0, 0))
         self.assertAlmostEqual(currents["isnk"], self.law("isnk"), places=10)
         self.assertLess(max(abs(currents[pin]) for pin in PINS[2:]), 1e-15)
-        self.assertAlmostEqual(draw, 5e-6 * 4.0, places=10)
+        self.assertAlmostEqual(draw, 5e-6 * (4.0 + 3 * 1.7), places=10)
+
+        # the dump follows the trim law like the outputs
+        _, draw = self.point(word=0b100000, enables=(0, 1, 1))
+        self.assertAlmostEqual(draw, 5e-6 * 5.7 * 40 / 72, places=10)
 
     def test_power_down(self):
         # pd turns every output off, enabled branches too
@@ -468,6 +521,12 @@ class CompiledModel(unittest.TestCase):
         for pin in PINS:
             self.assertLess(abs(currents[pin]), 1e-15, pin)
         self.assertLess(abs(draw), 1e-15)
+
+        # and a disabled branch dumps nothing while pd is high
+        for enables in ((1, 0, 1), (0, 0, 0)):
+            with self.subTest(enables=enables):
+                _, draw = self.point(pd=1.8, enables=enables)
+                self.assertLess(abs(draw), 1e-15)
 
 
 if __name__ == "__main__":

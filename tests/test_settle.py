@@ -74,16 +74,34 @@ def good_source(time):
 BRANCH_OUTPUTS = ("sink1", "source1", "sink2", "source2", "sink3", "source3")
 
 
-def add_branches(folder, slow, tau=3e-6, slow_tau=7e-6):
-    """Branch outputs settling with tau, the one named slow with slow_tau."""
+def add_branches(folder, slow, tau=3e-6, slow_tau=7e-6, disabled=None, idle=None):
+    """Branch outputs settling with tau, the one named slow with slow_tau.
+
+    With disabled, the summary names that branch (0 for none), and its outputs
+    carry idle[name](time), with an operating point of 10 pA.
+    """
     time = np.loadtxt(folder / "startup_wave.txt")[:, 0]
     columns = [np.loadtxt(folder / "startup_wave.txt")]
     with open(folder / "startup.txt", "a") as summary:
+        if disabled is not None:
+            summary.write(f"disabled {disabled}\n")
         for name in BRANCH_OUTPUTS:
-            summary.write(f"op_{name}_a 1e-05\n")
-            current = exponential(time, 1e-5, slow_tau if name == slow else tau)
+            if disabled and name in (f"sink{disabled}", f"source{disabled}"):
+                summary.write(f"op_{name}_a 1e-11\n")
+                current = idle[name](time)
+            else:
+                summary.write(f"op_{name}_a 1e-05\n")
+                current = exponential(time, 1e-5, slow_tau if name == slow else tau)
             columns.append(np.column_stack([time, current]))
     np.savetxt(folder / "startup_wave.txt", np.hstack(columns), fmt="%.10e")
+
+
+def leak(level, bump=0.0, at=EVENT_S + 10e-6):
+    """level after the event, with a triangular bump of bump at at, and 0.5 uA before."""
+    def current(time):
+        shape = np.clip(1 - np.abs(time - at) / 1e-6, 0, None)
+        return np.where(time < EVENT_S, 5e-7, level + bump * shape)
+    return current
 
 
 class SettleScript(FolderTest):
@@ -115,6 +133,101 @@ class SettleScript(FolderTest):
                 self.assertAlmostEqual(values["branch_settle_us"], 7 * math.log(100), delta=0.02)
                 self.assertAlmostEqual(values["sink_settle_us"], 5 * math.log(100), delta=0.02)
 
+    def test_enabled_outputs_known_answer(self):
+        # the slowest of all eight outputs, a branch or a main output
+        write_case(self.folder, good_sink, good_source)
+        add_branches(self.folder, "source2")
+        values = figures(run_settle(self.folder).stdout)
+        self.assertAlmostEqual(values["enabled_settle_us"], 7 * math.log(100), delta=0.02)
+        self.assertNotIn("disabled_na", values)
+
+        write_case(self.folder, lambda time: exponential(time, 1e-5, 9e-6), good_source)
+        add_branches(self.folder, "source2")
+        values = figures(run_settle(self.folder).stdout)
+        self.assertAlmostEqual(values["enabled_settle_us"], 9 * math.log(100), delta=0.02)
+        self.assertAlmostEqual(values["branch_settle_us"], 7 * math.log(100), delta=0.02)
+
+    def test_disabled_branch_known_answer(self):
+        # The disabled branch never settles and has no operating point to check, so it
+        # is left out of the settling; the slow output is in another branch. Its
+        # settled current is the larger level at the end of the record, its peak
+        # after the event the bump, and the 0.5 uA before the event counts in neither.
+        cases = (
+            (2, "sink3", {"sink2": leak(4e-9, 8e-9), "source2": leak(7e-9)}, 7.0, 12.0),
+            (2, "sink1", {"sink2": leak(7e-9), "source2": leak(3e-9, 12e-9)}, 7.0, 15.0),
+            (1, "source3", {"sink1": leak(2e-9), "source1": leak(9e-9)}, 9.0, 9.0),
+            (3, "sink2", {"sink3": leak(6e-9, 0.5e-9), "source3": leak(1e-9)}, 6.0, 6.5),
+        )
+        for disabled, slow, idle, expected, peak in cases:
+            with self.subTest(disabled=disabled, slow=slow):
+                write_case(self.folder, good_sink, good_source)
+                add_branches(self.folder, slow, disabled=disabled, idle=idle)
+                result = run_settle(self.folder)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                values = figures(result.stdout)
+                self.assertAlmostEqual(values["disabled_na"], expected, delta=0.01)
+                self.assertAlmostEqual(values["disabled_peak_na"], peak, delta=0.01)
+                self.assertAlmostEqual(values["branch_settle_us"], 7 * math.log(100), delta=0.02)
+                self.assertAlmostEqual(values["enabled_settle_us"], 7 * math.log(100), delta=0.02)
+                self.assertAlmostEqual(values["sink_settle_us"], 5 * math.log(100), delta=0.02)
+
+    def test_disabled_branch_slowest_left_out(self):
+        # the disabled branch is the slow one, so every enabled output settles with 3 us
+        idle = {"sink2": lambda time: exponential(time, 1e-5, 20e-6), "source2": leak(1e-9)}
+        write_case(self.folder, lambda time: exponential(time, 1e-5, 1e-6),
+                   lambda time: exponential(time, -1.2e-5, 1e-6))
+        add_branches(self.folder, None, disabled=2, idle=idle)
+        result = run_settle(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result.stdout)
+        self.assertAlmostEqual(values["branch_settle_us"], 3 * math.log(100), delta=0.02)
+        self.assertAlmostEqual(values["enabled_settle_us"], 3 * math.log(100), delta=0.02)
+        # settled: the mean of the rising sink over the last 5 us; peak: its value at the end
+        settled = 1e4 * (1 - 20 / 5 * (math.exp(-115 / 20) - math.exp(-120 / 20)))
+        self.assertAlmostEqual(values["disabled_na"], settled, delta=0.5)
+        self.assertAlmostEqual(values["disabled_peak_na"], 1e4 * (1 - math.exp(-120 / 20)), delta=0.5)
+
+    def test_none_disabled(self):
+        # "disabled 0" and a summary without the key read alike
+        for disabled in (0, None):
+            with self.subTest(disabled=disabled):
+                write_case(self.folder, good_sink, good_source)
+                add_branches(self.folder, "sink3", disabled=disabled)
+                result = run_settle(self.folder)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                values = figures(result.stdout)
+                self.assertAlmostEqual(values["branch_settle_us"], 7 * math.log(100), delta=0.02)
+                self.assertNotIn("disabled_na", values)
+
+    def test_enabled_unsettled(self):
+        # an enabled branch output that never starts reads the record length
+        write_case(self.folder, good_sink, good_source)
+        add_branches(self.folder, "sink1", slow_tau=1e-3, disabled=2,
+                     idle={"sink2": leak(1e-9), "source2": leak(1e-9)})
+        result = run_settle(self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("enabled_settle_us = 120.0000", result.stdout)
+        self.assertIn("enabled_settle_us unsettled", result.stdout)
+
+    def test_disabled_garbled(self):
+        idle = {"sink2": leak(1e-9), "source2": leak(1e-9)}
+        for disabled in (4, -1, 1.5, "two"):
+            with self.subTest(disabled=disabled):
+                write_case(self.folder, good_sink, good_source)
+                add_branches(self.folder, "sink1", disabled=disabled, idle=idle)
+                self.assertRefused("startup.txt")
+        with self.subTest("twice"):
+            write_case(self.folder, good_sink, good_source)
+            add_branches(self.folder, "sink1", disabled=2, idle=idle)
+            with open(self.folder / "startup.txt", "a") as summary:
+                summary.write("disabled 2\n")
+            self.assertRefused("disabled twice")
+        with self.subTest("without the branches"):
+            write_case(self.folder, good_sink, good_source)
+            with open(self.folder / "startup.txt", "a") as summary:
+                summary.write("disabled 2\n")
+            self.assertRefused("lacks the branches")
+
     def test_branches_garbled(self):
         write_case(self.folder, good_sink, good_source)
         add_branches(self.folder, "sink2")
@@ -136,6 +249,9 @@ class SettleScript(FolderTest):
         self.assertAlmostEqual(values["source_settle_us"], 18.0, places=3)
         # detb falls through 0.9 V at 17.5 us, where R3 drops 40 of its 50 mV
         self.assertAlmostEqual(values["release_i1_pct"], 80.0, places=3)
+        # a record without branches or the disabled key: none disabled
+        self.assertAlmostEqual(values["enabled_settle_us"], 25.0, places=3)
+        self.assertNotIn("disabled_na", values)
 
     def test_release_known_answer(self):
         # detb falls at event + 5 us, where R3 drops 50 mV, its running value;

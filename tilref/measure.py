@@ -83,9 +83,11 @@ def box_drift_ppm_per_c(temperature, current):
     return spread / abs(mean) / span * 1e6
 
 
-def settling_time(time, current, event, final, band=SETTLE_BAND):
+def settling_time(time, current, event, final, band=SETTLE_BAND, tolerance=None):
     """Time from the event to the last exit from final +/- band*|final|.
 
+    tolerance, when given, is the half-width of the band in the current's own
+    unit, for a final value near zero such as an output that was turned off.
     The exit is interpolated between the last sample outside the band and
     the next one. A record that is still outside at its last sample raises.
     """
@@ -99,12 +101,17 @@ def settling_time(time, current, event, final, band=SETTLE_BAND):
         raise MeasureError("a settling time needs at least two samples")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not sorted")
-    if final == 0:
-        raise MeasureError("final value is zero")
+    if tolerance is None:
+        if final == 0:
+            raise MeasureError("final value is zero")
+        tolerance = band * abs(final)
+    else:
+        tolerance = _scalar(tolerance, "tolerance")
+        if not tolerance > 0:
+            raise MeasureError(f"tolerance {tolerance:g} is not positive")
     if time[-1] <= event:
         raise MeasureError("the record ends before the event")
 
-    tolerance = band * abs(final)
     deviation = current - final
     outside = np.flatnonzero(np.abs(deviation) > tolerance)
     if outside.size == 0:
@@ -112,6 +119,9 @@ def settling_time(time, current, event, final, band=SETTLE_BAND):
 
     last = int(outside[-1])
     if last == time.size - 1:
+        if final == 0:
+            raise MeasureError(
+                f"current is still {deviation[-1]:+.3g} from zero at the end of the record")
         raise MeasureError(
             f"current is still {deviation[-1] / final * 100:+.3g}% from its "
             "final value at the end of the record")

@@ -485,17 +485,34 @@ def _present_draw(session):
 
 
 def supply_draw(session, code):
-    """Supply draw at 27 C and 1.8 V with every branch on and with every branch off.
+    """Supply draw at 27 C and 1.8 V, with every branch enabled and with every one disabled.
 
     The session must hold the trim's last operating point, at the trimmed code
-    with every branch on, so only the branches-off point is simulated here.
+    with every branch enabled, so only the disabled point is simulated here.
     """
-    draw = {"on": _present_draw(session)}
+    draw = {"enabled": _present_draw(session)}
     _at(session, REFERENCE_T, REFERENCE_VDD, code)
     session.run(*(f"alter ven{branch} dc = 0" for branch in BRANCHES), "destroy all", "op")
-    draw["off"] = _present_draw(session)
+    draw["disabled"] = _present_draw(session)
     set_supply(session, REFERENCE_VDD)
     return draw
+
+
+def draw_shares(enabled, disabled, base):
+    """supply_share and dump_share of the draws with every branch enabled and disabled.
+
+    Both are shares of base, the law current the draws were read at. dump_share is
+    what one disabled branch adds to the draw with every branch enabled.
+    """
+    enabled, disabled, base = _finite([enabled, disabled, base], "the supply draw")
+    if base <= 0:
+        raise FitError(f"the law current {base:.4g} A is not positive")
+    supply_share = enabled / base
+    dump_share = (disabled - enabled) / len(BRANCHES) / base
+    if supply_share < 0 or dump_share < 0:
+        raise FitError(f"the supply draw reads {enabled * 1e6:.4g} uA with every branch "
+                       f"enabled and {disabled * 1e6:.4g} uA with every branch disabled")
+    return float(supply_share), float(dump_share)
 
 
 def fit(points, temperature, itot, vdd, law, ends, knees, code, draw):
@@ -541,16 +558,12 @@ def fit(points, temperature, itot, vdd, law, ends, knees, code, draw):
 
     # draw as shares of the law current at the code it was read at
     base = reference * (trim_a + code) / (trim_a + MID_SCALE)
-    supply_share = draw["off"] / base
-    branch_share = (draw["on"] - draw["off"]) / len(BRANCHES) / base
-    if supply_share < 0 or branch_share < 0:
-        raise FitError(f"the supply draw reads {draw['off'] * 1e6:.4g} uA with every branch "
-                       f"off and {draw['on'] * 1e6:.4g} uA with every branch on")
+    supply_share, dump_share = draw_shares(draw["enabled"], draw["disabled"], base)
 
     parameters = {
         "i27": reference, "a": a, "b": b, "c": c,
         "trim_a": trim_a, "e0": float(MID_SCALE),
-        "supply_share": supply_share, "branch_share": branch_share,
+        "supply_share": supply_share, "dump_share": dump_share,
     }
     for name in OUTPUTS:
         pin = PINS[name]
@@ -694,7 +707,7 @@ def model_bench(folder):
                                - min(parameters[f"g_{pin}"] for pin in PINS.values())) * 100,
         "trim_a": parameters["trim_a"],
         "supply_share": parameters["supply_share"],
-        "branch_share": parameters["branch_share"],
+        "dump_share": parameters["dump_share"],
     })
     figures.update(residuals)
     return figures

@@ -1,4 +1,4 @@
-"""Start-up settling of both outputs and the I1 at injector release, read from the run folder."""
+"""Start-up settling of the outputs, a disabled branch's current and the I1 at injector release."""
 
 import math
 import os
@@ -7,16 +7,20 @@ from pathlib import Path
 
 import numpy as np
 
-from tilref.measure import BRANCH_OUTPUTS, SETTLE_BAND, MeasureError, settling_time
+from tilref.measure import BRANCH_OUTPUTS, BRANCHES, SETTLE_BAND, MeasureError, settling_time
 
 SUMMARY = "startup.txt"
 WAVE = "startup_wave.txt"
 RELEASE_WAVE = "release_wave.txt"
 SUMMARY_KEYS = ("event_s", "op_sink_a", "op_source_a", "op_r3_v")
 BRANCH_KEYS = tuple(f"op_{name}_a" for name in BRANCH_OUTPUTS)
+DISABLED_KEY = "disabled"
 OP_MIN_A = 7e-6
 OP_MAX_A = 14e-6
 RECORD_AFTER_EVENT_S = 50e-6
+
+# a disabled output's settled current is its mean over the end of the record
+DISABLED_WINDOW_S = 5e-6
 
 # detb counts as high above half the supply of the moment, and never below
 # 0.2 V, where the injector passes nothing that counts even at ff, 125 C
@@ -57,7 +61,7 @@ def read_values(path, allowed, required):
 
 
 def read_summary(path):
-    return read_values(path, SUMMARY_KEYS + BRANCH_KEYS, SUMMARY_KEYS)
+    return read_values(path, SUMMARY_KEYS + BRANCH_KEYS + (DISABLED_KEY,), SUMMARY_KEYS)
 
 
 def read_pairs(path, names):
@@ -155,21 +159,41 @@ def measure(folder):
         raise SettleError(f"{SUMMARY} lacks {', '.join(missing)}")
     names = ("sink", "source") + (BRANCH_OUTPUTS if given else ())
     time, currents = read_wave(folder / WAVE, names)
+    currents = dict(zip(names, currents))
     event = summary["event_s"]
+
+    # A summary written before branches could be disabled has none disabled.
+    disabled = summary.get(DISABLED_KEY, 0)
+    if disabled not in (0,) + BRANCHES:
+        raise SettleError(
+            f"{SUMMARY} names disabled branch {disabled:g}, not 0 (none) or one of {BRANCHES}")
+    if disabled and not given:
+        raise SettleError(f"{SUMMARY} names disabled branch {disabled:g} but lacks the branches")
+    idle = (f"sink{int(disabled)}", f"source{int(disabled)}") if disabled else ()
 
     if time[-1] - event < RECORD_AFTER_EVENT_S:
         raise SettleError(
             f"the record ends {(time[-1] - event) * 1e6:.4g} us after the "
             f"event, short of {RECORD_AFTER_EVENT_S * 1e6:g} us")
 
-    settled = {name: settle_us(name, time, current, event, abs(summary[f"op_{name}_a"]))
-               for name, current in zip(names, currents)}
+    settled = {name: settle_us(name, time, currents[name], event, abs(summary[f"op_{name}_a"]))
+               for name in names if name not in idle}
     figures = {
         "sink_settle_us": settled["sink"],
         "source_settle_us": settled["source"],
     }
     if given:
-        figures["branch_settle_us"] = max(settled[name] for name in BRANCH_OUTPUTS)
+        figures["branch_settle_us"] = max(settled[name] for name in BRANCH_OUTPUTS
+                                          if name not in idle)
+    figures["enabled_settle_us"] = max(settled.values())
+    if idle:
+        # The settled current is judged. The peak also holds the charge that the
+        # supply ramp or the pd edge moves through the pins, and is printed only.
+        end = time >= time[-1] - DISABLED_WINDOW_S
+        after = time >= event
+        figures["disabled_na"] = max(float(np.mean(currents[name][end])) for name in idle) * 1e9
+        figures["disabled_peak_na"] = max(float(np.max(currents[name][after]))
+                                          for name in idle) * 1e9
 
     _, detb, r3, supply = read_pairs(folder / RELEASE_WAVE, ("detb", "r3", "vdd"))
     figures["release_i1_pct"] = release_pct(detb, r3, supply, summary["op_r3_v"])
@@ -192,6 +216,9 @@ def main():
         elif value is None:
             print(f"{name} none: detb never rose above half the supply, "
                   "so the core ran before det rose and the injector never fired")
+        elif name in ("disabled_na", "disabled_peak_na"):
+            # a leakage can read far below 1 nA
+            print(f"{name} = {value:.4g}")
         else:
             print(f"{name} = {value:.4f}")
     return 0

@@ -1,5 +1,6 @@
 * stand-in leaf cells for the model bench: cubic core, ideal trim law, 1% sink gain,
-* branch outputs at their own gains and every output with a knee of known shape
+* steered branches with outputs at their own gains, and every output with a knee of
+* known shape
 .func spread(u) {ln(1 + exp(u))*ln(1 + exp(u))}
 .func keep(v, knee, pinch) {1 - spread((pinch - v)/2/knee)/spread(pinch/2/knee)}
 .subckt tilref_core vdd vss vgn vgp itot
@@ -35,9 +36,15 @@ Rnleg nleg vss 1meg
 Rpleg pleg vss 1meg
 .ends tilref_network
 .subckt tilref_branch vdd vss pd en nleg pleg dn dp isrc isnk
-Bon on vss v = (v(en,vss) > 0.5*v(vdd,vss)) * (v(pd,vss) < 0.5*v(vdd,vss))
+Brun run vss v = v(pd,vss) < 0.5*v(vdd,vss)
+Rrun run vss 1meg
+Bon on vss v = (v(en,vss) > 0.5*v(vdd,vss)) * v(run)
 Ron on vss 1meg
 Bsnk isnk vss i = 1e-5 * v(dn) * v(on) * keep(v(isnk,vss), 0.025, 0.15)
 Bsrc vdd isrc i = 1e-5 * v(dp) * v(on) * keep(v(vdd,isrc), 0.03, 0.3)
-Bleg vdd vss i = 0.3u * v(on)
+* cascode bias, drawn whenever pd is low
+Bleg vdd vss i = 0.3u * v(run)
+* A disabled branch steers its sourced copy into its own sunk copy, so it draws
+* its source current from vdd instead of delivering it.
+Bdump vdd vss i = 1e-5 * v(dp) * (v(run) - v(on))
 .ends tilref_branch
