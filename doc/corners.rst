@@ -11,10 +11,10 @@ design/crossings.toml, and ``make crossings`` runs them.
 Crossings
 ---------
 
-Every figure below comes from one run of ``make crossings`` on commit 1f282b6 (``signoff sim
+Every figure below comes from one run of ``make crossings`` on commit b1a4c3a (``signoff sim
 design/crossings.toml function trim drift compliance compliance_source startup_ramp1us
 startup_collapse startup_idle --samples 0 -j 4``), with the extracted core and start-up and
-the schematic mirror, trim, network and branches, every branch on. Every row of the
+the schematic mirror, trim and steered network and branches, every branch on. Every row of the
 specification and of our own was met at every crossing. The core is represented by the
 function bench (its current and VDS2), the trim by the trim bench, the mirrors by the two
 compliance benches, and the start-up by the 1 us ramp, the collapse and the idle draw. The
@@ -42,7 +42,7 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - 0.098
      - 0.11
      - 26.8
-     - 18.1
+     - 9.0
      - 0.028
    * - ff_lowv (ff, 1.62 V, 125 C, high R)
      - 7.59
@@ -61,7 +61,7 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - 168
      - 0.064
      - 0.73
-     - 21.8
+     - 21.7
      - 11.9
      - 0.043
    * - ss_highr (ss, 1.62 V, -40 C, high R)
@@ -71,7 +71,7 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - 168
      - 0.119
      - 0.13
-     - 33.9
+     - 34.0
      - 22.2
      - 0.020
    * - ss_hot (ss, 1.62 V, 125 C)
@@ -82,7 +82,7 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - 0.059
      - 0.30
      - 28.1
-     - 21.9
+     - 21.8
      - 0.026
    * - ff_cold_lowr (ff, 1.98 V, -40 C, low R)
      - 10.88
@@ -122,118 +122,144 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - Branch error after trim (%)
      - Branch drift (ppm/C)
      - Branch sink compliance (%)
+     - Branch source compliance (%)
      - Branch, 1 us ramp (us)
      - Branch, collapse (us)
    * - ss_cold (ss, 1.62 V, -40 C, low R)
-     - -0.72 to -0.61
-     - 189
-     - 0.13
-     - 30.6
-     - 24.5
+     - -0.74 to -0.64
+     - 190
+     - 0.01
+     - 0.02
+     - 27.0
+     - 11.3
    * - ff_lowv (ff, 1.62 V, 125 C, high R)
-     - +0.15 to +0.41
-     - 165
-     - 0.28
-     - 43.4
-     - 28.6
+     - -0.25 to +0.29
+     - 168
+     - 0.05
+     - 0.11
+     - 34.1
+     - 14.1
    * - ff_hot_lowr (ff, 1.98 V, 125 C, low R)
-     - +0.68 to +0.88
+     - +0.55 to +0.84
      - 172
-     - 0.26
-     - 35.2
-     - 25.4
+     - 0.09
+     - 0.43
+     - 25.6
+     - 12.5
    * - ss_highr (ss, 1.62 V, -40 C, high R)
-     - -0.25 to -0.15
-     - 166
-     - 0.16
-     - 36.8
-     - 27.4
+     - -0.30 to -0.28
+     - 168
+     - 0.01
+     - 0.02
+     - 34.5
+     - 25.5
    * - ss_hot (ss, 1.62 V, 125 C)
-     - +0.52 to +0.63
-     - 131
-     - 0.15
-     - 40.9
-     - 34.0
+     - +0.48 to +0.55
+     - 133
+     - 0.06
+     - 0.36
+     - 31.2
+     - 20.9
    * - ff_cold_lowr (ff, 1.98 V, -40 C, low R)
-     - +0.68 to +0.88
+     - +0.55 to +0.84
      - 172
-     - 0.22
-     - 27.6
-     - 21.2
+     - 0.01
+     - 0.05
+     - 26.1
+     - 18.9
    * - tt_lowr (tt, 1.8 V, 27 C, low R)
-     - +0.06 to +0.09
-     - 180
-     - 0.16
-     - 31.9
-     - 27.8
+     - -0.01 to +0.07
+     - 181
+     - 0.03
+     - 0.07
+     - 25.8
+     - 20.3
    * - tt_highr (tt, 1.8 V, 27 C, high R)
-     - +0.59 to +0.66
-     - 174
-     - 0.20
-     - 37.7
-     - 31.0
+     - +0.35 to +0.57
+     - 176
+     - 0.02
+     - 0.04
+     - 32.3
+     - 25.0
 
-The least margin is in the drift at ss_cold (188 ppm/C against 250, 189 for the worst branch
+The least margin is in the drift at ss_cold (188 ppm/C against 250, 190 for the worst branch
 output), in the function current at ff_lowv (7.59 uA against the untrimmed window's 7 uA),
-and in the main source's compliance at ff_hot_lowr (0.73% against 1%). The core's branch 2 is
+and in the main source's compliance at ff_hot_lowr (0.73% against 1%). The branch sources
+lose 0.43% there at the top of their window, where the PMOS output switch leaves the branch
+cascode about 0.12 V. The core's branch 2 is
 thinnest at ss_cold, where VDS2 is 0.230 V against the 0.15 V floor.
 
 Branch switching
 ----------------
 
-The enable bench switches one branch on at 10 us and off at 50 us, with 1 ns edges through
-1 kOhm, while the main outputs and the other two branches run. It reads the settling of the
-switched branch, the largest deviation of every other output from its value just before each
-edge, and the current of the switched branch while it is off. At the crossings, each branch
-in turn (``signoff sim design/crossings.toml enable --corner
-ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr --at
-switched=1,2,3 --samples 0 -j 4``, the first half of ``make modes``, commit b101217, extracted
-core and start-up, schematic mirror, trim and network), the three branches read the same to
-the last digit, since they are the same circuit and there is no mismatch:
+The enable bench switches one branch on at 10 us and off at 30 us, with 1 ns edges through
+1 kOhm, while the main outputs and the other two branches run, and can leave one other
+branch disabled for the whole record. It reads the settling of the switched branch after
+each edge, the largest deviation of every other enabled output from its value just before
+each edge, at every instant of the record, and the current of every disabled output. At the
+crossings, each branch in turn with none disabled (``signoff sim design/crossings.toml enable
+--corner ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr --at
+switched=1,2,3 --samples 0 -j 4``) and branches 1 and 3 with branch 2 disabled (``--at
+switched=1,3 --at disabled=2``), both from ``make modes`` on commit b1a4c3a with the extracted
+core and start-up and the schematic mirror, trim, network and branches, the worst of the
+branches is:
 
-.. list-table:: Branch switching (settling in us, step in %, disabled current in nA)
+.. list-table:: Branch switching (settling in us, move of the others in %, disabled current in nA)
    :header-rows: 1
 
    * - Corner
-     - Settling, limit 20
-     - Step on the others, limit 1
+     - Settling, limit 5
+     - Move of the others, limit 0.2
      - Disabled output, limit 10
+     - The same with branch 2 disabled
    * - ss_cold
-     - 19.4
-     - 0.96
-     - 0.11
+     - 0.69
+     - 0.050
+     - 0.010
+     - 0.69, 0.056, 0.010
    * - ff_lowv
-     - 21.9
-     - 1.32
-     - 2.35
+     - 0.52
+     - 0.057
+     - 0.089
+     - 0.52, 0.057, 0.089
    * - ff_hot_lowr
-     - 16.4
-     - 1.48
-     - 2.26
+     - 0.39
+     - 0.056
+     - 0.089
+     - 0.39, 0.077, 0.089
    * - ss_highr
-     - 25.9
-     - 0.95
-     - 0.15
+     - 0.69
+     - 0.080
+     - 0.010
+     - 0.69, 0.080, 0.010
    * - ss_hot
-     - 18.9
-     - 1.29
-     - 1.66
+     - 0.72
+     - 0.042
+     - 0.089
+     - 0.72, 0.042, 0.089
    * - ff_cold_lowr
-     - 18.2
-     - 0.99
-     - 0.10
+     - 0.28
+     - 0.136
+     - 0.008
+     - 0.28, 0.136, 0.008
    * - tt_lowr
-     - 17.9
-     - 1.09
-     - 0.14
+     - 0.46
+     - 0.071
+     - 0.011
+     - 0.46, 0.067, 0.011
    * - tt_highr
-     - 22.2
-     - 1.05
-     - 0.19
+     - 0.46
+     - 0.068
+     - 0.011
+     - 0.46, 0.066, 0.011
 
-The settling and the step miss at several crossings as they do at the sign-off corners, and
-both stay on the open list (doc/network.rst gives the trade between them). The disabled
-current holds everywhere, with the most at the fast, hot corners.
+Every row holds at every crossing. The three branches read alike within 0.002%, since they
+are the same circuit and there is no mismatch. The largest move of the others, 0.136% at
+ff_cold_lowr, is the main sink within 2 ns of the enable's falling edge, and the other
+branches move by at most 0.104% there. Ten
+mismatch samples at tt, branch 2 switched (``signoff sim signoff/tilref.toml enable --corner
+tt --at switched=2 --samples 10 -j 3``, same circuits), read 0.051 to 0.093% and 0.451 to
+0.458 us.
 
 Drift split
 -----------

@@ -6,7 +6,8 @@ of the plan later added three cases (S1 to S3), and the first cut was then measu
 its plan at more corners, crossings and mismatch samples (C1 to C8), after which the revised
 plan was read once more (P1 to P5). The landed IP with its extracted core and start-up was
 then reviewed (D1 to D7), and so was the plan of the bias network and the drawn macro (B1 to
-B5). This table keeps each finding with the case that fails,
+B5). The landed network and the plan to steer its branches were reviewed last (E1 to E5).
+This table keeps each finding with the case that fails,
 its severity, what the design does about it, and the test or run that covers it. Figures
 quoted here come from the runs named in the README's results table or in the document that
 the row names.
@@ -344,4 +345,56 @@ the row names.
      - signoff/tilref.toml stays on the leaves, and the macro gets one start-up row of its
        own.
      - The CI time in the README, and the macro's row when it exists.
-
+   * - E1
+     - A branch switched by turning its copies off leaves them at VDS = 0 with their channels
+       inverted, and on enable they return that charge to netin and pline. After five
+       recorded attempts the other outputs still moved by 0.96 to 1.50% and the switched
+       branch settled in 16.4 to 21.9 us, and every um² of copy area returned more charge.
+     - high
+     - Each branch is switched by steering above cascodes that are never switched, with
+       make-before-break switches driven to local cascode levels and a disabled branch's
+       source current dumped into its own sink. Each branch's cascode gates are filtered
+       copies of the shared lines. The limits tighten to 5 us, 0.2% and 11 uA.
+     - enable_settle, enable_disturbance, enable_level and disabled_supply at the five
+       corners, each branch in turn, and fault_branch on the steering (enable_level).
+       ``make modes`` runs the enable bench at the eight crossings, also with branch 2
+       disabled.
+   * - E2
+     - Drawn leaves would take CI to one or two and a half hours, because ngspice flattens
+       every subcircuit and Magic extracts one device a finger (the mirror alone gives 724
+       devices).
+     - high
+     - Each drawn leaf is simulated from its extraction with the parallel fingers merged,
+       and one whole CI run is timed before the leaves land.
+     - The drawing of the mirror and the trim, and then of the network, which follow this
+       work. Until then the CI time in the README.
+   * - E3
+     - Branch sigma of 0.3%, start-up within 40 us and 30 uA of supply do not fit together
+       with 2.5 uA masters: the grown copies would take pline 76 to 100 us to settle.
+     - high
+     - A slew assist on pline and netin, ended by a copy-current detector, with the
+       copies and masters grown for matching.
+     - The branch matching work that follows this one. The sigma and trimmed branch rows
+       stay open in signoff/pending until then.
+   * - E4
+     - At start-up and pd release netin settles before pline, so a disabled branch's sink
+       copy draws its whole current from the dump while its source is off. A clamp sized
+       for mismatch lets the dump fall to vss, the copy drops to VDS = 0, and it returns
+       its charge to netin when the source arrives, a step of about 12% on every enabled
+       output.
+     - medium
+     - The dump's NMOS follower matches the NMOS switches, so it sources a whole branch
+       current with nsd held where a switch would hold it, and 1.7 pF holds the dump
+       while the switches hand over.
+     - startup_ramp1us_disabled and startup_pd_disabled (every enabled output within 1% in
+       50 us, branch 2 disabled) and disabled_ramp1us_leakage and disabled_pd_leakage (its
+       outputs at most 10 nA), at the five corners. ``make modes`` repeats the start-up,
+       pd and glitch benches with branch 2 disabled at the eight crossings.
+   * - E5
+     - A regular-VT PMOS master leaves its NMOS feed's cascode 52 to 77 mV at ss_cold
+       (pline at 0.283 V), and the branch sources fall by 0.21 to 0.65% at the cold end.
+     - medium
+     - pline stays lvt, and the design code's headroom check is to cover the whole network
+       stack at code 63 and ss_cold.
+     - The branch matching work that follows this one (the headroom printout of ``make
+       design``), and today the branch drift and trimmed rows at ss_cold.

@@ -322,18 +322,20 @@ With MNCO off first, n1gate finishes falling with mnod isolated, and MNO pulls m
 decaying over tens of microseconds, against about 1.5 nA before. It is under 1% of the
 running current and no peak, so the sequence was kept and the datasheet states the tail.
 
-Network matching against the switching step
--------------------------------------------
+Branches switched by turning their copies off
+---------------------------------------------
 
-The first network used small devices, so a switched branch hardly moved the others, but the
-branches spread by 1.4 to 1.6% against the main sink over 30 samples. Devices of today's area
-with a fast cascode-gate ramp moved the other outputs by 13.8% when a branch turned on,
-because a mirror copy leaving triode returns about a third of its channel charge to its gate
-line. Ramped gates, leg switches on the drain side and decoupled leg lines brought it to 1.4
-to 4.4%, and dead-zone kicks with cancelling capacitors to 1.0 to 1.5%. The matching still
-misses, 0.33 to 0.38% for the sinks and 0.93 to 1.0% for the sources against 0.3%, since
-pfet_01v8_lvt mismatches with an AVT of 8 to 10 mV um. doc/network.rst gives the analysis and
-the rows stay on the open list.
+The first network turned a branch off by pulling its cascode gates to the rails, so its
+mirror copies sat at VDS = 0 with their channels fully inverted, and on enable each copy
+returned about a third of its channel charge to netin or pline, which every other branch
+shares. Five attempts were recorded on the schematic at tt with the enable and trim benches:
+small devices with a fast ramp (branches spread 1.4 to 1.6% against the main sink), today's
+area with a fast ramp (the other outputs moved 13.8%), leg switches on the drain side with
+decoupled leg lines and weak logic (1.4 to 4.4%), series-stacked masters for area (the branch
+ratio moved 3.7 to 8% between corners), and dead-zone kicks with cancelling capacitors (1.04
+to 1.50% over five corners, with 16.4 to 21.9 us of settling). The cause is the scheme
+itself: every um² of copy area returns charge, so matching and the switching step fight each
+other. The branches are now switched by steering, and their copies are never switched.
 
 Stacked network masters
 -----------------------
@@ -366,3 +368,64 @@ has its own two-parameter knee fitted at each corner. A DC sweep of the whole ci
 the fit needed gmin stepping at every point (about 0.7 s a point, 7.5 minutes a corner), so
 the model bench forces the outputs with a 10 ms transient ramp instead, slow enough that the
 output capacitance carries under 0.01% of the current.
+
+A node named gnd
+----------------
+
+The first steered branch named the NMOS dump switch's gate gnd, which ngspice takes as
+ground. The switch never turned on, and its driver's pull-up drew 170 uA from vdd (signoff sim
+of a deck of our own at tt). The gate nodes are now gnout, gndump, gpout and gpdump.
+
+Rail-driven steering switches
+-----------------------------
+
+With the switch gates driven from rail to rail, two switches on at once joined the branch's
+output to its dump, so during the overlap the load pushed its own current into the dump, up
+to 5.9 times the branch current, and the supply step moved even the main sink by 0.8% at
+ff_hot (enable bench, schematic). The switches are now driven to nlegb and plegb, so each one
+that is on is a second cascode and two on at once only share the current.
+
+lvt NMOS switches on nleg
+-------------------------
+
+With the NMOS switch gates at a copy of nleg, the lvt switches' VGS was within 40 mV of the
+cascode's at tt and above it at ss_cold, so XNC went into triode and the copy's drain fell
+by 27 mV (schematic, enable bench at ff_hot and a VGS deck at three corners). The lvt step of
+the NMOS devices is too small for this. nlegb adds n kT/q ln(160), about 0.2 V, to nleg with a
+follower and a diode of different densities.
+
+Cascode drain charge on the shared lines
+----------------------------------------
+
+With the branch cascodes on nleg and pleg directly, each switch edge moved the switching
+branch's nsd by about 0.1 V within a few nanoseconds, and the cascode's gate-drain
+capacitance put 0.8 mV on nleg, enough to move the other sinks by 0.37 to 0.66% for a few
+nanoseconds (enable bench, schematic, five corners). Slower switch edges made it worse,
+because weak drivers let the switch gates follow their own sources. Each branch now takes its
+cascode gates from the lines through two long devices into its own 0.85 pF, and the other
+outputs move by 0.05 to 0.11%.
+
+Slow start-up of the filtered lines
+-----------------------------------
+
+The first filtered branches also kept 3.4 pF on pleg and fed nlegb with 0.1 uA from pleg. pleg
+and nlegb then took 40 to 60 us to settle, the NMOS copies sat at VDS = 0 until nlegb arrived,
+and the branch outputs settled 59 to 88 us after a 1 us ramp (startup_ramp1us, schematic,
+five corners). The per-branch filters make the line decoupling unnecessary, so pleg has none
+and nleg keeps 0.85 pF, nlegb is fed from the local plegb, and the local levels carry 0.3 pF.
+The branch outputs now settle in 25.6 to 35.3 us.
+
+PMOS switch drive at ff_hot
+---------------------------
+
+A regular nfet of 0.5/20 pulling a PMOS switch gate down to plegb (0.97 V at ff_hot, with the
+body on vss) was nearly off, so on disable the PMOS dump switch did not turn on in time, psd
+rose to the copy's drain and the PMOS copies moved pline, 2.9% on the other sources (enable
+bench, schematic). The pull-down is an lvt nfet of 0.42/1.
+
+The delay capacitor on the logic supply
+---------------------------------------
+
+The 0.2 us make-before-break delay first charged its capacitor from vddl, the filtered logic
+supply, and pulled it down by 0.3 V on each enable. Its slow stage now runs from vdd, where
+its long edges draw too little to matter.

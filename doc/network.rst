@@ -9,12 +9,18 @@ run. pd turns every branch off together with the main outputs.
 The branches copy tsum, so the main trim sets them too. The mirror carries one more copy of
 MP1 (XMPNa and XMPNb with the cascode XMPCN), which feeds 5 uA into the network's NMOS master
 at netin. tilref_network holds that master, an NMOS copy that feeds the PMOS master at pline,
-and every branch's NMOS and PMOS mirror device. tilref_branch holds only a branch's two
-output cascodes, its own cascode bias and its enable logic. Keeping the mirror devices of all
-branches in one leaf lets the next layout place each polarity in one common-centroid array
-with its master.
+every branch's NMOS and PMOS mirror copy, and the two cascode lines nleg and pleg.
+tilref_branch holds a branch's cascodes, its steering switches, its dump node with its clamp,
+and its enable logic. Keeping the mirror copies of all branches in one leaf lets the layout
+place each polarity in one common-centroid array with its master.
 
-.. list-table:: Network devices
+A branch is switched by steering its current. Its copies conduct whenever pd is low, and a
+pair of switches above its cascodes sends the current either to the branch's outputs or into
+the branch's dump node, where the sourced current flows straight into the sunk copy. The
+copies and their cascodes see the same voltages in both states, so switching a branch moves
+no channel charge onto netin or pline, and the other outputs barely notice it.
+
+.. list-table:: Network and branch devices
    :header-rows: 1
 
    * - Device
@@ -32,83 +38,109 @@ with its master.
    * - NMOS cascodes
      - nfet_01v8 80/1 (branch), 40/1 (master)
      - 10 uA, 5 uA
-     - weak inversion, so isnk holds down to 0.4 V
+     - weak inversion, so isnk holds down to 0.4 V; the branch's gate is a filtered copy of
+       nleg
    * - PMOS cascodes
      - pfet_01v8 160/1 (branch), 40/1 (master)
      - 10 uA, 2.5 uA
-     - regular VT, because an lvt cascode at VSG = 0 leaks 64 to 390 nA at ff_hot
-   * - leg lines nleg, pleg
-     - from a 15/10 lvt copy on vgp
+     - regular VT, the same density as the master's cascode on pleg; the branch's gate is a
+       filtered copy of pleg
+   * - cascode lines nleg, pleg
+     - nleg from a 15/10 lvt copy on vgp, pleg from a copy of nleg
      - about 0.2 uA each
-     - decoupled by 3.4 pF each; they bias the master cascodes and every branch leg
+     - nleg carries 0.85 pF, pleg none; each branch filters its own gates
+   * - steering switches
+     - nfet_01v8_lvt and pfet_01v8_lvt 8/0.5
+     - 10 uA
+     - NMOS gates swing from vss to nlegb, PMOS gates from vdd to plegb
+   * - dump clamp
+     - nfet_01v8_lvt 8/0.5 and pfet_01v8_lvt 1/1 followers, 1.7 pF
+     - the mismatch, or a whole branch at start-up
+     - followers on nlegb and plegb, both off while the branch's source and sink balance
 
-The leg lines come from a copy on vgp and never from the network's masters. A bias fed from
-the masters would have a zero-current state of its own, which the start-up cannot see.
+The cascode lines come from a copy on vgp and never from the network's masters. A bias fed
+from the masters would have a zero-current state of its own, which the start-up cannot see.
 
-Switching a branch
-------------------
+Steering a branch
+-----------------
 
-A branch is switched at its cascode gates, so no switch sits in an output's current path,
-and no branch switches a line that another output uses. Enabling branch k starts its own
-leg: a copy of pleg charges the NMOS cascode gate ncas, and a copy of nleg pulls the PMOS
-cascode gate pcas down. Each gate carries a 5 pF MOS capacitor, so it ramps over several
-microseconds. A small dead-zone kick carries each gate quickly up to its cascode's
-threshold, so the slow part of the ramp is spent where the mirror copy leaves triode.
-Disabled, the cascode gates are pulled to vss and vdd, the legs draw nothing, and the
-branch's mirror devices sit at VDS = 0.
+Each branch's NMOS copy drives the source of its cascode XNC, and above XNC two NMOS switches
+share the node nsd: XSNO to isnk and XSND to the dump. The PMOS side is the mirror image, with
+XPC and the switches XSPO to isrc and XSPD to the dump at psd. An enabled branch has XSNO and
+XSPO on. A disabled one has XSND and XSPD on, so its 10 uA runs from vdd through the PMOS
+copy, the dump and the NMOS copy to vss.
 
-That last point sets the hard part of the design. A copy at VDS = 0 is fully inverted, and
-on enable it returns about a third of its channel charge to its gate line, which every other
-branch shares. The other branches then move by roughly dQ/(I_master T), where T is the time
-over which the copy's drain rises. Matching asks for gate area and the switching step asks
-for little. The network therefore runs at about 0.2 V overdrive rather than in weak
-inversion (the charge for a given matching falls with the overdrive), ramps the cascode
-gates, and adds a small cancelling capacitor from each branch's dp to netin and from each dn
-to pline. As a branch turns on, its dn rises while its dp falls, so each capacitor returns
-charge of the opposite sign to the other polarity's line.
+The switches are not driven to the rails. An NMOS switch gate swings from vss to nlegb, about
+0.2 V above nleg, and a PMOS switch gate from vdd to plegb, a copy of pleg. Each switch that is
+on is then a second cascode in saturation, so nsd sits about 0.2 V above the copy's drain and
+psd about 0.3 V below it at every corner, whichever switch carries the current. XNC and XPC
+stay in saturation and their drains move by only the 30 mV that separates one switch from
+two sharing the current. A rail-driven pair would also join the output to the dump whenever
+both switches were on, and the load would then push its own current into the dump.
 
-Power-down follows the same rule as the main mirror: the cascodes turn off first and the
-mirror lines are released after. In each branch, pd pulls the cascode gates through long
-devices over about 1.5 us. In the network, the line clamps wait about 2 us (pdslow and
-pdlate), so no mirror gate moves under a running cascode.
+The swap is make before break. The enable is decoded to on (en and not pd) and delayed by
+about 0.2 us to ond. The output switches follow on or ond and the dump switches follow not
+both, so on enable the output switches turn on first and the dump switches turn off 0.2 us
+later, and on disable the dump switches turn on first. While both are on they share the
+current as a differential pair, so the cascode never loses its path. The drivers are stiff,
+because a weak driver lets a switch gate follow its own source and swing far beyond its
+level.
+
+A switch gate still moves its cascode's drain a little on each edge, and the cascode's
+gate-drain capacitance hands that to its gate. Each branch therefore takes its two cascode
+gates from nleg and pleg through two long devices into 0.85 pF of its own (about 1 us). The
+kick stays on that branch's own gates and reaches the shared lines, and through them the
+other branches, only filtered. Without the filters a 0.8 mV step on nleg within a few
+nanoseconds moved the other sinks by 0.66% in a run at ff_hot.
+
+The dump node is held by two followers on the switch levels, XCN from vdd with its gate on
+nlegb and XCP to vss with its gate on plegb, with 1.7 pF on the node. With source and sink in
+balance both are off and the dump floats between them. A disabled branch's mismatch (a few
+tenths of a microampere) flows through one of them, and no switch can then carry current
+backwards, because the dump never falls below nsd or rises above psd. XCN matches the NMOS
+switches, so it can source a whole branch current: at every start-up and pd release netin
+settles before pline, and for those microseconds a disabled branch's sink copy draws its full
+current from the dump while its source copy is still off. XCN holds nsd where a switch would,
+so the sink copy stays in saturation instead of falling to VDS = 0 and returning its channel
+charge to netin when the source arrives.
+
+The switch levels come from small local generators, so their gate charge never lands on the
+shared lines. plegb is a PMOS diode fed by 0.1 uA from nleg, and nlegb is nleg less the VGS of a
+wide follower plus the VGS of a narrow diode, which adds n kT/q ln(160), about 0.2 V, at every
+process corner. The logic runs from vddl, vdd filtered by a long PMOS into 0.85 pF, so its
+edges do not show up on vdd.
+
+Power-down and start-up
+-----------------------
+
+pd high takes on low, and with it every switch pair to the dump. The branch outputs go to zero
+within about 0.2 us, before the network's line clamps start about 2 us after pd rises, so no
+mirror gate moves while a branch still drives its output. The clamps then pull netin, nleg,
+pline and pleg to their rails, every copy turns off, and the followers of the dump clamp turn
+off with their levels. With pd high the network draws nothing.
+
+After a supply ramp or the release of pd the lines come up with vgp. nleg and the local levels
+follow within about 15 us, before the copies carry current, and each branch's outputs settle
+with the PMOS cascode line, a few microseconds after the main outputs. A disabled branch dumps
+its current from the start, so its outputs stay at their leakage and the enabled outputs
+settle as they do with every branch on.
 
 Figures
 -------
 
 The figures of every branch row at each corner are in the datasheet and the README, from the
-CI run named there. The rows that the network misses are in signoff/pending with their best
-figures. They are the matching of the branches against the main sink, the trimmed accuracy of
-the branches at a few mismatch samples, the settling of a switched branch, and the
-disturbance of the other outputs while a branch switches.
+CI run named there. At the five corners, on the schematic network with the extracted core and
+start-up, a switched branch's outputs are within 1% of their final value 0.39 to 0.69 us after
+its enable rises or falls, and every other output stays within 0.05 to 0.11% of its value at
+every instant of the record (signoff sim of the enable bench, each branch in turn, on commit
+b1a4c3a). A disabled branch draws 9.4 uA more supply than an enabled one at tt, 27 C (the
+enable bench's disabled_ua).
 
-Matching was measured rather than assumed. Over 40 devices of 4/8 at tt the kit's mismatch
-reads an AVT of about 3.7 mV um for nfet_01v8 and 8 to 10 mV um for pfet_01v8_lvt (a deck of
-our own, 40 mismatch samples, schematic). The source branches pass through three PMOS pairs
-(the feed against MP1, the PMOS master against its copy, and MP0 and MP1 themselves), and the
-split of the 30-sample spread at tt gives 0.23% for the feed, 0.24% for the NMOS copy, 0.32%
-for the PMOS-master feed and 0.75% for the PMOS copy. At 0.2 V overdrive a PMOS copy good
-for 0.12% would return about 2 pC to pline on enable, and with a 2.5 uA master that takes
-about 80 us of ramp to keep the others within 1%, against the 20 us a branch may take to
-settle. The plan's 40 fC for the returned charge is 10 to 20 times short of what these
-devices return.
-
-Design attempts
----------------
-
-Each attempt below was simulated on the schematic at tt with the enable bench and the trim
-bench (30 samples where matching is named), in decks of our own and with signoff sim.
-
-1. Small devices with a fast ramp (first cut): the switching step stayed small, but the
-   branches spread by 1.4 to 1.6% against the main sink.
-2. Devices of about today's area with a fast ramp: the other outputs moved by 13.8% when a
-   branch switched on.
-3. Leg switches on the drain side, 3.4 pF on the leg lines and weak enable logic: 1.4 to 4.4%.
-4. Series-stacked masters for more area: the branch ratio moved by 3.7 to 8% between corners,
-   because a stacked master does not match its unit copies, so the idea was dropped.
-5. The dead-zone kicks and the cancelling capacitors (today's design): 1.04 to 1.50% over the
-   five corners, with the switched branch settled in 16.4 to 21.9 us. A 1.27 times larger
-   PMOS ramp capacitor gave 0.96, 1.34 and 1.12% at tt, ff_hot and ff_lowv, but 24.4, 22.7 and
-   26.0 us of settling.
-
-The ways out that remain are larger master currents, which the 30 uA supply budget does not
-leave room for (28.7 uA at tt with every branch on), or a trim of each branch.
+What steering does not fix is matching. The branches spread against the main sink by about
+0.35% (sinks) and 1% (sources) over 30 samples, because pfet_01v8_lvt mismatches with an AVT
+of 8 to 10 mV um (measured over 40 devices of 4/8 at tt, a deck of our own, schematic) and a
+source branch passes through three PMOS pairs (the feed against MP1, the PMOS master against
+its copy, and MP0 against MP1). With the copies never switched, area now buys matching
+without a switching penalty, and what it costs is start-up time on the larger lines and the
+macro's size. The branch matching rows and the trimmed branch rows stay open with their
+figures in signoff/pending until the copies and masters grow.

@@ -469,10 +469,15 @@ power-down must wait for it.
 Mode changes with the bias network
 ----------------------------------
 
-Every start-up bench runs with the three branches enabled, and each prints the slowest
-branch output besides the main two. The same run as above gives, in us after the event:
+Every start-up bench prints the slowest branch output besides the main two, and takes a
+parameter that leaves one branch disabled for the whole record. With a branch disabled its
+sink copy draws its current from the dump until the source copy conducts, which the dump
+clamp carries (doc/network.rst). ``make modes`` on commit b1a4c3a (the ramps, the pd release
+and the pd glitch with no branch and with branch 2 disabled, ``--at disabled=0,2``, extracted
+core and start-up, schematic mirror, trim, network and branches) gives, in us after the
+event:
 
-.. list-table:: Settling within 1% with every branch on (main sink, main source, slowest branch output)
+.. list-table:: Settling within 1% (main sink, main source, slowest enabled branch output)
    :header-rows: 1
 
    * - Corner
@@ -480,44 +485,52 @@ branch output besides the main two. The same run as above gives, in us after the
      - 100 us ramp
      - pd release
    * - ss_cold
-     - 26.8, 26.0, 30.6
-     - 0, 0, 1.9
-     - 26.2, 25.4, 30.2
+     - 26.8, 26.0, 27.0
+     - 0, 0, 14.0
+     - 26.2, 25.4, 28.1
    * - ff_lowv
-     - 29.6, 28.2, 43.4
-     - 0, 0, 0.8
-     - 29.3, 27.9, 42.0
+     - 29.6, 28.2, 34.1
+     - 0, 0, 0
+     - 29.3, 27.9, 35.3
    * - ff_hot_lowr
-     - 21.8, 20.8, 35.2
-     - 0, 0, 0.7
-     - 21.6, 20.6, 34.2
+     - 21.7, 20.8, 25.6
+     - 0, 0, 0
+     - 21.6, 20.6, 27.5
    * - ss_highr
-     - 33.9, 32.8, 36.8
-     - 3.8, 2.7, 7.3
-     - 32.6, 31.5, 35.6
+     - 34.0, 32.8, 34.5
+     - 3.8, 2.7, 4.6
+     - 32.6, 31.5, 35.7
    * - ss_hot
-     - 28.1, 27.0, 40.9
-     - 0, 0, 2.4
-     - 28.0, 27.0, 40.3
+     - 28.1, 27.0, 31.2
+     - 0, 0, 0
+     - 28.0, 26.9, 32.7
    * - ff_cold_lowr
-     - 24.9, 24.0, 27.6
-     - 0, 0, 0.5
-     - 23.6, 22.7, 25.8
+     - 24.9, 24.0, 26.1
+     - 0, 0, 0
+     - 23.6, 22.7, 26.5
    * - tt_lowr
-     - 25.0, 24.1, 31.9
-     - 0, 0, 0.3
-     - 24.5, 23.6, 31.4
+     - 25.0, 24.1, 25.8
+     - 0, 0, 0
+     - 24.5, 23.6, 27.2
    * - tt_highr
-     - 31.4, 30.2, 37.7
-     - 0, 0, 0.6
-     - 30.5, 29.2, 36.3
+     - 31.4, 30.1, 32.3
+     - 0, 0, 0
+     - 30.5, 29.2, 33.7
 
-Every case is within the 50 us of the start-up rows. The branches come up last, because
-their cascode gates ramp by design (doc/network.rst), and at ff_lowv and ss_hot they take
-longer than the plan's 40 us target. The enable bench at the same crossings, each branch in
-turn (``signoff sim design/crossings.toml enable --corner
-ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr --at
-switched=1,2,3 --samples 0 -j 4``, commit b101217), is in doc/corners.rst.
+With branch 2 disabled every figure reads the same within 0.1 us, and the disabled outputs
+settle at 0.0015 to 0.089 nA (the mean over the last 5 us of the record, largest at 125 C).
+Right at the end of a 1 us ramp they peak at 23 to 73 nA, and 10 to 28 nA after pd falls,
+which is the edge charging the pins and the loads, and it has gone within a microsecond.
+Every case is within the 50 us of the start-up rows and within the plan's 40 us target. The
+peak after pd rises is 1.011 to 1.024 times the running value on the sink, 1.006 to 1.019 on
+the source and 1.002 to 1.020 on the branch outputs, with and without branch 2 disabled.
+
+``make modes`` exits non-zero, and the status is not a miss of the circuit. signoff sim
+judges every row at every combination it is given, so the two leakage rows of a disabled
+branch report "not measured" in the runs with none disabled, and disabled_supply, a row at
+tt, 27 C, reads the untrimmed branch current at each crossing (7.6 to 11.4 uA). The enable
+bench at the same crossings, each branch in turn and with branch 2 disabled, is in
+doc/corners.rst.
 
 Layout
 ------

@@ -9,7 +9,8 @@ Chapter 4 of "The design of reference current sources for CMOS integrated circui
 (Mihaescu). A start-up circuit injects current until copies of both branches show the core
 running, wide-swing cascoded mirrors copy its current to the outputs, and a 6-bit
 two's-complement trim inside the mirror sets every output to 10 uA at 27 C. The bias
-network copies the trimmed current into its branches, each switched at its cascode gates.
+network copies the trimmed current into its branches, each switched by steering its current
+between its outputs and a dump node above cascodes that never switch.
 The core and the start-up are drawn from the kit's device generators by Magic scripts,
 extracted, and signed off on their extracted netlists. The mirror, the trim and the network
 are schematics until they are drawn.
@@ -33,7 +34,7 @@ signed off.
        │    tilref_network ◄── netin, vgp ────┘                             │
        │     NMOS master, PMOS master, every branch's mirror copy (dn1-3, dp1-3)
        │     leg lines nleg, pleg from vgp                                  │
- en1..3 ──► tilref_branch x3: own cascodes and cascode bias, switched ─► isrc1-3, isnk1-3
+ en1..3 ──► tilref_branch x3: filtered cascodes, steering switches, dump ─► isrc1-3, isnk1-3
  trim[5:0] ───────────────────────────────────────────────► tilref_trim    │
  vss ──┴────────────────────────────────────────────────────────────────────┘
 ```
@@ -163,9 +164,10 @@ The drawn blocks have their own configurations, which the CI run ended with `SIG
 Four planted faults are caught in the CI run. fault_startup puts the gate of the dead-core
 inverter's NMOS on vgp, and startup_collapse_sink fails at ss_cold. fault_core makes R3 two
 unit segments long instead of four, in the schematic and in the layout script, and the
-model's drift row fails. fault_branch puts one branch's sink cascode gate on the shared nleg
-line, so that branch cannot be turned off, and disabled_leakage fails (7.6 uA in a trial at
-ff_hot). fault_layout leaves two R1 segments off the chain in the core's layout script, and
+model's drift row fails. fault_branch drives the PMOS dump switch of every branch from the
+NMOS dump switch's enable instead of its complement, so an enabled branch leaks part of its
+sourced current into the dump and a disabled one leaves its PMOS copy without a path, and
+enable_disturbance fails (8.0 to 14.0% at tt, ss_cold and ff_hot in a trial, schematic). fault_layout leaves two R1 segments off the chain in the core's layout script, and
 LVS fails. The crossings outside CI, the branch switching at the crossings, the drift split,
 the 300-sample trim record and the start-up and power-down records are in doc/corners.rst,
 doc/trim_mismatch.rst and doc/startup.rst.
@@ -226,8 +228,8 @@ run` on every configuration in signoff/) are
 
 Records too long for CI are make targets, each of which prints what it ran: `make design`
 (the core design code), `make crossings` and `make drift-split` (doc/corners.rst), `make
-modes` (the branch switching, power-down and supply ramps with every branch on at the
-crossings, in doc/startup.rst and doc/corners.rst), `make trim300` (doc/trim_mismatch.rst),
+modes` (the branch switching, power-down and supply ramps at the crossings, with every
+branch on and with branch 2 disabled, in doc/startup.rst and doc/corners.rst), `make trim300` (doc/trim_mismatch.rst),
 `make pictures` (the layout pictures in doc/), `make plots` (the datasheet's plots, from
 `signoff sim` on the extracted core and start-up) and `make datasheet-rows`
 (doc/datasheet_rows.rst, the datasheet's tables, from the values.csv of a CI run and, where
