@@ -185,8 +185,8 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
 The least margin is in the drift at ss_cold (188 ppm/C against 250, 190 for the worst branch
 output), in the function current at ff_lowv (7.59 uA against the untrimmed window's 7 uA),
 and in the main source's compliance at ff_hot_lowr (0.73% against 1%). The branch sources
-lose 0.43% there at the top of their window, where the PMOS output switch leaves the branch
-cascode about 0.12 V. The core's branch 2 is
+lose 0.43% there at the top of their window, where the drop of the PMOS output switch comes
+out of the branch cascode's headroom. The core's branch 2 is
 thinnest at ss_cold, where VDS2 is 0.230 V against the 0.15 V floor.
 
 Branch switching

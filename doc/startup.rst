@@ -406,18 +406,15 @@ When pd rises on a running part the mirror turns its output cascodes off before 
 of the mirror gates. Weak devices pull ncasc to vss and pcasc to vdd over about 0.5 us, which
 cuts MNCO and MPCO off, and only then do long devices pull ngate, n1gate and tsum to their
 rails, over about 10 us. The branches and the network follow the same order: each branch
-pulls its cascode gates off over about 1.5 us, and the network's line clamps wait about 2 us
-behind them. A mirror gate that moved under a running cascode would push the channel charge
+steers its current into its dump within about 0.2 us, and the network's line clamps wait
+about 2 us behind them. A mirror gate that moved under a running cascode would push the channel charge
 of the 576/20 MNO into isnk. In the first design it did, and the sink peaked at 2.0 to 3.9
 times its running value.
 
 Each output's peak after pd rises is held to 1.1 times its running value by the pd_glitch
 rows, at the five corners in CI (the figures are in the datasheet). At the crossings, with
-pd swinging to the corner's supply and every branch on (``signoff sim design/crossings.toml
-startup_pd_glitch startup_pd startup_ramp1us startup_ramp100us --corner
-ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr --samples 0 -j 6
---out build/modes``, the circuits of commit b101217, extracted core and start-up, schematic
-mirror, trim and network):
+pd swinging to the corner's supply and every branch on (``make modes`` on commit b1a4c3a,
+extracted core and start-up, schematic mirror, trim, network and branches):
 
 .. list-table:: Peak after pd rises over the running value
    :header-rows: 1
@@ -427,37 +424,37 @@ mirror, trim and network):
      - Source
      - Worst branch output
    * - ss_cold
-     - 1.011
+     - 1.013
      - 1.015
-     - 1.009
+     - 1.003
    * - ff_lowv
+     - 1.020
+     - 1.007
+     - 1.002
+   * - ff_hot_lowr
      - 1.018
      - 1.007
-     - 1.021
-   * - ff_hot_lowr
-     - 1.020
-     - 1.008
-     - 1.018
+     - 1.004
    * - ss_highr
-     - 1.014
+     - 1.017
      - 1.016
-     - 1.012
+     - 1.006
    * - ss_hot
      - 1.011
      - 1.006
-     - 1.013
+     - 1.002
    * - ff_cold_lowr
-     - 1.029
-     - 1.020
-     - 1.020
+     - 1.023
+     - 1.019
+     - 1.005
    * - tt_lowr
      - 1.016
      - 1.012
-     - 1.015
+     - 1.002
    * - tt_highr
-     - 1.021
-     - 1.014
-     - 1.021
+     - 1.022
+     - 1.013
+     - 1.020
 
 About 2% of what is left comes from the trim's own cascode switches and the core's clamps,
 which still turn off at the pd edge. Once MNCO is off, n1gate finishes falling with MNO's
