@@ -429,3 +429,13 @@ The delay capacitor on the logic supply
 The 0.2 us make-before-break delay first charged its capacitor from vddl, the filtered logic
 supply, and pulled it down by 0.3 V on each enable. Its slow stage now runs from vdd, where
 its long edges draw too little to matter.
+
+The nleg filter at ss_cold
+--------------------------
+
+The two long NMOS that feed each branch's ncas from nleg were first regular VT. At ss_cold
+their gate overdrive is about 0.04 V (vdd 1.62 V against nleg at 0.88 V), so the filter took
+about 20 us instead of 1 us, and after pd release with branch 2 disabled its copy's drain sat
+60 mV low for tens of microseconds (0.144 V against 0.204 V, a deck of our own, schematic). As
+lvt devices they take about 1 us at ss_cold, and the drain comes within 30 mV of its final
+value before the copies carry current.

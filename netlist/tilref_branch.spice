@@ -3,9 +3,10 @@
 
 * cascode gates, filtered copies of the shared lines
 * Each gate is fed through two long devices into its own capacitor, about 1 us,
-* so the gate-drain charge of a switching branch stays on its own gates.
-XNR1 ncas vdd ncasm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNR2 ncasm vdd nleg vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* so the gate-drain charge of a switching branch stays on its own gates. The nleg
+* pair is lvt, since at ss_cold a regular pair barely conducts from a 1.62 V gate.
+XNR1 ncas vdd ncasm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNR2 ncasm vdd nleg vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNR3 vss ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPR1 pcas vdd pcasm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPR2 pcasm vdd pleg vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
