@@ -263,3 +263,54 @@ class SweepFile(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FallbackSession:
+    """A session whose op falls back to a transient op when asked to."""
+
+    def __init__(self, fallback, meters, settled):
+        self.fallback = fallback
+        self.meters = meters
+        self.settled = settled
+        self.commands = []
+
+    def run(self, *commands):
+        self.commands.extend(commands)
+        if "op" in commands and self.fallback:
+            return ["Note: Transient op started", "Note: Transient op finished successfully"]
+        return []
+
+    def values(self, *names):
+        if all(name.startswith("settled") for name in names):
+            if self.settled is None:
+                raise BenchError(f"ngspice printed no value for {names[0]}")
+            return [self.settled[int(name[len("settled"):])] for name in names]
+        return [self.meters[index] for index, _ in enumerate(names)]
+
+
+class OperatingPointFallback(unittest.TestCase):
+    # unequal currents, so a swapped or shifted output is seen
+    METERS = [10e-6 + index * 1e-7 for index in range(8)]
+    SETTLED = [20e-6 + index * 1e-7 for index in range(8)]
+
+    def test_converged_op_is_read_directly(self):
+        from tilref.benches import OUTPUTS, output_currents
+        session = FallbackSession(False, self.METERS, self.SETTLED)
+        currents = output_currents(session)
+        self.assertEqual([currents[name] for name in OUTPUTS], self.METERS)
+        self.assertFalse(any(command.startswith("tran") for command in session.commands))
+
+    def test_fallback_reads_the_settled_transient(self):
+        from tilref.benches import OUTPUTS, SETTLE_S, output_currents
+        session = FallbackSession(True, self.METERS, self.SETTLED)
+        currents = output_currents(session)
+        self.assertEqual([currents[name] for name in OUTPUTS], self.SETTLED)
+        transients = [command for command in session.commands if command.startswith("tran")]
+        self.assertEqual(len(transients), 1)
+        self.assertAlmostEqual(float(transients[0].split()[2]), SETTLE_S)
+
+    def test_fallback_without_settled_values_fails(self):
+        from tilref.benches import output_currents
+        session = FallbackSession(True, self.METERS, None)
+        with self.assertRaises(BenchError):
+            output_currents(session)

@@ -209,14 +209,24 @@ def set_supply(session, vdd):
                 *(f"alter ven{branch} dc = {vdd}" for branch in BRANCHES))
 
 
+SETTLE_S = 300e-6
+
+
 def output_currents(session):
     """Every output current in amperes at the present settings, by name."""
     output = session.run("destroy all", "op")
-    # A fallback transient op is kept but reported, since it can land in the zero-current state.
-    if any("Transient op started" in line for line in output):
-        print("tilref.benches: note: the operating point needed a transient op",
-              file=sys.stderr)
-    return dict(zip(OUTPUTS, session.values(*(METERS[name] for name in OUTPUTS))))
+    if not any("Transient op started" in line for line in output):
+        return dict(zip(OUTPUTS, session.values(*(METERS[name] for name in OUTPUTS))))
+
+    # The fallback transient op can stop short of the mirror gates' settled values, so
+    # the point is taken at the end of a transient that starts from it. A run that
+    # starts in the zero-current state stays there, and the trim refuses it.
+    print("tilref.benches: note: the operating point needed a transient op, so it is "
+          f"taken {SETTLE_S * 1e6:g} us into a transient from it", file=sys.stderr)
+    session.run("destroy all", f"tran {SETTLE_S / 100:g} {SETTLE_S:g}",
+                *(f"let settled{index} = {METERS[name]}[length(time) - 1]"
+                  for index, name in enumerate(OUTPUTS)))
+    return dict(zip(OUTPUTS, session.values(*(f"settled{index}" for index in range(len(OUTPUTS))))))
 
 
 def operating_point(session):
