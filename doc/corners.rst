@@ -11,7 +11,7 @@ design/crossings.toml, and ``make crossings`` runs them.
 Crossings
 ---------
 
-Every figure below comes from one run of ``make crossings`` on commit b1a4c3a (``signoff sim
+Every figure below comes from one run of ``make crossings`` on commit bd5c737 (``signoff sim
 design/crossings.toml function trim drift compliance compliance_source startup_ramp1us
 startup_collapse startup_idle --samples 0 -j 4``), with the extracted core and start-up and
 the schematic mirror, trim and steered network and branches, every branch on. Every row of the
@@ -41,8 +41,8 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - 188
      - 0.098
      - 0.11
-     - 26.8
-     - 9.0
+     - 26.9
+     - 18.1
      - 0.028
    * - ff_lowv (ff, 1.62 V, 125 C, high R)
      - 7.59
@@ -72,7 +72,7 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - 0.119
      - 0.13
      - 34.0
-     - 22.2
+     - 13.3
      - 0.020
    * - ss_hot (ss, 1.62 V, 125 C)
      - 9.43
@@ -130,56 +130,56 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - 190
      - 0.01
      - 0.02
-     - 27.0
-     - 11.3
+     - 27.2
+     - 21.0
    * - ff_lowv (ff, 1.62 V, 125 C, high R)
      - -0.25 to +0.29
      - 168
      - 0.05
      - 0.11
-     - 34.1
+     - 33.9
      - 14.1
    * - ff_hot_lowr (ff, 1.98 V, 125 C, low R)
      - +0.55 to +0.84
      - 172
      - 0.09
      - 0.43
-     - 25.6
+     - 25.5
      - 12.5
    * - ss_highr (ss, 1.62 V, -40 C, high R)
      - -0.30 to -0.28
      - 168
      - 0.01
      - 0.02
-     - 34.5
-     - 25.5
+     - 34.4
+     - 16.3
    * - ss_hot (ss, 1.62 V, 125 C)
      - +0.48 to +0.55
      - 133
      - 0.06
      - 0.36
-     - 31.2
-     - 20.9
+     - 31.1
+     - 21.5
    * - ff_cold_lowr (ff, 1.98 V, -40 C, low R)
      - +0.55 to +0.84
      - 172
      - 0.01
      - 0.05
-     - 26.1
-     - 18.9
+     - 26.0
+     - 18.8
    * - tt_lowr (tt, 1.8 V, 27 C, low R)
      - -0.01 to +0.07
      - 181
      - 0.03
      - 0.07
-     - 25.8
-     - 20.3
+     - 25.7
+     - 20.2
    * - tt_highr (tt, 1.8 V, 27 C, high R)
      - +0.35 to +0.57
      - 176
      - 0.02
      - 0.04
-     - 32.3
+     - 32.2
      - 25.0
 
 The least margin is in the drift at ss_cold (188 ppm/C against 250, 190 for the worst branch
@@ -200,7 +200,7 @@ each edge, at every instant of the record, and the current of every disabled out
 crossings, each branch in turn with none disabled (``signoff sim design/crossings.toml enable
 --corner ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr --at
 switched=1,2,3 --samples 0 -j 4``) and branches 1 and 3 with branch 2 disabled (``--at
-switched=1,3 --at disabled=2``), both from ``make modes`` on commit b1a4c3a with the extracted
+switched=1,3 --at disabled=2``), both from ``make modes`` on commit 3600820 with the extracted
 core and start-up and the schematic mirror, trim, network and branches, the worst of the
 branches is:
 
@@ -213,53 +213,53 @@ branches is:
      - Disabled output, limit 10
      - The same with branch 2 disabled
    * - ss_cold
-     - 0.69
-     - 0.050
+     - 1.15
+     - 0.065
      - 0.010
-     - 0.69, 0.056, 0.010
+     - 1.15, 0.057, 0.010
    * - ff_lowv
-     - 0.52
-     - 0.057
+     - 0.97
+     - 0.094
      - 0.089
-     - 0.52, 0.057, 0.089
+     - 0.97, 0.086, 0.089
    * - ff_hot_lowr
-     - 0.39
-     - 0.056
+     - 0.50
+     - 0.086
      - 0.089
-     - 0.39, 0.077, 0.089
+     - 0.50, 0.085, 0.089
    * - ss_highr
-     - 0.69
-     - 0.080
+     - 1.37
+     - 0.085
      - 0.010
-     - 0.69, 0.080, 0.010
+     - 1.37, 0.091, 0.010
    * - ss_hot
-     - 0.72
-     - 0.042
-     - 0.089
-     - 0.72, 0.042, 0.089
+     - 1.26
+     - 0.053
+     - 0.090
+     - 1.26, 0.053, 0.090
    * - ff_cold_lowr
-     - 0.28
-     - 0.136
+     - 0.44
+     - 0.133
      - 0.008
-     - 0.28, 0.136, 0.008
+     - 0.44, 0.133, 0.008
    * - tt_lowr
-     - 0.46
-     - 0.071
+     - 0.71
+     - 0.092
      - 0.011
-     - 0.46, 0.067, 0.011
+     - 0.71, 0.092, 0.011
    * - tt_highr
-     - 0.46
-     - 0.068
+     - 0.84
+     - 0.070
      - 0.011
-     - 0.46, 0.066, 0.011
+     - 0.84, 0.070, 0.011
 
 Every row holds at every crossing. The three branches read alike within 0.002%, since they
-are the same circuit and there is no mismatch. The largest move of the others, 0.136% at
+are the same circuit and there is no mismatch. The largest move of the others, 0.133% at
 ff_cold_lowr, is the main sink within 2 ns of the enable's falling edge, and the other
-branches move by at most 0.104% there. Ten
+branches move by at most 0.122% there. Ten
 mismatch samples at tt, branch 2 switched (``signoff sim signoff/tilref.toml enable --corner
-tt --at switched=2 --samples 10 -j 3``, same circuits), read 0.051 to 0.093% and 0.451 to
-0.458 us.
+tt --at switched=2 --samples 10 -j 3``, same circuits), read 0.053 to 0.107% and 0.76 to
+0.78 us.
 
 Drift split
 -----------

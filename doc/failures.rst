@@ -439,3 +439,24 @@ about 20 us instead of 1 us, and after pd release with branch 2 disabled its cop
 60 mV low for tens of microseconds (0.144 V against 0.204 V, a deck of our own, schematic). As
 lvt devices they take about 1 us at ss_cold, and the drain comes within 30 mV of its final
 value before the copies carry current.
+
+The first CI run of the steered network
+---------------------------------------
+
+The first whole CI run of the steered branches (commit bd5c737) failed three ways, and each
+was mended before the run that the README quotes.
+
+- The model bench stopped at ff_hot, ff_lowv and ff_hot_lowr, because the knee fit of every
+  branch source left 2.4% of its current, against 2%. With isrc at the rail at 125 C, the
+  PMOS dump switch sat at VSG = 0 and, as an lvt device of 0.5 um, leaked 0.23 uA from the
+  output into the dump, so the output read negative at zero headroom. The switch is now 1 um
+  long, and the fit leaves 0.3% there. fault_core then failed too, since its row had no value
+  without the fault.
+- The trim law at ss_cold read a step of 3.2% and a step of -0.03% (limits 1.95% and 0),
+  because at one code the operating point failed and ngspice's transient op stopped before the
+  mirror gates had settled, 1.4% high. The command benches now take such a point 300 us into a
+  transient that starts from it, and the law is smooth again (1.73% and 1.54%).
+- The run took 2450 s. The pd release bench had slowed from about 20 to 100 s a run, because
+  the 0.34 pF MOS capacitor of the make-before-break delay, depleted at the low supply of the
+  first microseconds of the ramp with pd high, made ngspice take 2700 steps in the first 6 us
+  instead of 76. A MIM capacitor there brings the bench back to about 40 s.

@@ -50,9 +50,10 @@ no channel charge onto netin or pline, and the other outputs barely notice it.
      - about 0.2 uA each
      - nleg carries 0.85 pF, pleg none; each branch filters its own gates
    * - steering switches
-     - nfet_01v8_lvt and pfet_01v8_lvt 8/0.5
+     - nfet_01v8_lvt and pfet_01v8_lvt 8/0.5, the PMOS dump switch 8/1
      - 10 uA
-     - NMOS gates swing from vss to nlegb, PMOS gates from vdd to plegb
+     - NMOS gates swing from vss to nlegb, PMOS gates from vdd to plegb; the longer PMOS
+       dump switch leaks little at VSG = 0 when isrc sits at the rail
    * - dump clamp
      - nfet_01v8_lvt 8/0.5 and pfet_01v8_lvt 1/1 followers, 1.7 pF
      - the mismatch, or a whole branch at start-up
@@ -78,10 +79,10 @@ stay in saturation and their drains move by only the 30 mV that separates one sw
 two sharing the current. A rail-driven pair would also join the output to the dump whenever
 both switches were on, and the load would then push its own current into the dump.
 
-The swap is make before break. The enable is decoded to on (en and not pd) and delayed by
-about 0.2 us to ond. The output switches follow on or ond and the dump switches follow not
-both, so on enable the output switches turn on first and the dump switches turn off 0.2 us
-later, and on disable the dump switches turn on first. While both are on they share the
+The swap is make before break. The enable is decoded to on (en and not pd) and delayed by a
+few tenths of a microsecond to ond, through a weak stage into a MIM capacitor. The output switches follow on or ond and the dump switches follow not
+both, so on enable the output switches turn on first and the dump switches turn off a
+few tenths of a microsecond later, and on disable the dump switches turn on first. While both are on they share the
 current as a differential pair, so the cascode never loses its path. The drivers are stiff,
 because a weak driver lets a switch gate follow its own source and swing far beyond its
 level.
@@ -114,7 +115,7 @@ Power-down and start-up
 -----------------------
 
 pd high takes on low, and with it every switch pair to the dump. The branch outputs go to zero
-within about 0.2 us, before the network's line clamps start about 2 us after pd rises, so no
+within about a microsecond, before the network's line clamps start about 2 us after pd rises, so no
 mirror gate moves while a branch still drives its output. The clamps then pull netin, nleg,
 pline and pleg to their rails, every copy turns off, and the followers of the dump clamp turn
 off with their levels. With pd high the network draws nothing.

@@ -413,7 +413,7 @@ times its running value.
 
 Each output's peak after pd rises is held to 1.1 times its running value by the pd_glitch
 rows, at the five corners in CI (the figures are in the datasheet). At the crossings, with
-pd swinging to the corner's supply and every branch on (``make modes`` on commit b1a4c3a,
+pd swinging to the corner's supply and every branch on (``make modes`` on commit 3600820,
 extracted core and start-up, schematic mirror, trim, network and branches):
 
 .. list-table:: Peak after pd rises over the running value
@@ -426,7 +426,7 @@ extracted core and start-up, schematic mirror, trim, network and branches):
    * - ss_cold
      - 1.013
      - 1.015
-     - 1.003
+     - 1.002
    * - ff_lowv
      - 1.020
      - 1.007
@@ -446,7 +446,7 @@ extracted core and start-up, schematic mirror, trim, network and branches):
    * - ff_cold_lowr
      - 1.023
      - 1.019
-     - 1.005
+     - 1.004
    * - tt_lowr
      - 1.016
      - 1.012
@@ -454,7 +454,7 @@ extracted core and start-up, schematic mirror, trim, network and branches):
    * - tt_highr
      - 1.022
      - 1.013
-     - 1.020
+     - 1.002
 
 About 2% of what is left comes from the trim's own cascode switches and the core's clamps,
 which still turn off at the pd edge. Once MNCO is off, n1gate finishes falling with MNO's
@@ -469,7 +469,7 @@ Mode changes with the bias network
 Every start-up bench prints the slowest branch output besides the main two, and takes a
 parameter that leaves one branch disabled for the whole record. With a branch disabled its
 sink copy draws its current from the dump until the source copy conducts, which the dump
-clamp carries (doc/network.rst). ``make modes`` on commit b1a4c3a (the ramps, the pd release
+clamp carries (doc/network.rst). ``make modes`` on commit 3600820 (the ramps, the pd release
 and the pd glitch with no branch and with branch 2 disabled, ``--at disabled=0,2``, extracted
 core and start-up, schematic mirror, trim, network and branches) gives, in us after the
 event:
@@ -482,45 +482,47 @@ event:
      - 100 us ramp
      - pd release
    * - ss_cold
-     - 26.8, 26.0, 27.0
-     - 0, 0, 14.0
-     - 26.2, 25.4, 28.1
+     - 26.8, 26.0, 27.2
+     - 0, 0, 0
+     - 26.2, 25.4, 28.2
    * - ff_lowv
-     - 29.6, 28.2, 34.1
+     - 29.6, 28.2, 33.9
      - 0, 0, 0
-     - 29.3, 27.9, 35.3
+     - 29.3, 27.9, 35.0
    * - ff_hot_lowr
-     - 21.7, 20.8, 25.6
+     - 21.7, 20.8, 25.5
      - 0, 0, 0
-     - 21.6, 20.6, 27.5
+     - 21.5, 20.6, 27.2
    * - ss_highr
      - 34.0, 32.8, 34.5
-     - 3.8, 2.7, 4.6
-     - 32.6, 31.5, 35.7
+     - 3.8, 2.7, 4.7
+     - 32.6, 31.4, 35.5
    * - ss_hot
-     - 28.1, 27.0, 31.2
+     - 28.1, 27.1, 31.1
      - 0, 0, 0
-     - 28.0, 26.9, 32.7
+     - 28.0, 26.9, 32.5
    * - ff_cold_lowr
-     - 24.9, 24.0, 26.1
+     - 24.9, 24.0, 26.0
      - 0, 0, 0
-     - 23.6, 22.7, 26.5
+     - 23.6, 22.7, 26.3
    * - tt_lowr
-     - 25.0, 24.1, 25.8
+     - 25.0, 24.1, 25.7
      - 0, 0, 0
-     - 24.5, 23.6, 27.2
+     - 24.5, 23.6, 26.9
    * - tt_highr
-     - 31.4, 30.1, 32.3
+     - 31.4, 30.2, 32.2
      - 0, 0, 0
-     - 30.5, 29.2, 33.7
+     - 30.4, 29.2, 33.3
 
 With branch 2 disabled every figure reads the same within 0.1 us, and the disabled outputs
 settle at 0.0015 to 0.089 nA (the mean over the last 5 us of the record, largest at 125 C).
-Right at the end of a 1 us ramp they peak at 23 to 73 nA, and 10 to 28 nA after pd falls,
-which is the edge charging the pins and the loads, and it has gone within a microsecond.
+Within about 1.3 us of the end of a 1 us ramp they spike once, to 19 to 230 nA for a few
+nanoseconds, and after pd falls they peak at 10 to 28 nA. Both last nanoseconds, and the
+leakage rows judge the settled current.
 Every case is within the 50 us of the start-up rows and within the plan's 40 us target. The
 peak after pd rises is 1.011 to 1.024 times the running value on the sink, 1.006 to 1.019 on
-the source and 1.002 to 1.020 on the branch outputs, with and without branch 2 disabled.
+the source and 1.002 to 1.006 on the branch outputs, with and without branch 2 disabled.
+The branch outputs settle 4.7 us after a 100 us ramp at ss_highr and before its end elsewhere.
 
 ``make modes`` exits non-zero, and the status is not a miss of the circuit. signoff sim
 judges every row at every combination it is given, so the two leakage rows of a disabled
