@@ -182,6 +182,16 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - 32.2
      - 25.0
 
+The branch has changed twice since this run, in its delay capacitor (MOS to MIM) and in the
+length of its PMOS dump switch (0.5 to 1 um, commit 3600820), and every simulation now shunts
+each node with 1 TOhm (commit deefb52). ``make crossings`` on 3600820, before the shunt, missed
+source_compliance (3.0%), branch_source_compliance (100%) and branch_drift (6286 ppm/C) at
+ss_highr only, because there the operating point fell back to a transient op that left the
+branch sources off. With the shunt, the same three benches at ss_highr (``signoff sim
+design/crossings.toml compliance_source drift --corner ss_highr --samples 0``, on the circuits
+of 3600820 with the NMOS delay capacitor, which does not act at DC) read 0.134%, 0.024% and
+168 ppm/C. The whole of ``make crossings`` was not run again on the final circuits.
+
 The least margin is in the drift at ss_cold (188 ppm/C against 250, 190 for the worst branch
 output), in the function current at ff_lowv (7.59 uA against the untrimmed window's 7 uA),
 and in the main source's compliance at ff_hot_lowr (0.73% against 1%). The branch sources

@@ -460,3 +460,15 @@ was mended before the run that the README quotes.
   the 0.34 pF MOS capacitor of the make-before-break delay, depleted at the low supply of the
   first microseconds of the ramp with pd high, made ngspice take 2700 steps in the first 6 us
   instead of 76. A MIM capacitor there brings the bench back to about 40 s.
+
+Operating points with a floating dump node
+------------------------------------------
+
+An enabled branch's dump node is held only by the subthreshold currents of its two followers
+and its off switches, femtoamperes at -40 C. At ss_highr the operating point of the compliance
+benches and of the drift bench's temperature sweep then failed its gmin and source stepping,
+and the transient op that ngspice falls back on left the branch sources off (make crossings on
+commit 3600820), and the trim law at ss_cold met the same fallback at one code. A 100 MOhm
+bleeder on the dump did not cure the latter. Every simulation now
+shunts each node with 1 TOhm (rshunt), about 2 pA a node, and those operating points converge
+without a transient op.

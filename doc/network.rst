@@ -130,13 +130,12 @@ enabled outputs settle as they do with every branch on.
 Figures
 -------
 
-The figures of every branch row at each corner are in the datasheet and the README, from the
-CI run named there. At the five corners, on the schematic network with the extracted core
-and start-up, a switched branch's outputs are within 1% of their final value 0.39 to 0.69 us
-after its enable rises or falls, and every other output stays within 0.05 to 0.11% of its
-value at every instant of the record (signoff sim of the enable bench, each branch in turn,
-on commit b1a4c3a). A disabled branch draws 9.4 uA more supply than an enabled one at tt, 27
-C (the enable bench's disabled_ua).
+The figures of every branch row are in the datasheet and the README, with the runs they come
+from (schematic network with the extracted core and start-up). At the five corners, in
+``signoff sim`` of the enable bench on the final circuits, a switched branch's outputs are within 1% of their final value 0.50 to 1.15 us
+after its enable rises or falls, every other output stays within 0.065 to 0.094% of its value at
+every instant of the record, and a disabled branch draws 9.4 uA more supply than an
+enabled one at tt, 27 C.
 
 What steering does not fix is matching. The branches spread against the main sink by about
 0.35% (sinks) and 1% (sources) over 30 samples, because pfet_01v8_lvt mismatches with an AVT

@@ -43,21 +43,16 @@ signed off.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating
 conditions, every row at each corner, the trim law and procedure, the bias network,
-start-up and power-down, the Verilog-A model and the plots. The summary below comes from the
-CI run of commit 1f282b6, `.ci/run` on a clean clone with an empty HOME. It built both
-layouts and the model, ran the 161 unit tests and then `signoff run` on every configuration,
-and took 1143 s on 8 cores. Its `signoff run signoff/tilref.toml` simulates the extracted
-core and start-up with the schematic mirror, trim, network and branches. It ended `SIGNOFF
-OPEN`: 76 of 86 items met, and the 10 that are not are on the open list in
-`signoff/pending` with their figures. All three planted faults were caught. The drawn blocks'
-own configurations ended `SIGNOFF PASS`. signoff prints "on the schematic" on every row of
-the main configuration, because the mirror, trim and network are schematic, although the
-core and start-up are extracted. No schematic-only run was made of this commit. Four more
-CI runs, on commit 35383d4 after the crossing and power-down records, on commit f8453b4
-after the model bench and the tests shared more of their code, on commit 0846b6d after the
-two post scripts shared one file reader, and on commit e6952a9 after the output names moved
-into one place, ended the same way in 1167 s, 1245 s, 1233 s and 1249 s with a values.csv
-identical to that of 1f282b6. The commits after e6952a9 change only the documents.
+start-up and power-down, the Verilog-A model and the plots. The tables of the main outputs
+below come from the CI run of commit 1f282b6, `.ci/run` on a clean clone with an empty HOME,
+which took 1143 s on 8 cores and ended `SIGNOFF OPEN` with the extracted core and start-up and
+the schematic mirror, trim, network and branches. The core, start-up, mirror and trim have not
+changed since. The bias network has since been rebuilt to steer its branches, and its table
+further down comes from the records named there. A whole CI run of the final commit was
+started at the end of this work and had not finished when the work stopped, so no CI time or
+verdict of it is stated here. An earlier whole run of the steered network (commit deefb52)
+took about 2400 s and failed on the model bench, which the final commit mends
+(doc/failures.rst).
 
 The locked rows hold their 30 mismatch samples at tt, so each has a row of ours at the other
 four corners with the same limit: ss_cold, ff_hot, and our own ff_lowv (ff, 1.62 V, 125 C,
@@ -119,36 +114,50 @@ Rows of our own on the main outputs and the model, from the same run:
 | model_drift (ppm/C), worst of the model's eight outputs, five corners | at most 250 | 142 to 185 |
 | model_knee (%), model against circuit below 0.4 V of headroom, five corners | -2 to 2 | -0.53 to 0.79 |
 
-Rows of the bias network, from the same run. Each figure is the worst of the three branches'
-outputs unless the row names one, and the enable rows switch each branch in turn.
+Rows of the bias network. Each figure is the worst of the three branches' outputs unless the
+row names one. The enable rows switch each branch in turn, on at 10 us and off at 30 us, and
+the rows with branch 2 disabled leave it off for the whole record. The tt column of the
+matching rows comes from `signoff sim signoff/tilref.toml trim supply --corner tt --samples
+30` on the circuits of b1a4c3a, whose network and mirrors the final commit keeps. The enable
+figures come from `signoff sim` of the enable bench at the five corners on the final circuits
+without the node shunt, and the start-up and leakage figures under "Other corners" from
+`make modes` on commit 3600820 at the eight crossings (doc/startup.rst, doc/corners.rst).
+Figures marked b1a4c3a are from `signoff sim` on that commit, whose branches differed from the
+final ones only in the delay capacitor and the PMOS dump switch's length, and figures marked
+as before the steering are from the CI run of 1f282b6. All are schematic network with the
+extracted core and start-up.
 
 | Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|
-| branch_trimmed_high (%), 30 samples at tt | at most 2 | -0.83 to 2.53 | -0.61 to 0.88 | open, 2 samples over |
-| branch_trimmed_low (%), 30 samples at tt | at least -2 | -2.78 to 0.52 | -0.72 to 0.68 | open, 1 sample under |
-| branch1 to branch3_sink_match (%), sigma, 30 samples | at most 0.3 | 0.328 to 0.384 | tt only | open |
-| branch1 to branch3_source_match (%), sigma, 30 samples | at most 0.3 | 0.927 to 0.997 | tt only | open |
-| branch_ramp1us (us) | at most 50 | 33.6 to 36.6 | 30.6 to 43.4 | met |
-| branch_pd_release (us) | at most 50 | 32.7 to 35.8 | 30.2 to 42.0 | met |
-| branch_collapse (us) | at most 50 | 29.7 | 23.4 to 28.6 | met |
-| enable_settle (us) | at most 20 | 20.2 | 16.4 to 21.9 | open |
-| enable_disturbance (%) | at most 1 | 1.04 | 0.96 to 1.50 | open |
-| disabled_leakage (nA) | at most 10 | n/a | 2.26 to 2.40 (ff_hot, ff_hot_lowr) | met |
-| branch_drift (ppm/C) | at most 250 | 131 to 165 | 165 to 189 | met |
-| branch_line (%/V) | at most 3 | 1.73 to 1.82 | 1.76 to 1.87 | met |
-| branch_sink_compliance (%) | at most 1 | 0.16 to 0.22 | 0.13 to 0.28 | met |
-| branch_source_compliance (%) | at most 1 | 0.10 | 0.10 to 0.21 | met |
-| pd_glitch_branch (x) | at most 1.1 | 1.018 | 1.009 to 1.029 | met |
-| supply_network (uA), every branch on, 30 samples | at most 30 | 28.5 to 29.0 | tt, 27 C only | met |
+| branch_trimmed_high (%), 30 samples at tt | at most 2 | -1.05 to 2.60 | -0.64 to 0.60 (b1a4c3a, ss_cold and ff_hot) | open, 2 samples over |
+| branch_trimmed_low (%), 30 samples at tt | at least -2 | -2.81 to 0.44 | -0.74 to 0.47 (b1a4c3a, ss_cold and ff_hot) | open, 1 sample under |
+| branch1 to branch3_sink_match (%), sigma, 30 samples | at most 0.3 | 0.295 to 0.379 | tt only | open for branches 1 and 2 |
+| branch1 to branch3_source_match (%), sigma, 30 samples | at most 0.3 | 0.859 to 0.982 | tt only | open |
+| branch_ramp1us (us) | at most 50 | 33.6 to 36.6 before the steering | 25.5 to 34.5 at the crossings | met |
+| branch_pd_release (us) | at most 50 | 32.7 to 35.8 before the steering | 26.3 to 35.6 at the crossings | met |
+| branch_collapse (us) | at most 50 | 22.9 | 10.8 to 23.5 (signoff sim on b1a4c3a) | met |
+| startup_ramp1us_disabled (us), every enabled output, branch 2 disabled | at most 50 | n/a | 25.5 to 34.5 at the crossings | met |
+| startup_pd_disabled (us), every enabled output, branch 2 disabled | at most 50 | n/a | 26.3 to 35.6 at the crossings | met |
+| disabled_ramp1us_leakage (nA), branch 2 after a 1 us ramp | at most 10 | n/a | 0.0015 to 0.089 at the crossings | met |
+| disabled_pd_leakage (nA), branch 2 after pd release | at most 10 | n/a | 0.0015 to 0.089 at the crossings | met |
+| disabled_supply (uA), a disabled branch's extra draw | at most 11 | 9.40 | tt, 27 C only | met |
+| enable_settle (us), on and off | at most 5 | 0.77 | 0.50 to 1.15 | met |
+| enable_disturbance (%), every other enabled output at every instant | at most 0.2 | 0.094 | 0.065 to 0.094 | met |
+| disabled_leakage (nA), ff_hot and ff_hot_lowr | at most 10 | n/a | 0.089 | met |
+| branch_drift (ppm/C) | at most 250 | 131 to 165 before the steering | 136 to 190 (b1a4c3a, ss_cold and ff_hot) | met |
+| branch_line (%/V) | at most 3 | 1.73 to 1.82 before the steering | 1.66 to 1.79 (b1a4c3a, five corners) | met |
+| branch_sink_compliance (%) | at most 1 | 0.16 to 0.22 before the steering | 0.009 to 0.090 (b1a4c3a, five corners) | met |
+| branch_source_compliance (%) | at most 1 | 0.10 before the steering | 0.025 to 0.43 (b1a4c3a, five corners) | met |
+| pd_glitch_branch (x) | at most 1.1 | 1.018 before the steering | 1.002 to 1.006 at the crossings | met |
+| supply_network (uA), every branch on, 30 samples | at most 30 | 27.95 to 28.51 | tt, 27 C only | met |
 
 The branches miss their matching against the main sink, and with it the trimmed accuracy at
 three of 30 samples. The PDK's pfet_01v8_lvt mismatches with an AVT of 8 to 10 mV um, so the
-source branches, which pass through two PMOS pairs of the network besides the mirror's,
-spread about 1%. More area would hand more channel charge to the shared gate lines when a
-branch turns on, and that step already misses its 1% by up to half a point, traded against
-the settling of the switched branch. doc/network.rst gives the analysis and the five design
-attempts. These rows stay on the open list with their figures until the rest of the IP is
-built.
+source branches, which pass through three PMOS pairs, spread about 1%. Each branch is now
+switched by steering its current above cascodes that never switch, so a switching branch
+moves the other outputs by at most 0.094% at the five corners and copy area no longer returns charge when a branch
+turns on. The matching can therefore be bought with area, which is the next step, and
+doc/network.rst gives the design. These rows stay on the open list with their figures.
 
 The collapse bench starts the whole circuit from a dead core with det high (vgn at vss, vgp
 and det at vdd, steady supply). Each start-up bench also prints release_i1_pct, the I1 at
