@@ -355,8 +355,8 @@ the row names.
        make-before-break switches driven to local cascode levels and a disabled branch's
        source current dumped into its own sink. Each branch's cascode gates are filtered
        copies of the shared lines. The limits tighten to 5 us, 0.2% and 11 uA.
-     - enable_settle, enable_disturbance, enable_level and disabled_supply at the five
-       corners, each branch in turn, and fault_branch on the steering (enable_level).
+     - enable_settle, enable_disturbance and disabled_supply at the five corners, each
+       branch in turn, and fault_branch on the steering (enable_disturbance).
        ``make modes`` runs the enable bench at the eight crossings, also with branch 2
        disabled.
    * - E2
