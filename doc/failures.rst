@@ -472,3 +472,13 @@ commit 3600820), and the trim law at ss_cold met the same fallback at one code. 
 bleeder on the dump did not cure the latter. Every simulation now
 shunts each node with 1 TOhm (rshunt), about 2 pA a node, and those operating points converge
 without a transient op.
+
+The PMOS dump switch at 8/1
+---------------------------
+
+Lengthened at the same width, to 8/1, the PMOS dump switch left the operating points of the
+drift bench's temperature sweep and of the model bench failing at ss_cold, and both rows read
+thousands of ppm/C and percent in the clean-clone CI run of commit ea577ca, although every
+node was shunted. At 16/1, the W/L of the first 8/0.5, the drift at ss_cold reads 190 ppm/C
+for the worst branch and model_agreement 0.16% (signoff sim, ss_cold and ff_hot). That CI run
+was the only whole run of the 8/1 switch, and no whole run of the 16/1 switch was made here.

@@ -50,7 +50,7 @@ no channel charge onto netin or pline, and the other outputs barely notice it.
      - about 0.2 uA each
      - nleg carries 0.85 pF, pleg none; each branch filters its own gates
    * - steering switches
-     - nfet_01v8_lvt and pfet_01v8_lvt 8/0.5, the PMOS dump switch 8/1
+     - nfet_01v8_lvt and pfet_01v8_lvt 8/0.5, the PMOS dump switch 16/1
      - 10 uA
      - NMOS gates swing from vss to nlegb, PMOS gates from vdd to plegb; the longer PMOS
        dump switch leaks little at VSG = 0 when isrc sits at the rail

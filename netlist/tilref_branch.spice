@@ -27,7 +27,7 @@ XSNO isnk gnout nsd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd
 XSND dump gndump nsd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSPO isrc gpout psd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * l=1, since at l=0.5 it leaked 0.23 uA from isrc at the rail at 125 C with VSG = 0
-XSPD dump gpdump psd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSPD dump gpdump psd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * dump clamp
 * Followers on the switch levels. XCN matches the NMOS switches, so it can source
