@@ -141,8 +141,8 @@ extracted core and start-up.
 | disabled_ramp1us_leakage (nA), branch 2 after a 1 us ramp | at most 10 | n/a | 0.0015 to 0.089 at the crossings | met |
 | disabled_pd_leakage (nA), branch 2 after pd release | at most 10 | n/a | 0.0015 to 0.089 at the crossings | met |
 | disabled_supply (uA), a disabled branch's extra draw | at most 11 | 9.40 | tt, 27 C only | met |
-| enable_settle (us), on and off | at most 5 | 0.77 | 0.50 to 1.15 | met |
-| enable_disturbance (%), every other enabled output at every instant | at most 0.2 | 0.094 | 0.065 to 0.094 | met |
+| enable_settle (us), on and off | at most 5 | 0.77 | 0.60 to 1.15 (tt, ss_cold, ff_hot) | met |
+| enable_disturbance (%), every other enabled output at every instant | at most 0.2 | 0.099 | 0.072 to 0.099 (tt, ss_cold, ff_hot) | met |
 | disabled_leakage (nA), ff_hot and ff_hot_lowr | at most 10 | n/a | 0.089 | met |
 | branch_drift (ppm/C) | at most 250 | 131 to 165 before the steering | 136 to 190 (b1a4c3a, ss_cold and ff_hot) | met |
 | branch_line (%/V) | at most 3 | 1.73 to 1.82 before the steering | 1.66 to 1.79 (b1a4c3a, five corners) | met |
@@ -155,7 +155,7 @@ The branches miss their matching against the main sink, and with it the trimmed 
 three of 30 samples. The PDK's pfet_01v8_lvt mismatches with an AVT of 8 to 10 mV um, so the
 source branches, which pass through three PMOS pairs, spread about 1%. Each branch is now
 switched by steering its current above cascodes that never switch, so a switching branch
-moves the other outputs by at most 0.094% at the five corners and copy area no longer returns charge when a branch
+moves the other outputs by at most 0.099% at tt, ss_cold and ff_hot and copy area no longer returns charge when a branch
 turns on. The matching can therefore be bought with area, which is the next step, and
 doc/network.rst gives the design. These rows stay on the open list with their figures.
 
