@@ -132,7 +132,7 @@ Figures
 
 The figures of every branch row are in the datasheet and the README, with the runs they come
 from (schematic network with the extracted core and start-up). At the five corners, in
-``signoff sim`` of the enable bench on the final circuits, a switched branch's outputs are within 1% of their final value 0.50 to 1.15 us
+``signoff sim`` of the enable bench with the PMOS dump switch at 8/1, one step before the final circuits, a switched branch's outputs are within 1% of their final value 0.50 to 1.15 us
 after its enable rises or falls, every other output stays within 0.072 to 0.099% (tt, ss_cold and ff_hot) of its value at
 every instant of the record, and a disabled branch draws 9.4 uA more supply than an
 enabled one at tt, 27 C.
