@@ -38,11 +38,17 @@ trim300: layout model
 LAYOUT_CELLS = tilref_core tilref_startup
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.merged.spice)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+
+# signoff's extraction of each drawn leaf with its parallel fingers merged, which every
+# deck simulates
+build/layout/%.merged.spice: build/layout/%.gds tilref/merge.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) -m tilref.merge build/extracted/$*.spice $@
 
 # layout pictures for the docs, KLayout in batch
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

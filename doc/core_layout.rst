@@ -149,3 +149,56 @@ On the schematic (no wire loads, ``signoff sim signoff/tilref.toml drift --corne
 tt,ss_cold,ff_hot,ff_lowv,ff_hot_lowr --samples 0 --schematic -j 2``) the drift reads 132,
 189, 167, 166 and 170 ppm/C at the same corners. The function bench of the run above gives
 VDS2 at ss_cold (1.62 V, -40 C) as 0.231 V on the extracted core.
+
+Shared helpers and the merged extraction
+----------------------------------------
+
+Every layout script now sources layout/helpers.tcl for its rectangles, contacts, vias,
+channel stubs, tracks and links, device cells, placement, probes and pins. The contact and
+via pads became square, so a via may land on a wire of either direction. The core and the
+start-up still pass DRC, LVS and extraction in their own configurations
+(``signoff run signoff/tilref_core.toml --only drc,lvs,pex`` and the same for
+tilref_startup), and their areas are unchanged at 43,433 and 2,846.5 um².
+
+``make layout`` then hands signoff's extraction of each drawn leaf to tilref/merge.py,
+which joins the parallel fingers into one device each (build/layout/CELL.merged.spice),
+and every configuration simulates that file. The core goes from 82 MOS fingers, 24 of them
+dummies, to 7 devices beside its 50 live resistor segments. Its function bench at tt reads a
+sink of 9.406828 uA on the merged netlist against 9.406634 uA finger by finger, and
+startup_ramp1us at tt takes 13.3 s against 15.4 s (``signoff sim signoff/tilref.toml
+function startup_ramp1us --corner tt``, once with and once without the ``extracted``
+keys).
+
+The own rows of the core and the start-up, before the change (Magic scripts with their
+own helpers, extraction finger by finger) and after it (shared helpers, merged
+extraction), both from ``signoff sim signoff/CELL.toml BENCH --corner tt,ss_cold,ff_hot
+--samples 0``:
+
+.. list-table:: Own rows before and after the shared helpers
+   :header-rows: 1
+
+   * - Corner
+     - It' before (uA)
+     - It' after (uA)
+     - Collapse before (us)
+     - Collapse after (us)
+   * - tt
+     - 4.696722
+     - 4.696694
+     - 23.1133
+     - 23.1154
+   * - ss_cold
+     - 5.862697
+     - 5.866635
+     - 19.2494
+     - 19.2490
+   * - ff_hot
+     - 3.904764
+     - 3.901829
+     - 11.6328
+     - 11.6213
+
+The 0.07% at ss_cold and ff_hot comes from the merge, not from the drawing: the
+finger-by-finger extraction of the new layout reads exactly the old figures. The kit
+shifts a device's threshold at the process corners by a term in 1/w, and a merged device
+carries the total width, as the schematic's multi-finger devices do.

@@ -5,77 +5,9 @@
 # Coordinates are in um with two PMOS rows on top, the resistor array, the
 # M1/M2 row and the M5 pocket below it.
 
-drc off
-snap internal
+source [file join [file dirname [info script]] helpers.tcl]
 foreach name {tilref_core tilref_core_m3 tilref_core_m4 tilref_core_n tilref_core_m5 tilref_core_r} {
     file delete -force $name.mag
-}
-
-# drawing helpers
-proc rect {layer x1 y1 x2 y2} {
-    set xl [format %.3f [expr {min($x1, $x2)}]]
-    set xh [format %.3f [expr {max($x1, $x2)}]]
-    set yl [format %.3f [expr {min($y1, $y2)}]]
-    set yh [format %.3f [expr {max($y1, $y2)}]]
-    box ${xl}um ${yl}um ${xh}um ${yh}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-
-proc mcon {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-}
-
-# m2 stub from a terminal at (x, y) to the m3 track of a net
-proc stub {x y net} {
-    set track [dict get $::track $net]
-    via1 $x $y
-    rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $track
-    via2 $x $track
-}
-
-proc track {net x1 x2} {
-    set y [dict get $::track $net]
-    rect m3 [expr {$x1 - 0.3}] [expr {$y - 0.25}] [expr {$x2 + 0.3}] [expr {$y + 0.25}]
-}
-
-# m4 link between the tracks of one net in two channels
-proc link {x net1 net2} {
-    set y1 [dict get $::track $net1]
-    set y2 [dict get $::track $net2]
-    via3 $x $y1
-    via3 $x $y2
-    rect m4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-}
-
-proc device {cell generator parameters} {
-    cellname create $cell
-    pushstack $cell
-    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
-    popstack
-}
-
-proc place {cell x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3f $x]um [format %.3f $y]um
 }
 
 # device cells

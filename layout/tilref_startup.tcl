@@ -2,79 +2,16 @@
 # Hand-written. Run by make layout in build/layout; writes tilref_startup.gds.
 
 set top tilref_startup
-set grid 0.005
-
-proc snapped {value} {
-    return [expr {round($value / $::grid) * $::grid}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.2}} {
-    set half [expr {$width / 2}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.2}} {
-    set half [expr {$width / 2}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# contacts, each with its own landing pads
-proc mcon {x y} {
-    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
-# bounding box of one layer of the loaded cell inside a window, in um
-proc probe {layer x1 y1 x2 y2} {
-    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    if {[llength $found] != 4 || [lindex $found 0] == [lindex $found 2]} {
-        error "no $layer in $x1 $y1 $x2 $y2 of [cellname list self]"
-    }
-    return [lmap value $found {magic::i2u $value}]
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 # Each MOS is drawn by the kit's generator in a cell of its own, with its own
 # guard ring, and placed with its origin at (x, y). The geometry of its
 # terminals is read back from the drawn cell: west and east diffusion pads, the
 # gate pad on the side named by side, and the guard ring's metal strip.
-proc device {name generator diff parameters side x y} {
+proc mosfet {name generator diff parameters side x y} {
     global top devices
-    set parameters [dict merge [sky130::${generator}_defaults] $parameters]
-    cellname create $name
+    set cell [device $name $generator $parameters]
     load $name -silent
-    sky130::${generator}_draw $parameters
-    select top cell
-    set cell [lmap value [box values] {magic::i2u $value}]
     lassign [probe $diff -50 -50 50 50] dx1 dy1 dx2 dy2
     set west [probe m1 $dx1 $dy1 [expr {$dx1 + 0.1}] $dy2]
     set east [probe m1 [expr {$dx2 - 0.1}] $dy1 $dx2 $dy2]
@@ -87,8 +24,7 @@ proc device {name generator diff parameters side x y} {
         set ring [probe m1 [expr {$xgate - 0.02}] [expr {$dy2 + 0.01}] [expr {$xgate + 0.02}] [lindex $cell 3]]
     }
     load $top -silent
-    box values 0 0 0 0
-    getcell $name child 0 0 parent [snapped $x]um [snapped $y]um
+    place $name $x $y
 
     set xw [snapped [expr {$x + ([lindex $west 0] + [lindex $west 2]) / 2}]]
     set xe [snapped [expr {$x + ([lindex $east 0] + [lindex $east 2]) / 2}]]
@@ -106,12 +42,7 @@ proc get {name key} {
 
 # device height and width before placing, from a trial draw
 proc size {generator parameters} {
-    set parameters [dict merge [sky130::${generator}_defaults] $parameters]
-    cellname create trial
-    load trial -silent
-    sky130::${generator}_draw $parameters
-    select top cell
-    set cell [lmap value [box values] {magic::i2u $value}]
+    set cell [device trial $generator $parameters]
     load $::top -silent
     cellname delete trial
     return $cell
@@ -176,7 +107,7 @@ set x 2.0
 foreach {name generator sizes west gate east} $nmos_row {
     set parameters [dict merge $nmos_common $sizes]
     lassign [size $generator $parameters] cx1 cy1 cx2 cy2
-    device $name $generator ndiff $parameters n [expr {$x - $cx1}] [expr {$nmos_top - $cy2}]
+    mosfet $name $generator ndiff $parameters n [expr {$x - $cx1}] [expr {$nmos_top - $cy2}]
     dict set devices $name nets [list $west $gate $east]
     set x [expr {[get $name right] + $gap}]
 }
@@ -188,7 +119,7 @@ set x [expr {2.0 + $pocket_margin}]
 foreach {name generator sizes west gate east} $pocket_row {
     set parameters [dict merge $pmos_common $sizes]
     lassign [size $generator $parameters] cx1 cy1 cx2 cy2
-    device $name $generator ndiff $parameters s [expr {$x - $cx1}] [expr {$upper_bottom + $pocket_margin - $cy1}]
+    mosfet $name $generator ndiff $parameters s [expr {$x - $cx1}] [expr {$upper_bottom + $pocket_margin - $cy1}]
     dict set devices $name nets [list $west $gate $east]
     set x [expr {[get $name right] + $gap}]
 }
@@ -205,7 +136,7 @@ set pmos_left $x
 foreach {name generator sizes west gate east} $pmos_row {
     set parameters [dict merge $pmos_common $sizes]
     lassign [size $generator $parameters] cx1 cy1 cx2 cy2
-    device $name $generator pdiff $parameters s [expr {$x - $cx1}] [expr {$upper_bottom - $cy1}]
+    mosfet $name $generator pdiff $parameters s [expr {$x - $cx1}] [expr {$upper_bottom - $cy1}]
     dict set devices $name nets [list $west $gate $east]
     set x [expr {[get $name right] + $gap}]
 }
@@ -303,18 +234,13 @@ hwire m1 $yring [expr {$xring - 6}] [expr {$xring + 6}] 0.29
 rect m1 [expr {$xring - 6.145}] $yring [expr {$xring + 6.145}] $vdd_y
 
 # detector capacitor beyond the channel ends, bottom plate to vss, top plate to det
-set cap_parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 10 l 10}]
-cellname create cdet
+lassign [device cdet sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}] kx1 ky1 kx2 ky2
 load cdet -silent
-sky130::sky130_fd_pr__cap_mim_m3_1_draw $cap_parameters
-select top cell
-lassign [lmap value [box values] {magic::i2u $value}] kx1 ky1 kx2 ky2
 lassign [probe capm -50 -50 50 50] tx1 ty1 tx2 ty2
 load $top -silent
 set xcap [expr {max($nmos_right, $pmos_right) + 2.0 - $kx1}]
 set ycap [expr {[dict get $track_y det] + 0.0}]
-box values 0 0 0 0
-getcell cdet child 0 0 parent [snapped $xcap]um [snapped $ycap]um
+place cdet $xcap $ycap
 
 # channel tracks, ending short of the capacitor
 dict for {net y} $track_y {
@@ -333,14 +259,6 @@ via2 $xbot $vss_y
 via1 $xbot $vss_y
 
 # port and probe labels on metal
-proc pin {net layer x y {port 0}} {
-    box values [snapped [expr {$x - 0.1}]]um [snapped [expr {$y - 0.1}]]um \
-        [snapped [expr {$x + 0.1}]]um [snapped [expr {$y + 0.1}]]um
-    label $net c $layer
-    if {$port} {
-        port make $port
-    }
-}
 pin vdd m1 1.0 $vdd_y 1
 pin vss m1 1.0 $vss_y 2
 pin vgn m2 1.0 [dict get $track_y vgn] 3

@@ -1,16 +1,14 @@
 * tilref_mirror: wide-swing cascoded output mirrors
 .subckt tilref_mirror vdd vss pd vgp itot ngate ncasc tsum netin isrc isnk
 
-* itot into the NMOS master MN0
+* itot into the NMOS master MN0 (in tilref_trim)
 * body on its source, five times wider than its bias diode XMB5's density
 * This holds itot about 60 mV below vgp, growing with temperature, so the
 * replica's drain-voltage error splits between M4r and M3r (whose core twin
 * M3 sits at vgn) and its drift share falls from 25-42 to 9-22 ppm/C.
 XMPC ngate itotcasc itot itot sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=50 ad=116 as=116 pd=800.58 ps=800.58
-* 72 units of 2/2, same unit as the trim cascodes
-XMNC0 ngate ncasc mn0d vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=72 ad=41.76 as=41.76 pd=288.58 ps=288.58
-* B = 72 units of 4/16, one unit per finger like every trim segment
-XMN0 mn0d ngate vss vss sky130_fd_pr__nfet_01v8 w=288 l=16 nf=72 ad=83.52 as=83.52 pd=576.58 ps=576.58
+* MN0, the NMOS master on ngate, and its cascode are in tilref_trim, in one array
+* with the trim segments
 
 * PMOS master MP0, diode at tsum
 * Every PMOS copy on tsum is a series pair of 112/14, together 112/28. W/L 4 keeps VSG

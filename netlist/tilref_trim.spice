@@ -1,5 +1,13 @@
-* tilref_trim: 6-bit binary-weighted copy of MN0 into tsum
+* tilref_trim: the NMOS master MN0 and its 6-bit binary-weighted copy into tsum
 .subckt tilref_trim vdd vss pd ngate ncasc tsum trim0 trim1 trim2 trim3 trim4 trim5
+
+* NMOS master MN0, diode on ngate through its cascode
+* It sits here, in the segments' array, because devices in two leaves cannot
+* share an array: MN0 and the segments share one 4/16 unit.
+* B = 72 units of 4/16, one unit per finger like every trim segment
+XMN0 mn0d ngate vss vss sky130_fd_pr__nfet_01v8 w=288 l=16 nf=72 ad=83.52 as=83.52 pd=576.58 ps=576.58
+* 72 units of 2/2, same unit as the trim cascodes
+XMNC0 ngate ncasc mn0d vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=72 ad=41.76 as=41.76 pd=288.58 ps=288.58
 
 * fixed segment, A = 40 units
 * Every segment is one device with one 4/16 unit per finger, as MN0 is. Plain
@@ -96,9 +104,4 @@ XSD4 cas4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 XSN5 cas5 on5 ncasc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSP5 cas5 off5 ncasc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD5 cas5 off5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* estimated wire loads
-Cngate ngate vss 40f
-Cncasc ncasc vss 20f
-Ctsum tsum vss 40f
 .ends tilref_trim

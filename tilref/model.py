@@ -83,11 +83,12 @@ CORE_DECK = """\
 * tilref model bench, core block: It into the mirror's input, outputs unfed
 """ + BLOCK_PRELUDE + """\
 
-* The trim is left out, so tsum draws nothing and the mirror only loads itot.
+* The trim holds MN0, the NMOS master that itot feeds, so it is in the deck too.
 Vmit itotcore itot 0
 Xcore vdd 0 vgn vgp itotcore tilref_core
 Xstart vdd 0 vgn vgp pd tilref_startup
 Xmirror vdd 0 pd vgp itot ngate ncasc tsum netin isrc isnk tilref_mirror
+Xtrim vdd 0 pd ngate ncasc tsum t0 t1 t2 t3 t4 t5 tilref_trim
 
 * netin into an NMOS diode in place of the network
 XLnet netin netin 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,0 +1,3 @@
+* no .ends
+.subckt cell a vss
+X0 a a vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=3 as=1 ps=3 w=4 l=16
