@@ -35,7 +35,7 @@ trim300: layout model
 		--command "$(TRIM300_COMMAND)" --out doc/trim_mismatch.rst
 
 # drawn blocks, built from their Magic scripts into build/layout
-LAYOUT_CELLS = tilref_core tilref_startup
+LAYOUT_CELLS = tilref_core tilref_startup tilref_mirror
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.merged.spice)
@@ -47,8 +47,8 @@ build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 # signoff's extraction of each drawn leaf with its parallel fingers merged, which every
 # deck simulates
 build/layout/%.merged.spice: build/layout/%.gds tilref/merge.py
-	$(SIGNOFF) extract signoff/$*.toml $*
-	$(PYTHON) -m tilref.merge build/extracted/$*.spice $@
+	$(SIGNOFF) extract -D merged= signoff/$*.toml $* --to build/layout/magic
+	$(PYTHON) -m tilref.merge build/layout/magic/$*.spice $@
 
 # layout pictures for the docs, KLayout in batch
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

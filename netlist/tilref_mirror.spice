@@ -100,13 +100,4 @@ XOFFN1 n1gate pdslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1
 * shortens the lvt source's leakage tail at 125 C while tsum rises
 XOFFP0 tsum pdbslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-Citot itot vss 10f
-Cngate ngate vss 30f
-Cncasc ncasc vss 30f
-Ctsum tsum vss 30f
-Cpcasc pcasc vss 20f
-Cn1gate n1gate vss 20f
-Cnetin netin vss 10f
-Citotcasc itotcasc vss 5f
 .ends tilref_mirror

@@ -11,7 +11,7 @@ from tilref import plots
 
 HAVE_MATPLOTLIB = importlib.util.find_spec("matplotlib") is not None
 COMMAND = "signoff sim signoff/tilref.toml drift line compliance startup_ramp1us"
-SIM_OUTPUT = ("Not a sign-off. Schematic of tilref_mirror, tilref_trim, tilref_network, "
+SIM_OUTPUT = ("Not a sign-off. Schematic of tilref_trim, tilref_network, "
               "tilref_branch; runs in build/plots/spec\n")
 
 
@@ -114,7 +114,7 @@ class Plots(unittest.TestCase):
         self.assertNoPlots()
 
     def test_schematic_core(self):
-        (self.out / "sim.txt").write_text(SIM_OUTPUT.replace("tilref_mirror", "tilref_core, tilref_mirror"))
+        (self.out / "sim.txt").write_text(SIM_OUTPUT.replace("tilref_trim", "tilref_mirror, tilref_trim"))
         self.assertEqual(self.plot("--reuse"), 1)
         self.assertNoPlots()
 
