@@ -35,7 +35,7 @@ trim300: layout model
 		--command "$(TRIM300_COMMAND)" --out doc/trim_mismatch.rst
 
 # drawn blocks, built from their Magic scripts into build/layout
-LAYOUT_CELLS = tilref_core tilref_startup tilref_mirror
+LAYOUT_CELLS = tilref_core tilref_startup tilref_mirror tilref_trim
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.merged.spice)

@@ -104,9 +104,4 @@ XSD4 cas4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 XSN5 cas5 on5 ncasc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSP5 cas5 off5 ncasc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD5 cas5 off5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* estimated wire loads
-Cngate ngate vss 40f
-Cncasc ncasc vss 20f
-Ctsum tsum vss 40f
 .ends tilref_trim

@@ -11,8 +11,7 @@ from tilref import plots
 
 HAVE_MATPLOTLIB = importlib.util.find_spec("matplotlib") is not None
 COMMAND = "signoff sim signoff/tilref.toml drift line compliance startup_ramp1us"
-SIM_OUTPUT = ("Not a sign-off. Schematic of tilref_trim, tilref_network, "
-              "tilref_branch; runs in build/plots/spec\n")
+SIM_OUTPUT = "Not a sign-off. Schematic of tilref_network, tilref_branch; runs in build/plots/spec\n"
 
 
 def write_sweep(path, sweep, *columns):
@@ -114,7 +113,7 @@ class Plots(unittest.TestCase):
         self.assertNoPlots()
 
     def test_schematic_core(self):
-        (self.out / "sim.txt").write_text(SIM_OUTPUT.replace("tilref_trim", "tilref_mirror, tilref_trim"))
+        (self.out / "sim.txt").write_text(SIM_OUTPUT.replace("tilref_network", "tilref_trim, tilref_network"))
         self.assertEqual(self.plot("--reuse"), 1)
         self.assertNoPlots()
 

@@ -17,9 +17,10 @@ CONFIG = "signoff/tilref.toml"
 BENCHES = ("drift", "line", "compliance", "startup_ramp1us")
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_lowv", "ff_hot_lowr")
 STARTUP_CORNERS = ("tt", "ss_cold")
-LAYOUT_PICTURES = ("doc/tilref_core.png", "doc/tilref_startup.png", "doc/tilref_mirror.png")
-NETLISTS = "Extracted core, start-up and mirror, schematic trim, network and branches"
-SCHEMATIC_CELLS = {"tilref_trim", "tilref_network", "tilref_branch"}
+LAYOUT_PICTURES = (
+    "doc/tilref_core.png", "doc/tilref_startup.png", "doc/tilref_mirror.png", "doc/tilref_trim.png")
+NETLISTS = "Extracted core, start-up, mirror and trim, schematic network and branches"
+SCHEMATIC_CELLS = {"tilref_network", "tilref_branch"}
 
 WIDTH_IN = 8.0
 HEIGHT_IN = 4.6
