@@ -3,38 +3,61 @@ Trim layout
 
 The trim leaf holds the NMOS master MN0 and the copy of it that the trim code scales into
 tsum. MN0 (72 units), the fixed segment A (40 units) and the six switched segments (1 to 32
-units) are all built from one 4/16 unit, so they are drawn as one array of 175 units, and
-their 2/2 cascodes as a second array beside it. Six bit slices of logic below the arrays
-switch the cascode gates. layout/tilref_trim.tcl draws the leaf from Magic's sky130A device
-generators, and ``make build/layout/tilref_trim.gds`` runs it in build/layout. As in the
-core, m1 stays inside the devices, m2 carries the vertical stubs, m3 the horizontal tracks
-and m4 the vertical links.
+units) are all built from one 4/16 unit, so they are drawn as one array of 175 units. Every
+unit has its own 2/2 cascode right beside its drain, and six bit slices of logic under the
+array switch the cascode gates. layout/tilref_trim.tcl draws the leaf from Magic's sky130A
+device generators, and ``make build/layout/tilref_trim.gds`` runs it in build/layout. As in
+the core, m1 stays inside the devices, m2 carries the vertical stubs, m3 the horizontal
+tracks and m4 the vertical links.
 
 Floorplan
 ---------
 
-The 4/16 array is on the west, the 2/2 array on the east, both in 11 rows, and the logic
-sits under the west part of the 4/16 array. A column of m4 links runs along the west edge,
-one for every net that the arrays share (ngate, ncasc, cas0 to cas5, vss, mn0d, fixd, seg0
-to seg5, tsum). The leaf is 387 um wide and 208 um high.
+The leaf is 312 um wide and 114 um high. The 4/16 array takes 11 rows of 18 units over the
+full width, and the logic sits under its west part. A column of four m4 links (vss, ngate,
+ncasc, tsum) runs along the west edge.
 
-Even rows have their source and drain strips on the channel below them and their gates on
-the channel above, and odd rows the reverse. Each channel therefore serves two rows, and
-there are two kinds of channel:
+The rows alternate between gates up and gates down, so each channel is shared by the two
+rows that face it, and the backs of the next pair touch. The top row has a channel of its
+own. Each unit's source is tied on li to the ring behind its row, so vss needs no track in
+the channels. The rings reach the vss link through the outer strip of each row's west
+dummy. A channel therefore carries only the gate lines and the cascode outputs of its two
+rows:
 
-.. list-table:: Channel tracks
+.. list-table:: Channel tracks, counted from the bottom
    :header-rows: 1
 
    * - Channel
+     - Rows
      - Tracks
-   * - Strips
-     - vss, mn0d, fixd, seg0 to seg5, ngate, tsum
-   * - Gates
-     - ngate, ncasc, cas0 to cas5
+   * - 1
+     - 1 and 2
+     - ngate, ncasc, cas4, cas5, tsum
+   * - 2
+     - 3 and 4
+     - as channel 1, and cas3
+   * - 3
+     - 5 and 6
+     - as channel 1, and cas0 to cas3
+   * - 4
+     - 7 and 8
+     - as channel 1, and cas1 to cas3
+   * - 5
+     - 9 and 10
+     - as channel 1
+   * - 6
+     - 11
+     - as channel 1
 
-The odd rows sit 1.43 um east of the even ones (half a cascode pitch). Without this shift the
-stubs that come into one channel from its two rows would meet at the same x. Every track
-runs the full width of the leaf, from its link to the east edge.
+The cascodes of both rows of a channel sit in one band along its middle, and the tracks
+run over them on m3. A channel is as high as its tracks need (0.8 um pitch) but never less
+than the band, so the outer channels are 4.0 um high and the centre one 7.2 um.
+
+Each unit's drain meets its cascode's source on a short m2 jumper, so the segment drains
+(mn0d, fixd, seg0 to seg5) carry their current no further than the jumper. LVS still needs
+every group joined into one net, so each row has one m3 track per group over the row
+itself, where m3 is otherwise free, and an m4 link per group joins the rows east of the
+logic slices. These tracks carry no current.
 
 .. list-table:: Arrangement of the device groups
    :header-rows: 1
@@ -46,16 +69,19 @@ runs the full width of the leaf, from its link to the east edge.
        doverlap 0) with the source on the west strip. The 16 inner columns follow the plan
        below, and the two end units of every row are dummies.
    * - XMNC0, XCA, XC0 to XC5
-     - 11 rows of 18 units of 2/2 in the same plan, each cascode in the place of its 4/16
-       unit, the end units dummies
+     - One 2/2 cell per unit in the band of the channel its row faces. In a row facing up
+       the cascode's west strip lies over its unit's drain strip. In a row facing down the
+       cascode sits 0.9 um further west, its east strip reached by an m2 jog, so the two
+       cascodes of one column share the band.
    * - Bit slices 0 to 5
      - One slice per bit, west to east, each with an NMOS row (inverter, NOR, driver, pass
        gate and pull-down) and a PMOS row above it. Every MOS has its own guard ring. Bit 5
        has no input inverter.
 
-Each row of either array is one generator cell with its own guard ring, tied to vss through
-the outer strips of its end dummies. A dummy has its gate strapped to its west strip and
-both strips on vss, so LVS drops it.
+The cascode cells have no ring of their own. Their body is the substrate, tapped by the
+rings of the two rows that face the channel, 1 to 2.6 um from the cascode diffusion. A dummy has its gate
+strapped to its west strip and both strips tied to the ring, so LVS drops it. Dummies have
+no cascode.
 
 The plan below is written top row first (M is MN0, A the fixed segment, 0 to 5 the switched
 segments and x a dummy). Every unit has a twin of the same group at the point mirror through
@@ -77,58 +103,67 @@ interleaved over the rest.
    M5AMMA5M4MAM5MAM
    4MA5MAM5MAM4M5AM
 
-Every group has its centroid on the middle row. In x, MN0, A and segments 2 to 5 lie within
-0.2 um of each other (about 0.65 um east of the centre because of the odd-row shift),
-segment 1 is on the centre and segment 0 is 7.7 um west of MN0's centroid.
+No row is shifted, so every group except segment 0 has its centroid on the centre column,
+and segment 0 is one column (16.9 um) away from the dummy that is its twin. In y the rows
+are not evenly spaced (a channel alternates with touching backs), so the centroids of MN0,
+A and segments 2 to 5 lie 1.8 to 2.0 um below the middle row, within 0.17 um of each other.
+Segment 1 is 1.8 um below MN0's centroid and segment 0, on the middle row, 1.8 um above it
+and 8.4 um west.
 
 The logic slices carry their nets on m2 tracks between the NMOS and PMOS rows. A net of one
 slice (barK, norK, onK, offK, casK, trimK) shares its track height with the same net of the
-other slices, and pd and ncasc run along all six. The line casK leaves its slice on an m4
-riser at the slice's east end and joins the lowest gate channel, where the casK track meets
-the west link. The trim and pd ports are labelled on their m2 tracks, ngate, ncasc and tsum
-on m3 at the east edge, and vdd and vss on the m1 rails of the logic.
+other slices, and pd and ncasc run along all six. The line casK rises on m4 from the slice's
+east end through every channel that carries it. The trim and pd ports are labelled on their
+m2 tracks, ngate, ncasc and tsum on m3 at the east end of the lowest channel, and vdd and vss
+on the m1 rails of the logic.
 
 Checks
 ------
 
-``signoff run signoff/tilref_trim.toml --only drc,lvs,pex -j 1`` passes: DRC is clean in
-KLayout's deck and in Magic's full rules, LVS matches and the extraction is capacitance
-only. The leaf covers 80,398 um² (tilref_trim.area_um2). Magic draws it in about 1 s, and the
-three checks take 37, 9 and 9 s.
+``make build/layout/tilref_trim.merged.spice`` builds the leaf and its merged extraction,
+and ``signoff run signoff/tilref_trim.toml --only drc,lvs,pex -j 1`` then passes: DRC is
+clean in KLayout's deck and in Magic's full rules, LVS matches 80 devices and 12 ports, and
+the extraction is capacitance only. The leaf covers 35,450 um² (tilref_trim.area_um2),
+about 3.0 times its 11,900 um² of gate area. Magic draws it in about 1 s, and the three
+checks take 27, 8 and 8 s.
 
 The planted fault (tests/faults/fault_trim_layout.patch) turns the dummy beside segment 0
 into a segment 0 unit. ``signoff run signoff/tilref_trim.toml --only lvs,faults -j 1``,
 run on a copy of the tree, reports it as a failed LVS: XN0 and XC0 come out at twice their
 schematic width.
 
-The largest extracted capacitances (``signoff extract signoff/tilref_trim.toml
-tilref_trim``, sum over all coupling capacitors of a net) are listed below. The full-width
-tracks set most of them, because every array net has one track in each of the six channels
-of its kind, and ngate has twelve.
+The largest extracted capacitances (``signoff extract -D merged= signoff/tilref_trim.toml
+tilref_trim``, sum over all coupling capacitors of a net) are listed below, 3,958 fF in
+all. ngate reaches every unit gate and every channel, and vss includes the rings of all
+rows.
 
 .. list-table:: Extracted capacitance
    :header-rows: 1
 
    * - Net
      - fF
-   * - vss
-     - 3274
    * - ngate
-     - 2546
+     - 1828
+   * - vss
+     - 1772
    * - mn0d
-     - 776
+     - 701
    * - ncasc
-     - 736
+     - 572
    * - fixd
-     - 636
-   * - seg0 to seg5
-     - 462 to 587
+     - 543
+   * - seg5
+     - 445
    * - tsum
-     - 568
-   * - cas0 to cas5
-     - 462 to 503
+     - 400
+   * - cas5
+     - 367
+   * - seg4, cas4
+     - 307, 253
    * - vdd
-     - 162
+     - 163
+   * - seg0 to seg3, cas0 to cas3
+     - 14 to 72
 
 Trim law
 --------
@@ -142,11 +177,11 @@ the full span over 63, and each bit's weight is compared with its number of unit
 crossed bit lines puts two bits at twice and half their weight, so the limit of 2% catches
 it with a wide margin.
 
-The figures come from ``signoff sim signoff/tilref_trim.toml trim_block --corner
-tt,ss_cold,ff_hot --samples 0 -j 1`` on the extracted leaf. The ideal mid-scale ratio is 1
-and the ideal span ratio 103/40 = 2.575.
+The row's figures come from ``signoff sim signoff/tilref_trim.toml trim_block --corner
+tt,ss_cold,ff_hot --samples 0 -j 1``, which simulates the merged extraction. The ideal
+mid-scale ratio is 1 and the ideal span ratio 103/40 = 2.575.
 
-.. list-table:: Trim law of the extracted leaf
+.. list-table:: Trim law of the merged extraction (the row)
    :header-rows: 1
 
    * - Corner
@@ -154,11 +189,39 @@ and the ideal span ratio 103/40 = 2.575.
      - tsum at e = 32 over itot
      - tsum at e = 63 over e = 0
    * - tt
-     - 0.000006
+     - 0.0002
      - 1.0009
      - 2.5750
    * - ss_cold
-     - 0.000004
+     - 1.94
+     - 1.0004
+     - 2.5726
+   * - ff_hot
+     - 1.32
+     - 1.0013
+     - 2.5751
+
+The errors at ss_cold and ff_hot do not come from the drawing. The merged netlist describes
+each segment as one device of nf fingers, as the schematic does, and at these corners the
+models give such a device a slightly different current per finger than a single finger, so
+the small segments come out light (bit 0 by 1.94% at ss_cold). The schematic in the same
+testbench at ss_cold gives the same 1.94%. Magic's own extraction, with one device per
+finger, shows the drawn leaf itself (``signoff sim -D merged= signoff/tilref_trim.toml
+trim_block --corner tt,ss_cold,ff_hot --samples 0 -j 1``):
+
+.. list-table:: Trim law of Magic's extraction, one device per finger
+   :header-rows: 1
+
+   * - Corner
+     - Worst bit weight error (%)
+     - tsum at e = 32 over itot
+     - tsum at e = 63 over e = 0
+   * - tt
+     - 0.000007
+     - 1.0009
+     - 2.5750
+   * - ss_cold
+     - 0.000005
      - 1.0007
      - 2.5750
    * - ff_hot
@@ -166,5 +229,7 @@ and the ideal span ratio 103/40 = 2.575.
      - 1.0011
      - 2.5734
 
-These figures contain no mismatch (samples 0), so they show only that each bit line reaches
-the right segment and that the off segments leak too little to matter at 125 C.
+Note that the row's margin at ss_cold is only 0.06%, and it is set by the nf description,
+not by the layout. None of these figures contains mismatch (samples 0), so they show only
+that each bit line reaches the right segment and that the off segments leak too little to
+matter at 125 C.

@@ -1,28 +1,34 @@
-# tilref_trim layout: MN0 and the trim segments in one 4/16 array, their 2/2 cascodes and the bit logic
+# tilref_trim layout: one 4/16 array of MN0 and the trim segments, a 2/2 cascode per unit, and the bit logic
 
 set top tilref_trim
 source [file join [file dirname [info script]] helpers.tcl]
-foreach name {tilref_trim tilref_trim_u tilref_trim_c tilref_trim_n tilref_trim_p1 tilref_trim_p2} {
+foreach name {tilref_trim tilref_trim_uu tilref_trim_ud tilref_trim_cu tilref_trim_cd tilref_trim_n tilref_trim_p1 tilref_trim_p2} {
     file delete -force $name.mag
 }
 cellname create $top
 load $top -silent
 
 # array cells
-# One row cell of 18 units for each array, every unit on its own diffusion
+# One row cell of 18 units of 4/16 for rows with their gates up and one for
+# rows with their gates down, every unit on its own diffusion. The cascodes are
+# single 2/2 cells without a ring of their own: their body is the substrate,
+# tapped by the rings of the unit rows next to them.
+# Offsets in these cells from the cell centre, positive towards the gate
+# contacts: diffusion centre -0.155, gate bar 2.12 (unit) and 1.12 (cascode),
+# ring li behind the unit rows -2.545 to -2.715.
 set upitch 16.86
 set uside 8.145
-set cpitch 2.86
-set cside 1.145
 set units 18
-set ubox [device tilref_trim_u sky130_fd_pr__nfet_01v8 [list w 4 l 16 nf $units doverlap 0]]
-set cbox [device tilref_trim_c sky130_fd_pr__nfet_01v8 [list w 2 l 2 nf $units doverlap 0]]
+set ubox [device tilref_trim_uu sky130_fd_pr__nfet_01v8 [list w 4 l 16 nf $units doverlap 0 topc 1 botc 0]]
+device tilref_trim_ud sky130_fd_pr__nfet_01v8 [list w 4 l 16 nf $units doverlap 0 topc 0 botc 1]
+set cbox [device tilref_trim_cu sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 guard 0 topc 1 botc 0}]
+device tilref_trim_cd sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 guard 0 topc 0 botc 1}
 
 # array plan, top row first
 # M is MN0, A the fixed segment, 0 to 5 the switched segments and x a dummy.
 # Every unit has its twin at the point mirror through the array's centre, except
 # segment 0, whose twin is the dummy beside it. Each row also gets a dummy at
-# both ends. The 2/2 array repeats the plan, each cascode in its unit's place.
+# both ends.
 set plan {
     MA5M4MAM5MAM5AM4
     MAM5MAM4M5AMMA5M
@@ -120,7 +126,7 @@ proc slice_pmos {bit} {
 # NMOS row at the bottom with the vss rail under it, PMOS row above with the
 # vdd rail over it, and the m2 tracks in the channel between. Nets of one slice
 # share a track height with the same net of the other slices.
-set links {ngate ncasc cas0 cas1 cas2 cas3 cas4 cas5 vss mn0d fixd seg0 seg1 seg2 seg3 seg4 seg5 tsum}
+set links {vss ngate ncasc tsum}
 set xlink [dict create]
 set x 1.0
 foreach net $links {
@@ -249,105 +255,172 @@ hwire m1 $vss_y [dict get $xlink vss] $xlogic 1.2
 hwire m1 $vdd_y $xstart $xlogic 1.2
 
 # array floorplan
-# Even rows have their drains and sources on the channel below and their gates
-# on the channel above, odd rows the reverse, so every channel serves two rows.
-# Odd rows sit 1.43 um east, half a cascode pitch, so that the stubs from the two
-# rows of a channel never share an x.
-set gate_nets {ngate ncasc cas0 cas1 cas2 cas3 cas4 cas5}
-set diff_nets {vss mn0d fixd seg0 seg1 seg2 seg3 seg4 seg5 ngate tsum}
-set shift 1.43
-set edge 0.8
-set track [dict create]
+# Even rows face up and odd rows down, so each channel serves the two rows
+# facing it and the backs of the next pair touch. Unit sources are tied to
+# their row's ring on li at the back, so a channel carries only ngate, ncasc,
+# tsum and the cascode gates of its two rows. The cascodes of both rows sit in
+# one band along the middle of the channel, under the m3 tracks.
 set uhalf [lindex $ubox 3]
+set chalf [lindex $cbox 3]
+set tpitch 0.8
+set jog 0.9
+set tedge 0.4
+set xrow [expr {$xstart - [lindex $ubox 0]}]
 
-proc channel {name nets} {
-    global y track
-    set y [expr {$y + $::edge}]
-    foreach net $nets {
-        dict set track $name:$net $y
-        set y [expr {$y + 1.0}]
-    }
-    set y [expr {$y - 1.0 + $::edge}]
+# plan letters of row r, counted from the bottom, with the end dummies
+proc letters {r} {
+    return x[lindex $::plan [expr {$::rows - 1 - $r}]]x
 }
 
-set y [expr {$vdd_y + 1.5}]
-channel s0 $diff_nets
+# nets of each channel
+set channel_nets [dict create]
+for {set c 0} {2 * $c < $rows} {incr c} {
+    set gates {}
+    foreach r [list [expr {2 * $c}] [expr {2 * $c + 1}]] {
+        if {$r < $rows} {
+            foreach letter [split [letters $r] ""] {
+                if {[string is digit $letter]} {
+                    lappend gates cas$letter
+                }
+            }
+        }
+    }
+    dict set channel_nets $c [list ngate ncasc {*}[lsort -unique $gates] tsum]
+}
+
+# row heights, channel tracks and cascode bands
+set track [dict create]
+set band [dict create]
 set row_y {}
+set y [expr {$vdd_y + 1.2}]
 for {set r 0} {$r < $rows} {incr r} {
-    lappend row_y [expr {$y + $uhalf}]
-    set y [expr {$y + 2 * $uhalf}]
-    if {$r % 2 == 0} {
-        channel g[expr {$r / 2}] $gate_nets
+    set yc [expr {$y + $uhalf}]
+    lappend row_y $yc
+    set y [expr {$yc + $uhalf}]
+    if {$r % 2 == 1} {
+        continue
+    }
+    set c [expr {$r / 2}]
+    set nets [dict get $channel_nets $c]
+    set span_tracks [expr {([llength $nets] - 1) * $tpitch}]
+    set height [expr {max(0.4 + 2 * $chalf, $span_tracks + 2 * $tedge)}]
+    dict set band $c [expr {$y + $height / 2.0}]
+    set yt [expr {$y + ($height - $span_tracks) / 2.0}]
+    foreach net $nets {
+        dict set track c$c:$net $yt
+        set yt [expr {$yt + $tpitch}]
+    }
+    set y [expr {$y + $height}]
+}
+
+# drain tracks over the rows
+# Every unit's drain meets its cascode's source on its own m2 jumper, and the
+# jumpers of one group are joined on m3 over their row, one track per group.
+# These tracks carry no current of their own.
+set drain_nets [dict create]
+for {set r 0} {$r < $rows} {incr r} {
+    set drains {}
+    foreach letter [split [letters $r] ""] {
+        if {$letter ne "x"} {
+            lappend drains [lindex [nets $letter] 0]
+        }
+    }
+    set drains [lsort -unique $drains]
+    set yt [expr {[lindex $row_y $r] - ([llength $drains] - 1) / 2.0 * $tpitch}]
+    foreach net $drains {
+        dict set track r$r:$net $yt
+        dict set drain_nets $net 1
+        set yt [expr {$yt + $tpitch}]
+    }
+}
+
+# reach of every array track
+set extent [dict create]
+proc extend {key x} {
+    global extent
+    if {[dict exists $extent $key]} {
+        lassign [dict get $extent $key] x1 x2
+        dict set extent $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
     } else {
-        channel s[expr {($r + 1) / 2}] $diff_nets
+        dict set extent $key [list $x $x]
     }
 }
 
-set xu [expr {$xstart - [lindex $ubox 0]}]
-set xc [expr {$xu + [lindex $ubox 2] + $shift + 3.0 - [lindex $cbox 0]}]
-set xend [expr {$xc + [lindex $cbox 2] + $shift}]
-
-# one row of either array, each unit wired to the row's two channels
-# dy and gy are the heights of the strip and gate stubs from the row's centre,
-# tie is where a dummy's gate strap starts on its strip, and side is -1 when the
-# strips face the channel below. The mode (unit or cascode) picks the source,
-# gate and drain of each letter.
-proc array_row {cell xc yc letters pitch half dy gy tie side diffs gates mode} {
-    place $cell $xc $yc
-    set n [string length $letters]
-    set outer [expr {($n / 2.0 - 0.5) * $pitch + $half}]
-    for {set k 0} {$k < $n} {incr k} {
-        set u [expr {$xc + ($k - ($n - 1) / 2.0) * $pitch}]
-        set letter [string index $letters $k]
-        lassign [nets $letter] unit cascode drain
-        if {$letter eq "x"} {
-            lassign {vss vss vss} source gate drain
-        } elseif {$mode eq "unit"} {
-            lassign [list vss ngate $unit] source gate drain
-        } else {
-            lassign [list $unit $cascode] source gate
-        }
-        stub [expr {$u - $half}] [expr {$yc + $side * $dy}] $diffs:$source
-        stub [expr {$u + $half}] [expr {$yc + $side * $dy}] $diffs:$drain
-        if {$gate eq "vss"} {
-            # dummy gate to its west strip
-            rect m1 [expr {$u - $half - 0.115}] [expr {$yc - $side * $tie}] \
-                [expr {$u - $half + 0.5}] [expr {$yc - $side * ($gy + 0.115)}]
-        } else {
-            stub $u [expr {$yc - $side * $gy}] $gates:$gate
-        }
+# A stub whose track lies within a pad or two of its terminal is filled out to
+# the pad width, to avoid notches in m2 between the two pads.
+proc tstub {x y key} {
+    stub $x $y $key
+    set ytrack [dict get $::track $key]
+    if {abs($ytrack - $y) < 0.8} {
+        rect m2 [expr {$x - 0.19}] $y [expr {$x + 0.19}] $ytrack
     }
-
-    # substrate ring to the end dummies' outer strips
-    rect li [expr {$xc - $outer - 0.655}] [expr {$yc - 0.5}] [expr {$xc - $outer + 0.085}] [expr {$yc + 0.5}]
-    rect li [expr {$xc + $outer - 0.085}] [expr {$yc - 0.5}] [expr {$xc + $outer + 0.655}] [expr {$yc + 0.5}]
+    extend $key $x
 }
 
+# li from a strip across the back of its row to the ring
+proc tie {x yc side} {
+    rect li [expr {$x - 0.085}] [expr {$yc - $side * 2.1}] [expr {$x + 0.085}] [expr {$yc - $side * 2.63}]
+}
+
+# rows
+# side is 1 for a row whose gates and cascodes face up. A cascode of a row
+# facing up has its west strip (source) right over its unit's drain strip. One
+# of a row facing down sits 0.9 um further west with its east strip as source,
+# reached by a jog in m2, so the two cascodes of a column share the band
+# without touching and no two nets put stubs at one x.
 for {set r 0} {$r < $rows} {incr r} {
-    set letters x[lindex $plan [expr {$rows - 1 - $r}]]x
     set yc [lindex $row_y $r]
-    if {$r % 2 == 0} {
-        set side -1
-        set offset 0
-        set diffs s[expr {$r / 2}]
-        set gates g[expr {$r / 2}]
-    } else {
-        set side 1
-        set offset $shift
-        set diffs s[expr {($r + 1) / 2}]
-        set gates g[expr {($r - 1) / 2}]
+    set side [expr {$r % 2 == 0 ? 1 : -1}]
+    set c [expr {$r / 2}]
+    place [expr {$side > 0 ? "tilref_trim_uu" : "tilref_trim_ud"}] $xrow $yc
+    set ydiff [expr {$yc - $side * 0.155}]
+    set ycasc [dict get $band $c]
+    set ycdiff [expr {$ycasc - $side * 0.155}]
+    set letters [letters $r]
+    for {set k 0} {$k < $units} {incr k} {
+        set u [expr {$xrow + ($k - ($units - 1) / 2.0) * $upitch}]
+        set xs [expr {$u - $uside}]
+        set xd [expr {$u + $uside}]
+        set letter [string index $letters $k]
+        lassign [nets $letter] drain gate output
+        tie $xs $yc $side
+        if {$letter eq "x"} {
+            # dummy: drain to the ring as well, gate to its west strip
+            tie $xd $yc $side
+            rect m1 [expr {$xs - 0.115}] [expr {$yc + $side * 1.5}] \
+                [expr {$xs + 0.5}] [expr {$yc + $side * 2.235}]
+            continue
+        }
+        tstub $u [expr {$yc + $side * 2.12}] c$c:ngate
+
+        set xj [expr {$side > 0 ? $xd : $xd - $jog}]
+        set xc [expr {$xj + $side * 1.145}]
+        place [expr {$side > 0 ? "tilref_trim_cu" : "tilref_trim_cd"}] $xc $ycasc
+        set ydrain [dict get $track r$r:$drain]
+        via1 $xd $ydiff
+        via2 $xd $ydrain
+        extend r$r:$drain $xd
+        rect m2 [expr {$xd - 0.2}] [expr {min($ydiff, $ydrain)}] [expr {$xd + 0.2}] [expr {max($ydiff, $ydrain)}]
+        rect m2 [expr {$xj - 0.2}] [expr {$ydiff - 0.2}] [expr {$xd + 0.2}] [expr {$ydiff + 0.2}]
+        rect m2 [expr {$xj - 0.2}] $ydiff [expr {$xj + 0.2}] $ycdiff
+        via1 $xj $ycdiff
+        tstub $xc [expr {$ycasc + $side * 1.12}] c$c:$gate
+        tstub [expr {$xc + $side * 1.145}] $ycdiff c$c:$output
     }
-    array_row tilref_trim_u [expr {$xu + $offset}] $yc $letters $upitch $uside 1.4 2.275 1.5 $side $diffs $gates unit
-    array_row tilref_trim_c [expr {$xc + $offset}] $yc $letters $cpitch $cside 0.6 1.275 0.5 $side $diffs $gates cascode
-}
 
-# array tracks from their links to the east end
-dict for {key yt} $track {
-    lassign [split $key :] name net
-    track $key [dict get $xlink $net] $xend
+    # ring to the vss link through the west dummy's outer strip
+    set xouter [expr {$xrow - ($units - 1) / 2.0 * $upitch - $uside}]
+    via1 $xouter $ydiff
+    via2 $xouter $ydiff
+    hwire m3 $ydiff [dict get $xlink vss] $xouter 0.5
+    dict set track row$r:vss $ydiff
 }
+set xend [expr {$xrow + [lindex $ubox 2]}]
 
-# m4 links of every net through all its channels, ncasc and vss on down to the logic
+# links
+# ngate, ncasc, tsum and vss on m4 at the west edge, ncasc and vss on down to
+# the logic. Each cascode gate line rises from its slice through every channel
+# that carries it, and the drain links stand east of the slices.
 proc riser {x keys} {
     global track
     set ys {}
@@ -359,40 +432,63 @@ proc riser {x keys} {
     rect m4 [expr {$x - 0.3}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.3}] [tcl::mathfunc::max {*}$ys]
 }
 
-foreach net $links {
-    set keys [dict keys $track *:$net]
+foreach net {ngate ncasc tsum} {
     set x [dict get $xlink $net]
+    set keys [dict keys $track c*:$net]
+    foreach key $keys {
+        extend $key $x
+    }
     if {$net eq "ncasc"} {
         set yl [dict get $logic_y ncasc]
         via2 $x $yl
         dict set track logic:ncasc $yl
         lappend keys logic:ncasc
     }
-    if {$net eq "vss"} {
-        via1 $x $vss_y
-        via2 $x $vss_y
-        dict set track logic:vss $vss_y
-        lappend keys logic:vss
-    }
     riser $x $keys
 }
 
-# cascode gate lines up from each slice to the lowest gate channel
+set x [dict get $xlink vss]
+via1 $x $vss_y
+via2 $x $vss_y
+dict set track logic:vss $vss_y
+riser $x [concat logic:vss [dict keys $track row*:vss]]
+
 for {set bit 0} {$bit < 6} {incr bit} {
     set x [dict get $riser cas$bit]
+    set keys [dict keys $track c*:cas$bit]
+    foreach key $keys {
+        extend $key $x
+    }
     set yl [dict get $logic_y cas]
     via2 $x $yl
     dict set track logic:cas$bit $yl
-    riser $x [list logic:cas$bit g0:cas$bit]
+    riser $x [concat logic:cas$bit $keys]
 }
 
-# ports
+set x [expr {[tcl::mathfunc::max {*}[dict values $riser]] + 2.0}]
+foreach net [dict keys $drain_nets] {
+    set keys [dict keys $track r*:$net]
+    foreach key $keys {
+        extend $key $x
+    }
+    riser $x $keys
+    set x [expr {$x + 1.2}]
+}
+
+# ports on the east end of the lowest channel
+foreach net {ngate ncasc tsum} {
+    extend c0:$net $xend
+}
+dict for {key xs} $extent {
+    track $key {*}$xs
+}
+
 pin vdd m1 $xstart $vdd_y 1
 pin vss m1 [expr {$xstart - 1.0}] $vss_y 2
 pin pd m2 [lindex [dict get $span pd] 0] [dict get $logic_y pd] 3
-pin ngate m3 $xend [dict get $track s0:ngate] 4
-pin ncasc m3 $xend [dict get $track g0:ncasc] 5
-pin tsum m3 $xend [dict get $track s0:tsum] 6
+pin ngate m3 $xend [dict get $track c0:ngate] 4
+pin ncasc m3 $xend [dict get $track c0:ncasc] 5
+pin tsum m3 $xend [dict get $track c0:tsum] 6
 for {set bit 0} {$bit < 6} {incr bit} {
     pin trim$bit m2 [lindex [dict get $span trim$bit] 0] [dict get $logic_y trim] [expr {7 + $bit}]
 }
