@@ -51,7 +51,7 @@ Checks
 Magic's full rules, LVS matches, the extraction is capacitance only, and the planted fault
 (tests/faults/fault_layout.patch) is caught by LVS. The layout covers 43,433 um².
 
-The largest extracted capacitances (``signoff extract signoff/tilref_core.toml``, sum over
+The largest extracted capacitances (``signoff extract signoff/tilref_core.toml`` before the merge, sum over
 all coupling capacitors of a net) are listed below. They replace the estimated wire loads
 of the schematic, and the well islands dominate ns3 and ns3r.
 

@@ -329,16 +329,20 @@ the row names.
      - The macro area budget did not fit at the drawn core's density.
      - medium
      - The network runs at a higher density, and the budget is re-set from the drawn
-       mirror.
-     - Open until the leaves are drawn (signoff/pending).
+       mirror. The mirror is drawn at 2.2 times its device area and the trim, once its
+       cascodes sat beside their units, at 3.0 times.
+     - The areas that the leaves' configurations print, and the macro estimate from them
+       in doc/area.rst: 0.21 to 0.24 mm² against 0.25 mm², until the macro is drawn.
    * - B4
      - Separate leaves cannot share a centroid, so a branch far from its master carries the
        threshold gradient.
      - medium
      - tilref_network holds the masters and every branch's mirror devices, and the tsum
-       copy that feeds it is a device of tilref_mirror beside MP0 and MP1.
-     - The leaf partition of the netlists now; the network's layout and LVS when it is
-       drawn.
+       copy that feeds it is a device of tilref_mirror beside MP0 and MP1. MN0 moved into
+       tilref_trim, so it shares one array with the trim segments.
+     - The drawn mirror's PMOS copy group (MP0, MP1, MPN and MPO on one centroid) and the
+       trim's 4/16 array (MN0, the fixed segment and the binary segments), both matched in
+       LVS. The network's layout and LVS when it is drawn.
    * - B5
      - Every bench on the flat macro would take CI past 30 minutes.
      - medium
@@ -364,10 +368,13 @@ the row names.
        every subcircuit and Magic extracts one device a finger (the mirror alone gives 724
        devices).
      - high
-     - Each drawn leaf is simulated from its extraction with the parallel fingers merged,
-       and one whole CI run is timed before the leaves land.
-     - The drawing of the mirror and the trim, and then of the network, which follow this
-       work. Until then the CI time in the README.
+     - Each drawn leaf is simulated from its extraction with the parallel fingers merged
+       (tilref/merge.py, run by ``make layout``), and a whole CI run is timed with the
+       mirror drawn before the trim.
+     - tests/test_merge.py (alternating fingers, a dummy, capacitors, garbled and missing
+       extractions), the pex check of each leaf's configuration on its merged file, and
+       the CI times in the README. The mirror's 582 live fingers merge into 35 devices and
+       the trim's 414 into 80.
    * - E3
      - Branch sigma of 0.3%, start-up within 40 us and 30 uA of supply do not fit together
        with 2.5 uA masters: the grown copies would take pline 76 to 100 us to settle.

@@ -482,3 +482,57 @@ thousands of ppm/C and percent in the clean-clone CI run of commit ea577ca, alth
 node was shunted. At 16/1, the W/L of the first 8/0.5, the drift at ss_cold reads 190 ppm/C
 for the worst branch and model_agreement 0.16% (signoff sim, ss_cold and ff_hot). That CI run
 was the only whole run of the 8/1 switch, and no whole run of the 16/1 switch was made here.
+
+The merge read its own output
+-----------------------------
+
+The first rule of ``make layout`` ran ``signoff extract`` on each leaf's own configuration and
+merged what it wrote. Once that configuration pointed ``extracted`` at the merged file,
+signoff extract wrote the merged file back instead of Magic's netlist, so the core's second
+merge took 7 devices to 7, and for the mirror, whose merged file did not exist yet, the
+extraction stopped. The leaf configurations now name the merged file through a variable,
+and the rule passes ``-D merged=`` so that signoff extract gives Magic's own netlist, which
+goes to build/layout/magic.
+
+A mirror bench that guessed its corner
+--------------------------------------
+
+The first bench of the mirror's own row fed it an ideal itot and vgp, and picked their
+values by the supply, since a deck sees its corner only through vdd and temp (1.62 V taken
+as ss_cold, 1.98 V as ff_hot). Any other corner at those supplies would have been fed the
+wrong current. The bench now runs the drawn mirror inside the whole circuit, with the core,
+start-up, trim and network as schematics, and reads sink against source after a supply
+ramp.
+
+A compliance point in the wrong state
+-------------------------------------
+
+With the drawn mirror, the clean-clone CI run of commit d6c8b40 missed source_compliance at
+ss_cold (7.57%) and branch_source_compliance there (95.8%). The DC sweep solved every point of
+the whole circuit by gmin stepping, and at 1.00 V one point landed with the network's copies
+off: the three branch sources read 0.51 uA and the main source 12.02 uA, while the points on
+either side read 11.35 and 11.37 uA. The bench now holds the force at 0 V for 150 us and
+ramps it to the supply over 10 ms in a transient, so the circuit keeps its state from point to
+point. At ss_cold, tt and ff_hot it reads 0.13, 0.24 and 0.51% (signoff sim, merged
+extractions of the core, start-up, mirror and trim), where the DC sweep read 0.20 and 0.41%
+at tt and ff_hot. The ramp was checked at 2 and 10 ms with the same figures to 0.01 points, so
+the difference is not the output capacitance. The sink compliance bench keeps its DC sweep,
+which met at every corner in that run.
+
+Wiring loads far above the estimates
+------------------------------------
+
+The schematic's estimated wire loads were tens of femtofarads a net. Extracted, the first
+trim layout had 2.5 pF on ngate, 0.74 pF on ncasc and 0.57 pF on tsum, and the mirror 1.14 pF
+on n1gate and 0.74 pF on tsum, mostly tracks running the full width of the leaf. These nets
+also carry tens of picofarads of gate, so the start-up at tt moved only from 28.4 to 29.7 us
+(signoff sim of startup_ramp1us, extracted against schematic mirror).
+
+The trim at 6.7 times its gate area
+-----------------------------------
+
+The first trim layout covered 80,398 um² for 11,900 um² of gate, because each row pair had
+channels of 8 to 11 full-width tracks and the cascodes sat in a second array, so every
+segment's drain net ran through the channels. With each cascode beside its own unit, the
+sources tied to the ring behind their row and tracks that stop at their last stub, it covers
+35,450 um² with the same unit plan.

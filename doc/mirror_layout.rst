@@ -108,8 +108,10 @@ clean in KLayout's deck (18 s, with Magic's full rules run alongside), LVS match
 devices and 11 ports (7 s), and the extraction is capacitance only (7 s). The layout covers
 81,063 um² (tilref_mirror.area_um2), against about 35,000 um² of device area.
 
-The largest extracted capacitances (``signoff extract signoff/tilref_mirror.toml
-tilref_mirror``, sum over all coupling capacitors of a net, 622 devices) are listed below.
+The largest extracted capacitances (``signoff extract -D merged= signoff/tilref_mirror.toml
+tilref_mirror``, Magic's own extraction with 622 devices, sum over all coupling capacitors
+of a net) are listed below. ``make layout`` merges its 582 live fingers into 35 devices and
+drops its 40 dummies, and every configuration simulates that merged netlist.
 The schematic's estimated wire loads are gone from netlist/tilref_mirror.spice, and these
 replace them. Note that tsum, n1gate and ncasc carry far more than the old estimates (30, 20
 and 30 fF), mostly in tracks that run the full width of several channels.

@@ -202,9 +202,10 @@ mid-scale ratio is 1 and the ideal span ratio 103/40 = 2.575.
      - 2.5751
 
 The errors at ss_cold and ff_hot do not come from the drawing. The merged netlist describes
-each segment as one device of nf fingers, as the schematic does, and at these corners the
-models give such a device a slightly different current per finger than a single finger, so
-the small segments come out light (bit 0 by 1.94% at ss_cold). The schematic in the same
+each segment as one device of nf fingers, as the schematic does. The kit shifts the
+threshold at the process corners by an amount with a narrow-width factor in 1/w, where w is
+the device's total width, so a segment of 32 fingers gets a smaller shift than a single
+finger, and the small segments come out light (bit 0 by 1.94% at ss_cold). The schematic in the same
 testbench at ss_cold gives the same 1.94%. Magic's own extraction, with one device per
 finger, shows the drawn leaf itself (``signoff sim -D merged= signoff/tilref_trim.toml
 trim_block --corner tt,ss_cold,ff_hot --samples 0 -j 1``):

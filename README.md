@@ -11,9 +11,11 @@ running, wide-swing cascoded mirrors copy its current to the outputs, and a 6-bi
 two's-complement trim inside the mirror sets every output to 10 uA at 27 C. The bias
 network copies the trimmed current into its branches, each switched by steering its current
 between its outputs and a dump node above cascodes that never switch.
-The core and the start-up are drawn from the kit's device generators by Magic scripts,
-extracted, and signed off on their extracted netlists. The mirror, the trim and the network
-are schematics until they are drawn.
+The core, the start-up, the output mirror and the trim are drawn from the kit's device
+generators by Magic scripts that share one file of drawing helpers, extracted, and signed
+off in their own configurations. Every bench simulates their extractions with the parallel
+fingers merged into one device each, which keeps CI within 30 minutes. The network and its
+branches are schematics until they are drawn.
 
 `signoff` is a tool the project needs: it runs every bench at every corner and judges each
 figure against the specification. Only a `signoff run` whose last line is `SIGNOFF PASS` is
@@ -250,13 +252,13 @@ one was made, of a schematic run).
 |---|---|
 | netlist/ | leaf subcircuits and the top tilref, which only wires them |
 | model/ | Verilog-A model of the outputs |
-| layout/ | Magic scripts of the drawn core and start-up, and the script of their pictures |
+| layout/ | Magic scripts of the drawn core, start-up, mirror and trim, their shared drawing helpers, and the script of their pictures |
 | benches/ | ngspice testbenches, one per group of rows |
 | design/ | core design code, its sweep decks, the drift split and the crossing configurations |
-| tilref/ | measurements (box drift, settling, branch switching, trim code, trim steps), the trim script, the command benches, the model bench and its fits, and the datasheet's plots and tables |
+| tilref/ | measurements (box drift, settling, branch switching, trim code, trim steps), the trim script, the command benches, the model bench and its fits, the merge of extracted fingers, and the datasheet's plots and tables |
 | tests/ | unit tests, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the open list |
-| doc/ | datasheet, core design and layout, start-up, bias network, corners, trim mismatch, design review findings and design failures |
+| doc/ | datasheet, core design, the layouts of the core, mirror and trim, area, start-up, bias network, corners, trim mismatch, design review findings and design failures |
 
 tilref has no clocked logic. The trim bits, the enables and pd act statically, and the only
 digital devices are the switch drivers inside tilref_trim, tilref_startup and tilref_branch,
