@@ -536,3 +536,15 @@ channels of 8 to 11 full-width tracks and the cascodes sat in a second array, so
 segment's drain net ran through the channels. With each cascode beside its own unit, the
 sources tied to the ring behind their row and tracks that stop at their last stub, it covers
 35,450 um² with the same unit plan.
+
+Source compliance at the top of its window
+------------------------------------------
+
+The ramped compliance bench also reads the last point of the window, vdd - 0.4 V, which the
+DC sweep's 20 mV steps had stopped just short of. There the main source read 0.99% on the
+schematic at ff_hot_lowr and 0.98% on the drawn mirror, against 1%. The PMOS copies had only
+0.31 V of VSD at ff_hot_lowr (0.23 V at ss_cold), so at the top of the window they left
+saturation before their cascode did. XMB7, the diode that sets pcasc, went from 1/10 to 1/20,
+which gives the copies 0.47 and 0.35 V, and source_compliance reads 0.08 to 0.68% at the five
+corners (signoff sim on the drawn mirror). Line, drift, the pd glitch and the start-up rows
+moved by less than their margins in a schematic run at tt, ss_cold and ff_hot_lowr.

@@ -75,7 +75,7 @@ mos pcasc8 sky130_fd_pr__pfet_01v8_lvt [dict merge $down {w 8 l 4 nf 8}]
 mos pcasc16 sky130_fd_pr__pfet_01v8_lvt [dict merge $down {w 8 l 4 nf 16}]
 # XMB1 and XMB4 in two fingers of 15/10, inside the latch-up rule's reach
 mos pleg sky130_fd_pr__pfet_01v8_lvt [dict merge $down {w 15 l 10 nf 2}]
-mos mb7 sky130_fd_pr__pfet_01v8_lvt [dict merge $down {w 1 l 10 nf 1}]
+mos mb7 sky130_fd_pr__pfet_01v8_lvt [dict merge $down {w 1 l 20 nf 1}]
 mos pdp sky130_fd_pr__pfet_01v8 [dict merge $down {w 1 l 0.5 nf 1}]
 mos slownp sky130_fd_pr__pfet_01v8 [dict merge $down {w 0.5 l 4 nf 1}]
 mos slowpp sky130_fd_pr__pfet_01v8 [dict merge $down {w 0.84 l 0.5 nf 1}]

@@ -65,8 +65,10 @@ XMB5 itotcasc itotcasc itotbias itotbias sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=
 * PMOS cascode gate
 * copy of XMB2
 XMB6 pcasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 13 times the PMOS cascode density, sets VSD of the PMOS mirrors near 0.25 V
-XMB7 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 26 times the PMOS cascode density, which leaves the PMOS copies 0.35 to 0.47 V of VSD.
+* At 13 times (1/10) the copies left saturation first at the top of the source
+* window, and source_compliance read 0.99% at ff_hot_lowr.
+XMB7 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down
 * pd takes the output cascodes off first, which isolates the mirror gates, and
