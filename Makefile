@@ -23,16 +23,17 @@ build/model/tilref.osdi: model/tilref.va
 	$(OPENVAF) $< -o $@
 
 # trim error over 300 mismatch samples at tt, recorded in doc/trim_mismatch.rst
+# The record is written even when rows miss, and the sim's status is returned after it.
 TRIM300 = build/trim300
 TRIM300_COMMAND = $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300 -j 2
 
 trim300: layout model
 	rm -rf $(TRIM300) $(TRIM300).txt
 	mkdir -p build
-	$(TRIM300_COMMAND) --out $(TRIM300) > $(TRIM300).txt
-	cat $(TRIM300).txt
+	@status=0; $(TRIM300_COMMAND) --out $(TRIM300) > $(TRIM300).txt || status=$$?; \
+	cat $(TRIM300).txt; \
 	$(PYTHON) -m tilref.mismatch_record $(TRIM300)/spec/trim $(TRIM300).txt --samples 300 \
-		--command "$(TRIM300_COMMAND)" --out doc/trim_mismatch.rst
+		--command "$(TRIM300_COMMAND)" --out doc/trim_mismatch.rst || exit 1; exit $$status
 
 # drawn blocks, built from their Magic scripts into build/layout
 LAYOUT_CELLS = tilref_core tilref_startup tilref_mirror tilref_trim

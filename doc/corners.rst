@@ -11,17 +11,17 @@ design/crossings.toml, and ``make crossings`` runs them.
 Crossings
 ---------
 
-Every figure below comes from one run of ``make crossings`` on commit bd5c737 (``signoff sim
+Every figure below comes from one run of ``make crossings`` on commit 0dcbb53 (``signoff sim
 design/crossings.toml function trim drift compliance compliance_source startup_ramp1us
-startup_collapse startup_idle --samples 0 -j 4``), with the extracted core and start-up and
-the schematic mirror, trim and steered network and branches, every branch on. Every row of the
-specification and of our own was met at every crossing. The core is represented by the
+startup_collapse startup_idle --samples 0 -j 4``), with the merged extractions of the core,
+start-up, mirror and trim and the schematic network and branches, every branch on. Every row
+of the specification and of our own was met at every crossing. The core is represented by the
 function bench (its current and VDS2), the trim by the trim bench, the mirrors by the two
 compliance benches, and the start-up by the 1 us ramp, the collapse and the idle draw. The
 drift bench runs the whole circuit, and ss_hot is the slow ramp case of the start-up at
 125 C. Trim and drift read at 27 C and 1.8 V, so ff_cold_lowr repeats ff_hot_lowr there.
 
-.. list-table:: Crossings, main outputs (``make crossings``, extracted core and start-up)
+.. list-table:: Crossings, main outputs (``make crossings``, drawn core, start-up, mirror and trim)
    :header-rows: 1
 
    * - Corner
@@ -36,83 +36,83 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - Idle (uA)
    * - ss_cold (ss, 1.62 V, -40 C, low R)
      - 11.36
-     - 0.230
-     - -0.70
-     - 188
-     - 0.098
-     - 0.11
-     - 26.9
-     - 18.1
+     - 0.229
+     - -0.64
+     - 187
+     - 0.099
+     - 0.08
+     - 27.6
+     - 24.3
      - 0.028
    * - ff_lowv (ff, 1.62 V, 125 C, high R)
-     - 7.59
+     - 7.58
      - 0.790
-     - +0.02
-     - 172
+     - -0.16
+     - 177
      - 0.074
-     - 0.38
-     - 29.6
-     - 14.4
+     - 0.35
+     - 24.3
+     - 16.0
      - 0.029
    * - ff_hot_lowr (ff, 1.98 V, 125 C, low R)
-     - 11.04
+     - 11.02
      - 1.061
-     - +0.69
+     - +0.59
      - 168
      - 0.064
-     - 0.73
-     - 21.7
-     - 11.9
+     - 0.68
+     - 18.3
+     - 13.2
      - 0.043
    * - ss_highr (ss, 1.62 V, -40 C, high R)
      - 8.12
-     - 0.282
-     - -0.28
-     - 168
-     - 0.119
-     - 0.13
-     - 34.0
-     - 13.3
+     - 0.281
+     - -0.24
+     - 170
+     - 0.120
+     - 0.04
+     - 35.1
+     - 29.9
      - 0.020
    * - ss_hot (ss, 1.62 V, 125 C)
      - 9.43
      - 0.549
-     - +0.52
-     - 130
-     - 0.059
-     - 0.30
-     - 28.1
-     - 21.8
+     - +0.57
+     - 129
+     - 0.060
+     - 0.36
+     - 24.8
+     - 20.8
      - 0.026
    * - ff_cold_lowr (ff, 1.98 V, -40 C, low R)
-     - 10.88
+     - 10.87
      - 0.784
-     - +0.69
+     - +0.59
      - 168
      - 0.122
-     - 0.21
-     - 24.9
-     - 18.2
+     - 0.11
+     - 24.3
+     - 23.9
      - 0.039
    * - tt_lowr (tt, 1.8 V, 27 C, low R)
-     - 11.44
+     - 11.43
      - 0.615
-     - +0.03
-     - 179
-     - 0.079
-     - 0.22
-     - 25.0
-     - 20.4
+     - +0.01
+     - 178
+     - 0.080
+     - 0.24
+     - 24.1
+     - 20.0
      - 0.037
    * - tt_highr (tt, 1.8 V, 27 C, high R)
      - 8.04
      - 0.683
-     - +0.48
-     - 178
+     - +0.42
+     - 182
      - 0.095
-     - 0.20
-     - 31.4
-     - 25.3
+     - 0.12
+     - 30.7
+     - 25.2
      - 0.026
 
 .. list-table:: Crossings, branch outputs (same run), the worst of the three branches
@@ -126,78 +126,74 @@ drift bench runs the whole circuit, and ss_hot is the slow ramp case of the star
      - Branch, 1 us ramp (us)
      - Branch, collapse (us)
    * - ss_cold (ss, 1.62 V, -40 C, low R)
-     - -0.74 to -0.64
+     - -0.68 to -0.59
      - 190
      - 0.01
-     - 0.02
-     - 27.2
-     - 21.0
+     - 0.03
+     - 27.4
+     - 23.9
    * - ff_lowv (ff, 1.62 V, 125 C, high R)
-     - -0.25 to +0.29
-     - 168
+     - -0.44 to +0.10
+     - 173
      - 0.05
-     - 0.11
-     - 33.9
-     - 14.1
+     - 0.18
+     - 33.7
+     - 15.7
    * - ff_hot_lowr (ff, 1.98 V, 125 C, low R)
-     - +0.55 to +0.84
-     - 172
+     - +0.44 to +0.74
+     - 171
      - 0.09
-     - 0.43
-     - 25.5
-     - 12.5
+     - 0.65
+     - 26.1
+     - 13.6
    * - ss_highr (ss, 1.62 V, -40 C, high R)
-     - -0.30 to -0.28
-     - 168
+     - -0.27 to -0.25
+     - 170
      - 0.01
-     - 0.02
-     - 34.4
-     - 16.3
+     - 0.03
+     - 34.9
+     - 29.4
    * - ss_hot (ss, 1.62 V, 125 C)
-     - +0.48 to +0.55
+     - +0.53 to +0.60
      - 133
      - 0.06
-     - 0.36
-     - 31.1
-     - 21.5
+     - 0.51
+     - 31.4
+     - 21.3
    * - ff_cold_lowr (ff, 1.98 V, -40 C, low R)
-     - +0.55 to +0.84
-     - 172
+     - +0.44 to +0.74
+     - 171
      - 0.01
-     - 0.05
-     - 26.0
-     - 18.8
-   * - tt_lowr (tt, 1.8 V, 27 C, low R)
-     - -0.01 to +0.07
-     - 181
-     - 0.03
-     - 0.07
+     - 0.06
      - 25.7
-     - 20.2
+     - 23.8
+   * - tt_lowr (tt, 1.8 V, 27 C, low R)
+     - -0.03 to +0.05
+     - 180
+     - 0.03
+     - 0.10
+     - 25.4
+     - 20.0
    * - tt_highr (tt, 1.8 V, 27 C, high R)
-     - +0.35 to +0.57
-     - 176
+     - +0.28 to +0.50
+     - 180
      - 0.02
-     - 0.04
-     - 32.2
-     - 25.0
+     - 0.05
+     - 32.0
+     - 24.7
 
-The branch has changed twice since this run, in its delay capacitor (MOS to MIM) and in the
-length of its PMOS dump switch (0.5 to 1 um, commit 3600820), and every simulation now shunts
-each node with 1 TOhm (commit deefb52). ``make crossings`` on 3600820, before the shunt, missed
-source_compliance (3.0%), branch_source_compliance (100%) and branch_drift (6286 ppm/C) at
-ss_highr only, because there the operating point fell back to a transient op that left the
-branch sources off. With the shunt, the same three benches at ss_highr (``signoff sim
-design/crossings.toml compliance_source drift --corner ss_highr --samples 0``, on the circuits
-of 3600820 with the NMOS delay capacitor, which does not act at DC) read 0.134%, 0.024% and
-168 ppm/C. The whole of ``make crossings`` was not run again on the final circuits.
+The crossings of earlier commits (bd5c737 and 3600820) are in the history of this file. On
+3600820, before every node was shunted with 1 TOhm, ss_highr missed three benches because the
+operating point fell back to a transient op that left the branch sources off, and the shunt
+mended it. The source compliance bench now ramps its force in a transient, and its last point
+is the top of the window, which the DC sweep had stopped short of (doc/failures.rst).
 
-The least margin is in the drift at ss_cold (188 ppm/C against 250, 190 for the worst branch
-output), in the function current at ff_lowv (7.59 uA against the untrimmed window's 7 uA),
-and in the main source's compliance at ff_hot_lowr (0.73% against 1%). The branch sources
-lose 0.43% there at the top of their window, where the drop of the PMOS output switch comes
-out of the branch cascode's headroom. The core's branch 2 is
-thinnest at ss_cold, where VDS2 is 0.230 V against the 0.15 V floor.
+The least margin is in the drift at ss_cold (187 ppm/C against 250, 190 for the worst branch
+output), in the function current at ff_lowv (7.58 uA against the untrimmed window's 7 uA),
+and in the main source's compliance at ff_hot_lowr (0.68% against 1%). The branch sources
+lose 0.65% there at the top of their window, where the drop of the PMOS output switch comes
+out of the branch cascode's headroom. The core's branch 2 is thinnest at ss_cold, where VDS2
+is 0.229 V against the 0.15 V floor.
 
 Branch switching
 ----------------

@@ -89,6 +89,10 @@ class MismatchRecord(unittest.TestCase):
         def lose_header():
             (self.sample(1) / "header.spice").unlink()
 
+        def lose_seed():
+            path = self.sample(3) / "header.spice"
+            path.write_text(path.read_text().replace(".option seed=3", ".option rshunt=1e12"))
+
         def second_condition():
             shutil.copytree(self.sample(1), self.bench / "tt_sample_1")
 
@@ -107,7 +111,8 @@ class MismatchRecord(unittest.TestCase):
 
         for name, damage in [("missing sample", drop_sample), ("unparsed line", garble),
                              ("missing figure", lose_figure), ("nan", not_finite),
-                             ("missing header", lose_header), ("two conditions", second_condition),
+                             ("missing header", lose_header), ("missing seed", lose_seed),
+                             ("two conditions", second_condition),
                              ("no verdicts", no_verdicts), ("no netlists", no_netlists),
                              ("stranger cell", stranger_cell)]:
             with self.subTest(name):

@@ -14,7 +14,7 @@ from tilref.benches import LEAVES
 WIDTH = 90
 FIGURES = ("sink_error_pct", "source_error_pct", "source_sink_pct")
 SAMPLE_FOLDER = re.compile(r"^(?P<where>.+)_sample_(?P<number>\d+)$")
-SEED = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.MULTILINE)
+SEED = re.compile(r"^\.option\b[^\n]*?\sseed\s*=\s*(\d+)(?:\s|$)", re.MULTILINE)
 CONDITION = re.compile(r"^\*\s*(?P<condition>.+?)\s+sample\s+\d+\s*$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 NETLISTS = re.compile(r"^Not a sign-off\. Schematic of (?P<cells>[^;]+);")

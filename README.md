@@ -171,15 +171,18 @@ The drawn blocks have their own configurations, which the CI run ended with `SIG
 |---|---|---|---|---|
 | tilref_core | 43433 | clean | match | core_current, It' into the mirror |
 | tilref_startup | 2846.5 | clean | match | startup_block_collapse_sink (at most 50 us) |
+| tilref_mirror | 81063 | clean | match | mirror_sink_source, sink against source in the whole circuit (within 0.2%) |
+| tilref_trim | 35450 | clean | match | trim_block_bit_weight, each bit's weight against its binary share (within 2%) |
 
-Four planted faults are caught in the CI run. fault_startup puts the gate of the dead-core
+Five planted faults are caught in the CI run. fault_startup puts the gate of the dead-core
 inverter's NMOS on vgp, and startup_collapse_sink fails at ss_cold. fault_core makes R3 two
 unit segments long instead of four, in the schematic and in the layout script, and the
 model's drift row fails. fault_branch drives the PMOS dump switch of every branch from the
 NMOS dump switch's enable instead of its complement, so an enabled branch leaks part of its
 sourced current into the dump and a disabled one leaves its PMOS copy without a path, and
 enable_disturbance fails (8.0 to 14.0% at tt, ss_cold and ff_hot in a trial, schematic). fault_layout leaves two R1 segments off the chain in the core's layout script, and
-LVS fails. The crossings outside CI, the branch switching at the crossings, the drift split,
+LVS fails. fault_trim_layout draws the dummy beside segment 0 in the trim's array as a live
+segment 0 unit, and LVS fails. The crossings outside CI, the branch switching at the crossings, the drift split,
 the 300-sample trim record and the start-up and power-down records are in doc/corners.rst,
 doc/trim_mismatch.rst and doc/startup.rst.
 
