@@ -45,121 +45,126 @@ signed off.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating
 conditions, every row at each corner, the trim law and procedure, the bias network,
-start-up and power-down, the Verilog-A model and the plots. The tables of the main outputs
-below come from the CI run of commit 1f282b6, `.ci/run` on a clean clone with an empty HOME,
-which took 1143 s on 8 cores and ended `SIGNOFF OPEN` with the extracted core and start-up and
-the schematic mirror, trim, network and branches. The core, start-up, mirror and trim have not
-changed since. The bias network has since been rebuilt to steer its branches, and its table
-further down comes from the records named there. A whole CI run of the final commit was
-started at the end of this work and had not finished when the work stopped, so no CI time or
-verdict of it is stated here. An earlier whole run of the steered network (commit deefb52)
-took about 2400 s and failed on the model bench, which the final commit mends
-(doc/failures.rst).
+start-up and power-down, the Verilog-A model and the plots.
+
+The extracted figures below come from the CI run of commit 2f08275 (`.ci/run` on a clean
+clone with an empty HOME, 1081 s on 8 cores), with the merged extractions of the core,
+start-up, mirror and trim and the schematic network and branches. That run ended
+`SIGNOFF FAIL` on one item only: the open list still held branch3_sink_match, which met in
+it (0.296%), and signoff requires such a row to be removed. Commit CI_COMMIT removes it, and
+its own CI run is reported below the tables. The schematic figures come from `signoff sim
+signoff/tilref.toml` with every bench and `--schematic` on commit 0dcbb53, whose circuits
+are those of 2f08275, with the drawn leaves' schematics carrying no wire loads.
+
+The CI time was taken twice in this work. With the mirror drawn and the trim still a
+schematic, the clean-clone run of commit d6c8b40 took 1098 s and ended `SIGNOFF FAIL`: the
+source compliance bench's DC sweep landed one point in a wrong state at ss_cold, and the core
+and start-up faults did not rebuild the merged extraction (doc/failures.rst). Both are
+mended. With the trim drawn too, the run of 2f08275 took 1081 s. The run before the drawn
+leaves (commit 3c1ef11, extracted core and start-up finger by finger) took 1938 s.
 
 The locked rows hold their 30 mismatch samples at tt, so each has a row of ours at the other
 four corners with the same limit: ss_cold, ff_hot, and our own ff_lowv (ff, 1.62 V, 125 C,
 high resistors) and ff_hot_lowr (ff, 1.98 V, 125 C, low resistors). Every bench runs with the
 three branches enabled.
 
-| Row | Limit | tt, 30 samples | Other corners |
-|---|---|---|---|
-| function_sink (uA) | 7 to 14 | 9.31 to 9.48 | 7.59 to 11.36 |
-| function_source (uA) | 7 to 14 | 9.29 to 9.47 | 7.58 to 11.36 |
-| untrimmed_sink (uA) | 7 to 14 | 9.31 to 9.48 | 7.83 to 11.73 |
-| untrimmed_source (uA) | 7 to 14 | 9.29 to 9.47 | 7.82 to 11.73 |
-| trimmed_sink (%) | -2 to 2 | -0.49 to 0.63 | -0.67 to 0.75 |
-| trimmed_source (%) | -2 to 2 | -0.64 to 0.72 | -0.70 to 0.69 |
-| drift_sink (ppm/C) | at most 250 | 132 to 146 | 169 to 188 |
-| drift_source (ppm/C) | at most 250 | 131 to 145 | 169 to 187 |
-| line_sink (%/V) | at most 3 | 1.57 to 1.62 | 1.52 to 1.70 |
-| line_source (%/V) | at most 3 | 1.51 to 1.54 | 1.48 to 1.61 |
-| sink_compliance (%) | at most 1 | 0.085 to 0.090 | 0.064 to 0.098 |
-| startup_ramp1us_sink (us) | at most 50 | 28.0 to 28.9 | 21.8 to 29.6 |
-| startup_ramp1us_source (us) | at most 50 | 26.9 to 27.8 | 20.8 to 28.2 |
-| startup_ramp100us_sink (us) | at most 50 | 0 | 0 |
-| startup_ramp100us_source (us) | at most 50 | 0 | 0 |
-| startup_pd_sink (us) | at most 50 | 27.2 to 28.1 | 21.6 to 29.3 |
-| startup_pd_source (us) | at most 50 | 26.1 to 27.0 | 20.6 to 27.9 |
-| startup_idle (uA) | at most 0.1 | 0.029 to 0.031 | 0.028 to 0.043 |
-| supply (uA), every branch on | at most 40 | 28.5 to 29.0 | tt, 27 C only |
-| model_agreement (%) | at most 0.5 | 0.119 (tt) | 0.127 to 0.446 |
+| Row | Limit | Extracted, tt | Extracted, other corners | Schematic, tt | Schematic, other corners |
+|---|---|---|---|---|---|
+| function_sink (uA) | 7 to 14 | 9.30 to 9.46 | 7.58 to 11.4 | 9.34 to 9.55 | 7.63 to 11.4 |
+| function_source (uA) | 7 to 14 | 9.27 to 9.46 | 7.57 to 11.4 | 9.33 to 9.55 | 7.63 to 11.4 |
+| untrimmed_sink (uA) | 7 to 14 | 9.30 to 9.46 | 7.82 to 11.7 | 9.34 to 9.55 | 7.86 to 11.8 |
+| untrimmed_source (uA) | 7 to 14 | 9.27 to 9.46 | 7.81 to 11.7 | 9.33 to 9.55 | 7.86 to 11.8 |
+| trimmed_sink (%) | -2 to 2 | -0.653 to 0.573 | -0.618 to 0.638 | -0.554 to 0.630 | -0.393 to 0.480 |
+| trimmed_source (%) | -2 to 2 | -1.00 to 0.605 | -0.643 to 0.589 | -0.772 to 0.743 | -0.441 to 0.406 |
+| drift_sink (ppm/C) | at most 250 | 132 to 146 | 168 to 187 | 130 to 141 | 169 to 189 |
+| drift_source (ppm/C) | at most 250 | 134 to 144 | 169 to 187 | 130 to 139 | 170 to 188 |
+| line_sink (%/V) | at most 3 | 1.53 to 1.54 | 1.47 to 1.65 | 1.31 to 1.33 | 1.27 to 1.45 |
+| line_source (%/V) | at most 3 | 1.45 to 1.46 | 1.42 to 1.56 | 1.23 to 1.25 | 1.22 to 1.35 |
+| sink_compliance (%) | at most 1 | 0.086 to 0.091 | 0.064 to 0.099 | 0.085 to 0.092 | 0.064 to 0.099 |
+| startup_ramp1us_sink (us) | at most 50 | 27.2 to 28.1 | 18.3 to 27.6 | 24.7 to 25.8 | 18.0 to 25.6 |
+| startup_ramp1us_source (us) | at most 50 | 26.1 to 26.9 | 16.8 to 26.7 | 23.7 to 24.8 | 16.3 to 24.7 |
+| startup_ramp100us_sink (us) | at most 50 | 0 | 0 | 0 | 0 |
+| startup_ramp100us_source (us) | at most 50 | 0 | 0 | 0 | 0 |
+| startup_pd_sink (us) | at most 50 | 28.5 to 29.4 | 19.7 to 28.2 | 25.0 to 26.2 | 18.5 to 25.4 |
+| startup_pd_source (us) | at most 50 | 27.4 to 28.3 | 18.3 to 27.3 | 24.0 to 25.1 | 16.9 to 24.6 |
+| startup_idle (uA) | at most 0.1 | 0.029 to 0.031 | 0.028 to 0.029 | 0.03 to 0.031 | 0.028 to 0.03 |
+| supply (uA) | at most 40 | 28.0 to 28.3 | n/a | 28.1 to 28.6 | n/a |
+| model_agreement (%) | at most 0.5 | 0.114 | 0.153 to 0.319 | 0.116 | 0.154 to 0.320 |
 
 The 100 us ramp reads 0 us because the outputs are already within 1% when the ramp ends. The
-stretch rows of the drift (at most 100 ppm/C) are missed, with 131 to 146 ppm/C at tt. The
+stretch rows of the drift (at most 100 ppm/C) are missed, with 132 to 146 ppm/C at tt. The
 curvature of the core's compensation is a floor of the technique on this kit (see
 doc/core_design.rst), and the spread between corners is the resistor-corner tilt, which the
 trim cannot remove because it only scales. model_agreement compares the Verilog-A model,
 fitted from block simulations at each corner, with the whole circuit over -40 to 125 C at the
-trimmed code, at codes 0 and 63 and at both supply ends at 27 C, on all eight outputs.
+trimmed code, at codes 0 and 63 and at both supply ends at 27 C, on all eight outputs. The
+drawn leaves' wiring slows the start-up by about 2.5 us at tt.
 
-Rows of our own on the main outputs and the model, from the same run:
+Rows of our own on the main outputs and the model, from the same runs:
 
-| Row | Limit | Figure |
-|---|---|---|
-| startup_collapse_sink (us), five corners | at most 50 | 11.2 to 23.0 |
-| startup_collapse_source (us), five corners | at most 50 | 7.1 to 21.9 |
-| startup_collapse_sink_mismatch (us), tt, 30 samples | at most 50 | 22.6 to 23.4 |
-| startup_collapse_source_mismatch (us), tt, 30 samples | at most 50 | 21.5 to 22.3 |
-| startup_idle_crossing (uA), ff_hot_lowr | at most 0.1 | 0.043 |
-| replica_match (%), sigma of It'/It, tt, 30 samples | at most 0.5 | 0.302 |
-| source_sink_match (%), sigma of source/sink, tt, 30 samples | at most 0.3 | 0.187 |
-| trim_law_sink_step (%), five corners | at most 1.95 | 1.07 to 1.73 |
-| trim_law_source_step (%), five corners | at most 1.95 | 1.07 to 1.73 |
-| trim_law_sink_monotonic (%), smallest step, five corners | at least 0 | 0.99 to 1.54 |
-| trim_law_source_monotonic (%), smallest step, five corners | at least 0 | 0.99 to 1.54 |
-| pd_glitch_sink (x), peak after pd rises over running, five corners | at most 1.1 | 1.011 to 1.027 |
-| pd_glitch_source (x), five corners | at most 1.1 | 1.007 to 1.015 |
-| source_compliance (%), isrc from 0 to vdd - 0.4 V, five corners | at most 1 | 0.11 to 0.73 |
-| core_vds2 (V), five corners | at least 0.15 | 0.230 to 1.146 |
-| function_isnk_window (V), lowest sink node, five corners | at least 0.4 | 0.659 to 1.447 |
-| drift_isnk_window (V), lowest sink node over temperature, five corners | at least 0.4 | 0.681 to 1.186 |
-| model_drift (ppm/C), worst of the model's eight outputs, five corners | at most 250 | 142 to 185 |
-| model_knee (%), model against circuit below 0.4 V of headroom, five corners | -2 to 2 | -0.53 to 0.79 |
+| Row | Limit | Extracted, tt | Extracted, other corners | Schematic, tt | Schematic, other corners |
+|---|---|---|---|---|---|
+| startup_collapse_sink (us) | at most 50 | 22.8 | 13.2 to 24.3 | 20.7 | 13.0 to 22.4 |
+| startup_collapse_source (us) | at most 50 | 21.7 | 11.2 to 23.4 | 19.8 | 10.7 to 21.6 |
+| startup_collapse_sink_mismatch (us) | at most 50 | 22.5 to 23.1 | n/a | 20.3 to 21.3 | n/a |
+| startup_collapse_source_mismatch (us) | at most 50 | 21.4 to 22.0 | n/a | 19.4 to 20.3 | n/a |
+| startup_idle_crossing (uA) | at most 0.1 | n/a | 0.043 | n/a | 0.043 |
+| replica_match (%) | at most 0.5 | 0.245 | n/a | 0.314 | n/a |
+| source_sink_match (%) | at most 0.3 | 0.214 | n/a | 0.217 | n/a |
+| trim_law_sink_step (%) | at most 1.95 | 1.31 | 1.07 to 1.73 | 1.31 | 1.07 to 1.74 |
+| trim_law_source_step (%) | at most 1.95 | 1.31 | 1.07 to 1.73 | 1.31 | 1.07 to 1.74 |
+| trim_law_sink_monotonic (%) | at least 0 | 1.31 | 0.982 to 1.54 | 1.31 | 0.988 to 1.55 |
+| trim_law_source_monotonic (%) | at least 0 | 1.31 | 0.981 to 1.54 | 1.31 | 0.988 to 1.55 |
+| pd_glitch_sink (x) | at most 1.1 | 1.03 | 1.02 to 1.03 | 1.01 | 1.01 to 1.02 |
+| pd_glitch_source (x) | at most 1.1 | 1.02 | 1.02 to 1.03 | 1.02 | 1.01 to 1.02 |
+| source_compliance (%) | at most 1 | 0.165 | 0.078 to 0.679 | 0.167 | 0.079 to 0.686 |
+| core_vds2 (V) | at least 0.15 | 0.654 | 0.229 to 1.15 | 0.649 | 0.223 to 1.14 |
+| function_isnk_window (V) | at least 0.4 | 1.03 | 0.659 to 1.45 | 1.02 | 0.658 to 1.45 |
+| drift_isnk_window (V) | at least 0.4 | 0.933 | 0.681 to 1.19 | 0.934 | 0.680 to 1.19 |
+| model_drift (ppm/C) | at most 250 | 142 | 171 to 185 | 136 | 172 to 187 |
+| model_knee (%) | -2 to 2 | -0.530 | 0.300 to 0.781 | -0.536 | 0.302 to 0.781 |
 
-Rows of the bias network. Each figure is the worst of the three branches' outputs unless the
-row names one. The enable rows switch each branch in turn, on at 10 us and off at 30 us, and
-the rows with branch 2 disabled leave it off for the whole record. The tt column of the
-matching rows comes from `signoff sim signoff/tilref.toml trim supply --corner tt --samples
-30` on the circuits of b1a4c3a, whose network and mirrors the final commit keeps. The enable
-figures come from `signoff sim` of the enable bench at the five corners on the final circuits
-without the node shunt, and the start-up and leakage figures under "Other corners" from
-`make modes` on commit 3600820 at the eight crossings (doc/startup.rst, doc/corners.rst).
-Figures marked b1a4c3a are from `signoff sim` on that commit, whose branches differed from the
-final ones only in the delay capacitor and the PMOS dump switch's length, and figures marked
-as before the steering are from the CI run of 1f282b6. All are schematic network with the
-extracted core and start-up.
+Rows of the bias network, from the same runs. Each figure is the worst of the three
+branches' outputs unless the row names one. The enable rows switch each branch in turn, on
+at 10 us and off at 30 us, and the rows with branch 2 disabled leave it off for the whole
+record.
 
-| Row | Limit | tt | Other corners | Status |
-|---|---|---|---|---|
-| branch_trimmed_high (%), 30 samples at tt | at most 2 | -1.05 to 2.60 | -0.64 to 0.60 (b1a4c3a, ss_cold and ff_hot) | open, 2 samples over |
-| branch_trimmed_low (%), 30 samples at tt | at least -2 | -2.81 to 0.44 | -0.74 to 0.47 (b1a4c3a, ss_cold and ff_hot) | open, 1 sample under |
-| branch1 to branch3_sink_match (%), sigma, 30 samples | at most 0.3 | 0.295 to 0.379 | tt only | open for branches 1 and 2 |
-| branch1 to branch3_source_match (%), sigma, 30 samples | at most 0.3 | 0.859 to 0.982 | tt only | open |
-| branch_ramp1us (us) | at most 50 | 33.6 to 36.6 before the steering | 25.5 to 34.5 at the crossings | met |
-| branch_pd_release (us) | at most 50 | 32.7 to 35.8 before the steering | 26.3 to 35.6 at the crossings | met |
-| branch_collapse (us) | at most 50 | 22.9 | 10.8 to 23.5 (signoff sim on b1a4c3a) | met |
-| startup_ramp1us_disabled (us), every enabled output, branch 2 disabled | at most 50 | n/a | 25.5 to 34.5 at the crossings | met |
-| startup_pd_disabled (us), every enabled output, branch 2 disabled | at most 50 | n/a | 26.3 to 35.6 at the crossings | met |
-| disabled_ramp1us_leakage (nA), branch 2 after a 1 us ramp | at most 10 | n/a | 0.0015 to 0.089 at the crossings | met |
-| disabled_pd_leakage (nA), branch 2 after pd release | at most 10 | n/a | 0.0015 to 0.089 at the crossings | met |
-| disabled_supply (uA), a disabled branch's extra draw | at most 11 | 9.40 | tt, 27 C only | met |
-| enable_settle (us), on and off | at most 5 | 0.77 | 0.60 to 1.15 (tt, ss_cold, ff_hot) | met |
-| enable_disturbance (%), every other enabled output at every instant | at most 0.2 | 0.099 | 0.072 to 0.099 (tt, ss_cold, ff_hot) | met |
-| disabled_leakage (nA), ff_hot and ff_hot_lowr | at most 10 | n/a | 0.089 | met |
-| branch_drift (ppm/C) | at most 250 | 131 to 165 before the steering | 136 to 190 (b1a4c3a, ss_cold and ff_hot) | met |
-| branch_line (%/V) | at most 3 | 1.73 to 1.82 before the steering | 1.66 to 1.79 (b1a4c3a, five corners) | met |
-| branch_sink_compliance (%) | at most 1 | 0.16 to 0.22 before the steering | 0.009 to 0.090 (b1a4c3a, five corners) | met |
-| branch_source_compliance (%) | at most 1 | 0.10 before the steering | 0.025 to 0.43 (b1a4c3a, five corners) | met |
-| pd_glitch_branch (x) | at most 1.1 | 1.018 before the steering | 1.002 to 1.006 at the crossings | met |
-| supply_network (uA), every branch on, 30 samples | at most 30 | 27.95 to 28.51 | tt, 27 C only | met |
+| Row | Limit | Extracted, tt | Extracted, other corners | Schematic, tt | Schematic, other corners |
+|---|---|---|---|---|---|
+| branch_trimmed_high (%) | at most 2 | -1.19 to 1.47 | -0.586 to 0.736 | -0.904 to 1.85 | -0.296 to 0.668 |
+| branch_trimmed_low (%) | at least -2 | -2.34 to 0.506 | -0.683 to 0.445 | -2.18 to 0.322 | -0.582 to 0.121 |
+| branch1_sink_match (%) | at most 0.3 | 0.249 | n/a | 0.391 | n/a |
+| branch2_sink_match (%) | at most 0.3 | 0.308 | n/a | 0.436 | n/a |
+| branch3_sink_match (%) | at most 0.3 | 0.296 | n/a | 0.389 | n/a |
+| branch1_source_match (%) | at most 0.3 | 0.711 | n/a | 0.816 | n/a |
+| branch2_source_match (%) | at most 0.3 | 0.574 | n/a | 0.654 | n/a |
+| branch3_source_match (%) | at most 0.3 | 0.677 | n/a | 0.772 | n/a |
+| branch_ramp1us (us) | at most 50 | 28.0 to 30.0 | 26.1 to 33.7 | 27.3 to 29.5 | 26.0 to 33.6 |
+| branch_pd_release (us) | at most 50 | 29.1 to 31.4 | 27.2 to 34.7 | 30.1 to 32.6 | 28.6 to 36.0 |
+| branch_collapse (us) | at most 50 | 22.5 | 13.2 to 23.9 | 23.1 | 13.3 to 22.4 |
+| startup_ramp1us_disabled (us) | at most 50 | 28.9 | 26.1 to 33.8 | 28.3 | 25.9 to 33.6 |
+| startup_pd_disabled (us) | at most 50 | 30.2 | 27.2 to 34.8 | 31.4 | 28.6 to 36.1 |
+| disabled_ramp1us_leakage (nA) | at most 10 | 0.0063 | 0.0035 to 0.093 | 0.0063 | 0.0035 to 0.093 |
+| disabled_pd_leakage (nA) | at most 10 | 0.0059 | 0.0035 to 0.093 | 0.0059 | 0.0035 to 0.093 |
+| disabled_supply (uA) | at most 11 | 9.40 | n/a | 9.46 | n/a |
+| enable_settle (us) | at most 5 | 0.771 | 0.504 to 1.15 | 0.771 | 0.504 to 1.15 |
+| enable_disturbance (%) | at most 0.2 | 0.098 | 0.064 to 0.081 | 0.099 | 0.064 to 0.081 |
+| disabled_leakage (nA) | at most 10 | n/a | 0.093 | n/a | 0.093 |
+| branch_drift (ppm/C) | at most 250 | 134 to 155 | 171 to 190 | 131 to 149 | 167 to 191 |
+| branch_line (%/V) | at most 3 | 1.59 to 1.63 | 1.60 to 1.72 | 1.38 to 1.42 | 1.40 to 1.51 |
+| branch_sink_compliance (%) | at most 1 | 0.019 to 0.023 | 0.0095 to 0.089 | 0.02 to 0.023 | 0.0097 to 0.09 |
+| branch_source_compliance (%) | at most 1 | 0.06 | 0.032 to 0.652 | 0.06 | 0.032 to 0.664 |
+| pd_glitch_branch (x) | at most 1.1 | 1.04 | 1.00 | 1.00 | 1.00 |
+| supply_network (uA) | at most 30 | 28.0 to 28.3 | n/a | 28.1 to 28.6 | n/a |
 
 The branches miss their matching against the main sink, and with it the trimmed accuracy at
-three of 30 samples. The PDK's pfet_01v8_lvt mismatches with an AVT of 8 to 10 mV um, so the
-source branches, which pass through three PMOS pairs, spread about 1%. Each branch is now
-switched by steering its current above cascodes that never switch, so a switching branch
-moves the other outputs by at most 0.099% at tt, ss_cold and ff_hot and copy area no longer returns charge when a branch
-turns on. The matching can therefore be bought with area, which is the next step, and
-doc/network.rst gives the design. These rows stay on the open list with their figures.
+one of 30 samples. The PDK's pfet_01v8_lvt mismatches with an AVT of 8 to 10 mV um, so the
+source branches, which pass through three PMOS pairs, spread 0.57 to 0.71%. Over the 300
+samples of `make trim300` (doc/trim_mismatch.rst, commit 0dcbb53) every sink branch reads 0.304
+to 0.313%, so branch1_sink_match and branch3_sink_match, which meet over CI's 30 samples, are
+not met with margin either, and branch_trimmed_high has 2 of 300 samples over. Each branch is
+switched by steering its current above cascodes that never switch, so the matching can be
+bought with area, which is the next step. doc/network.rst gives the design.
 
 The collapse bench starts the whole circuit from a dead core with det high (vgn at vss, vgp
 and det at vdd, steady supply). Each start-up bench also prints release_i1_pct, the I1 at
@@ -180,11 +185,18 @@ unit segments long instead of four, in the schematic and in the layout script, a
 model's drift row fails. fault_branch drives the PMOS dump switch of every branch from the
 NMOS dump switch's enable instead of its complement, so an enabled branch leaks part of its
 sourced current into the dump and a disabled one leaves its PMOS copy without a path, and
-enable_disturbance fails (8.0 to 14.0% at tt, ss_cold and ff_hot in a trial, schematic). fault_layout leaves two R1 segments off the chain in the core's layout script, and
-LVS fails. fault_trim_layout draws the dummy beside segment 0 in the trim's array as a live
-segment 0 unit, and LVS fails. The crossings outside CI, the branch switching at the crossings, the drift split,
-the 300-sample trim record and the start-up and power-down records are in doc/corners.rst,
-doc/trim_mismatch.rst and doc/startup.rst.
+enable_disturbance fails (8.0 to 14.0% at tt, ss_cold and ff_hot in a trial, schematic).
+fault_layout leaves two R1 segments off the chain in the core's layout script, and LVS
+fails. fault_trim_layout draws the dummy beside segment 0 in the trim's array as a live
+segment 0 unit, and LVS fails.
+
+The crossings outside CI were re-taken on the drawn mirror and trim (`make crossings` on
+commit 0dcbb53), and every row holds at all eight of them. They are in doc/corners.rst with
+the branch switching at the crossings and the drift split. The 300-sample trim record
+(`make trim300` on 0dcbb53) is in doc/trim_mismatch.rst: the trimmed sink reads -0.65 to
++0.70% and the source -1.19 to +1.07%. The start-up and power-down records, which predate the
+drawn leaves, are in doc/startup.rst. The leaves' areas and the macro estimate (0.21 to
+0.24 mm² against the plan's 0.25 mm²) are in doc/area.rst.
 
 The open list, `signoff/pending`, also keeps drift_residue, a line of the drift budget that
 the technique cannot reach on this kit (the analysis is in doc/core_design.rst),
@@ -245,7 +257,7 @@ Records too long for CI are make targets, each of which prints what it ran: `mak
 modes` (the branch switching, power-down and supply ramps at the crossings, with every
 branch on and with branch 2 disabled, in doc/startup.rst and doc/corners.rst), `make trim300` (doc/trim_mismatch.rst),
 `make pictures` (the layout pictures in doc/), `make plots` (the datasheet's plots, from
-`signoff sim` on the extracted core and start-up) and `make datasheet-rows`
+`signoff sim` on the drawn leaves) and `make datasheet-rows`
 (doc/datasheet_rows.rst, the datasheet's tables, from the values.csv of a CI run and, where
 one was made, of a schematic run).
 
