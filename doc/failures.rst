@@ -548,3 +548,27 @@ saturation before their cascode did. XMB7, the diode that sets pcasc, went from 
 which gives the copies 0.47 and 0.35 V, and source_compliance reads 0.08 to 0.68% at the five
 corners (signoff sim on the drawn mirror). Line, drift, the pd glitch and the start-up rows
 moved by less than their margins in a schematic run at tt, ss_cold and ff_hot_lowr.
+
+The 300-sample record after the node shunt
+------------------------------------------
+
+``make trim300`` stopped twice before writing its record. The bench's misses on the branch
+rows made signoff sim exit non-zero, and make stopped before the record step. Then the record
+refused every sample, because since the node shunt each sample's header carries
+``.option seed=N rshunt=1e12`` and the record read the seed only from an option line holding
+nothing else. The record now finds the seed among other options (with a unit test on such a
+header and on one with no seed), and ``make trim300`` writes the record before it returns
+the sim's status.
+
+Trim bits at the process corners
+--------------------------------
+
+The trim's own row reads each bit's weight against its binary share. On the merged
+extraction, and equally on the schematic, bit 0 comes out 1.94% light at ss_cold and 1.32% at
+ff_hot, against 0.00005% on Magic's extraction finger by finger. The kit shifts the threshold
+at the process corners by an amount with a narrow-width factor in 1/w, and a multi-finger
+device carries its total width in w, so a segment of 32 units gets a smaller shift than one
+unit. Every drawn finger is 4 um wide, so the finger-by-finger figure is what the kit's model
+gives for the drawn devices, and the schematic's trim-law rows carry the same description as
+the merged netlist. The row meets with 0.06 points to
+spare at ss_cold. The trim_law rows of the whole circuit stay within their 1.95% step.

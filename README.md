@@ -47,21 +47,27 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the opera
 conditions, every row at each corner, the trim law and procedure, the bias network,
 start-up and power-down, the Verilog-A model and the plots.
 
-The extracted figures below come from the CI run of commit 2f08275 (`.ci/run` on a clean
-clone with an empty HOME, 1081 s on 8 cores), with the merged extractions of the core,
-start-up, mirror and trim and the schematic network and branches. That run ended
-`SIGNOFF FAIL` on one item only: the open list still held branch3_sink_match, which met in
-it (0.296%), and signoff requires such a row to be removed. Commit CI_COMMIT removes it, and
-its own CI run is reported below the tables. The schematic figures come from `signoff sim
-signoff/tilref.toml` with every bench and `--schematic` on commit 0dcbb53, whose circuits
-are those of 2f08275, with the drawn leaves' schematics carrying no wire loads.
+`.ci/run` on a clean clone of commit 3225cfc, with an empty HOME, exited 0 in 1042 s on 8
+cores. signoff/tilref.toml ended `SIGNOFF OPEN` (86 of 91 rows met, the five others on the
+open list, every planted fault caught), and the configurations of the core, start-up,
+mirror and trim ended `SIGNOFF PASS`. The commits after it change only the documents.
+
+The extracted figures below come from the CI run of commit 2f08275 (1081 s), whose
+values.csv is identical to that of 3225cfc, with the merged extractions of the core,
+start-up, mirror and trim and the schematic network and branches. That run ended `SIGNOFF
+FAIL` on one item only: the open list still held branch3_sink_match, which met in it
+(0.296%), and signoff requires such a row to be removed, which 3225cfc does. The schematic
+figures come from `signoff sim signoff/tilref.toml` with every bench and `--schematic` on
+commit 0dcbb53, whose circuits are those of 2f08275, with the drawn leaves' schematics
+carrying no wire loads.
 
 The CI time was taken twice in this work. With the mirror drawn and the trim still a
 schematic, the clean-clone run of commit d6c8b40 took 1098 s and ended `SIGNOFF FAIL`: the
 source compliance bench's DC sweep landed one point in a wrong state at ss_cold, and the core
 and start-up faults did not rebuild the merged extraction (doc/failures.rst). Both are
-mended. With the trim drawn too, the run of 2f08275 took 1081 s. The run before the drawn
-leaves (commit 3c1ef11, extracted core and start-up finger by finger) took 1938 s.
+mended. With the trim drawn too, the runs of 2f08275 and 3225cfc took 1081 and 1042 s. The
+run before the drawn leaves (commit 3c1ef11, extracted core and start-up finger by finger)
+took 1938 s.
 
 The locked rows hold their 30 mismatch samples at tt, so each has a row of ours at the other
 four corners with the same limit: ss_cold, ff_hot, and our own ff_lowv (ff, 1.62 V, 125 C,
@@ -170,7 +176,7 @@ The collapse bench starts the whole circuit from a dead core with det high (vgn 
 and det at vdd, steady supply). Each start-up bench also prints release_i1_pct, the I1 at
 which the injector lets go as a share of the running I1.
 
-The drawn blocks have their own configurations, which the CI run ended with `SIGNOFF PASS`:
+The drawn blocks have their own configurations, which the CI run of 3225cfc ended with `SIGNOFF PASS`:
 
 | Block | Area (um^2) | DRC (KLayout and Magic) | LVS | Own row, extracted, at tt, ss_cold and ff_hot |
 |---|---|---|---|---|
