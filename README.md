@@ -64,8 +64,8 @@ carrying no wire loads.
 The CI time was taken twice in this work. With the mirror drawn and the trim still a
 schematic, the clean-clone run of commit d6c8b40 took 1098 s and ended `SIGNOFF FAIL`: the
 source compliance bench's DC sweep landed one point in a wrong state at ss_cold, and the core
-and start-up faults did not rebuild the merged extraction (doc/failures.rst). Both are
-mended. With the trim drawn too, the runs of 2f08275 and 3225cfc took 1081 and 1042 s. The
+and start-up faults did not rebuild the merged extraction, so they stopped within seconds
+(doc/failures.rst). Both are mended. With the trim drawn too, the runs of 2f08275 and 3225cfc took 1081 and 1042 s. The
 run before the drawn leaves (commit 3c1ef11, extracted core and start-up finger by finger)
 took 1938 s.
 
