@@ -122,6 +122,52 @@ proc probe {layer x1 y1 x2 y2} {
     return [lmap value $found {magic::i2u $value}]
 }
 
+# Terminals of a single-finger MOS cell with its own guard ring, read back from
+# the drawing in the cell's own um: west and east diffusion pads (x of each, y of
+# the pads), the gate pad on the side named by side (n above the diffusion, s
+# below) and the y of the ring's metal strip on the other side.
+proc terminals {cell diff side} {
+    set parent [cellname list self]
+    load $cell -silent
+    select top cell
+    set box [lmap value [box values] {magic::i2u $value}]
+    select clear
+    lassign [probe $diff -50 -50 50 50] dx1 dy1 dx2 dy2
+    set west [probe m1 $dx1 $dy1 [expr {$dx1 + 0.1}] $dy2]
+    set east [probe m1 [expr {$dx2 - 0.1}] $dy1 $dx2 $dy2]
+    set xgate [expr {($dx1 + $dx2) / 2}]
+    if {$side eq "n"} {
+        set gate [probe m1 [expr {$xgate - 0.02}] [expr {$dy2 + 0.01}] [expr {$xgate + 0.02}] [lindex $box 3]]
+        set ring [probe m1 [expr {$xgate - 0.02}] [lindex $box 1] [expr {$xgate + 0.02}] [expr {$dy1 - 0.01}]]
+    } else {
+        set gate [probe m1 [expr {$xgate - 0.02}] [lindex $box 1] [expr {$xgate + 0.02}] [expr {$dy1 - 0.01}]]
+        set ring [probe m1 [expr {$xgate - 0.02}] [expr {$dy2 + 0.01}] [expr {$xgate + 0.02}] [lindex $box 3]]
+    }
+    load $parent -silent
+    return [dict create box $box \
+        west [expr {([lindex $west 0] + [lindex $west 2]) / 2}] \
+        east [expr {([lindex $east 0] + [lindex $east 2]) / 2}] \
+        pad [expr {([lindex $west 1] + [lindex $west 3]) / 2}] \
+        xgate $xgate ygate [expr {([lindex $gate 1] + [lindex $gate 3]) / 2}] \
+        ring [expr {([lindex $ring 1] + [lindex $ring 3]) / 2}]]
+}
+
+# From a metal1 point to a horizontal track at ytrack: on metal1 straight up
+# (lower row), or from a row above down to ystack on metal1 and on to the track
+# on metal3, so the two rows' drops never cross.
+proc drop_to {x y ytrack ystack lower} {
+    if {$lower} {
+        vwire m1 $x $y $ytrack
+        via1 $x $ytrack
+    } else {
+        vwire m1 $x $y $ystack
+        via1 $x $ystack
+        via2 $x $ystack
+        vwire m3 $x $ystack $ytrack 0.3
+        via2 $x $ytrack
+    }
+}
+
 # a label on metal at (x, y), made the port numbered port when port > 0
 proc pin {net layer x y {port 0}} {
     box values [snapped [expr {$x - 0.1}]]um [snapped [expr {$y - 0.1}]]um \

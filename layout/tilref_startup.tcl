@@ -9,31 +9,21 @@ source [file join [file dirname [info script]] helpers.tcl]
 # terminals is read back from the drawn cell: west and east diffusion pads, the
 # gate pad on the side named by side, and the guard ring's metal strip.
 proc mosfet {name generator diff parameters side x y} {
-    global top devices
-    set cell [device $name $generator $parameters]
-    load $name -silent
-    lassign [probe $diff -50 -50 50 50] dx1 dy1 dx2 dy2
-    set west [probe m1 $dx1 $dy1 [expr {$dx1 + 0.1}] $dy2]
-    set east [probe m1 [expr {$dx2 - 0.1}] $dy1 $dx2 $dy2]
-    set xgate [expr {($dx1 + $dx2) / 2}]
-    if {$side eq "n"} {
-        set gate [probe m1 [expr {$xgate - 0.02}] [expr {$dy2 + 0.01}] [expr {$xgate + 0.02}] [lindex $cell 3]]
-        set ring [probe m1 [expr {$xgate - 0.02}] [lindex $cell 1] [expr {$xgate + 0.02}] [expr {$dy1 - 0.01}]]
-    } else {
-        set gate [probe m1 [expr {$xgate - 0.02}] [lindex $cell 1] [expr {$xgate + 0.02}] [expr {$dy1 - 0.01}]]
-        set ring [probe m1 [expr {$xgate - 0.02}] [expr {$dy2 + 0.01}] [expr {$xgate + 0.02}] [lindex $cell 3]]
-    }
-    load $top -silent
+    global devices
+    device $name $generator $parameters
+    set terminal [terminals $name $diff $side]
+    lassign [dict get $terminal box] cx1 cy1 cx2 cy2
     place $name $x $y
 
-    set xw [snapped [expr {$x + ([lindex $west 0] + [lindex $west 2]) / 2}]]
-    set xe [snapped [expr {$x + ([lindex $east 0] + [lindex $east 2]) / 2}]]
     dict set devices $name [dict create \
-        left [expr {$x + [lindex $cell 0]}] right [expr {$x + [lindex $cell 2]}] \
-        bottom [expr {$y + [lindex $cell 1]}] top [expr {$y + [lindex $cell 3]}] \
-        pad [snapped [expr {$y + ([lindex $west 1] + [lindex $west 3]) / 2}]] west $xw east $xe \
-        gate [list [snapped [expr {$x + $xgate}]] [snapped [expr {$y + ([lindex $gate 1] + [lindex $gate 3]) / 2}]]] \
-        ring [snapped [expr {$y + ([lindex $ring 1] + [lindex $ring 3]) / 2}]]]
+        left [expr {$x + $cx1}] right [expr {$x + $cx2}] \
+        bottom [expr {$y + $cy1}] top [expr {$y + $cy2}] \
+        pad [snapped [expr {$y + [dict get $terminal pad]}]] \
+        west [snapped [expr {$x + [dict get $terminal west]}]] \
+        east [snapped [expr {$x + [dict get $terminal east]}]] \
+        gate [list [snapped [expr {$x + [dict get $terminal xgate]}]] \
+            [snapped [expr {$y + [dict get $terminal ygate]}]]] \
+        ring [snapped [expr {$y + [dict get $terminal ring]}]]]
 }
 
 proc get {name key} {
@@ -189,18 +179,7 @@ proc route {name lower} {
 
 # from a metal1 point down (upper row) or up (NMOS row) to the net's track
 proc drop {x y net lower} {
-    global track_y stack_y
-    set ytrack [dict get $track_y $net]
-    if {$lower} {
-        vwire m1 $x $y $ytrack
-        via1 $x $ytrack
-    } else {
-        vwire m1 $x $y $stack_y
-        via1 $x $stack_y
-        via2 $x $stack_y
-        vwire m3 $x $stack_y $ytrack 0.3
-        via2 $x $ytrack
-    }
+    drop_to $x $y [dict get $::track_y $net] $::stack_y $lower
 }
 
 foreach {name generator sizes west gate east} $nmos_row {

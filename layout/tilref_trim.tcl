@@ -58,27 +58,8 @@ proc nets {letter} {
 # Each logic MOS has a guard ring of its own from the generator. The probes read
 # back its west and east pads, the gate pad and the ring's metal strip.
 proc logic_cell {name generator diff parameters side} {
-    global top
-    set box [device $name $generator $parameters]
-    load $name -silent
-    lassign [probe $diff -50 -50 50 50] dx1 dy1 dx2 dy2
-    set west [probe m1 $dx1 $dy1 [expr {$dx1 + 0.1}] $dy2]
-    set east [probe m1 [expr {$dx2 - 0.1}] $dy1 $dx2 $dy2]
-    set xgate [expr {($dx1 + $dx2) / 2}]
-    if {$side eq "n"} {
-        set gate [probe m1 [expr {$xgate - 0.02}] [expr {$dy2 + 0.01}] [expr {$xgate + 0.02}] [lindex $box 3]]
-        set ring [probe m1 [expr {$xgate - 0.02}] [lindex $box 1] [expr {$xgate + 0.02}] [expr {$dy1 - 0.01}]]
-    } else {
-        set gate [probe m1 [expr {$xgate - 0.02}] [lindex $box 1] [expr {$xgate + 0.02}] [expr {$dy1 - 0.01}]]
-        set ring [probe m1 [expr {$xgate - 0.02}] [expr {$dy2 + 0.01}] [expr {$xgate + 0.02}] [lindex $box 3]]
-    }
-    load $top -silent
-    dict set ::cells $name [dict create box $box \
-        west [expr {([lindex $west 0] + [lindex $west 2]) / 2}] \
-        east [expr {([lindex $east 0] + [lindex $east 2]) / 2}] \
-        pad [expr {([lindex $west 1] + [lindex $west 3]) / 2}] \
-        xgate $xgate ygate [expr {([lindex $gate 1] + [lindex $gate 3]) / 2}] \
-        ring [expr {([lindex $ring 1] + [lindex $ring 3]) / 2}]]
+    device $name $generator $parameters
+    dict set ::cells $name [terminals $name $diff $side]
 }
 
 set cells [dict create]
@@ -166,18 +147,7 @@ proc reach {net x} {
 
 # from a metal1 point down (PMOS row) or up (NMOS row) to the net's track
 proc drop {x y net lower} {
-    global logic_y stack_y
-    set ytrack [dict get $logic_y [kind $net]]
-    if {$lower} {
-        vwire m1 $x $y $ytrack
-        via1 $x $ytrack
-    } else {
-        vwire m1 $x $y $stack_y
-        via1 $x $stack_y
-        via2 $x $stack_y
-        vwire m3 $x $stack_y $ytrack 0.3
-        via2 $x $ytrack
-    }
+    drop_to $x $y [dict get $::logic_y [kind $net]] $::stack_y $lower
     reach $net $x
 }
 
