@@ -10,6 +10,7 @@ NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunp
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+SIZES = SUMMED + ("nf", "m")
 SIDES = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
@@ -67,8 +68,7 @@ class Group:
         self.name = name
         self.drain, self.gate, self.source, self.body = nets
         self.model = model
-        self.fixed = {key: value for key, value in parameters.items()
-                      if key not in SUMMED and key not in ("nf", "m")}
+        self.fixed = {key: value for key, value in parameters.items() if key not in SIZES}
         self.sums = dict.fromkeys(SUMMED, 0.0)
         self.fingers = 0
 
@@ -104,7 +104,6 @@ def merge(text):
 
     out = []
     groups = {}
-    order = []
     fingers = dropped = 0
     for line in lines:
         kind = line[0].lower()
@@ -135,7 +134,7 @@ def merge(text):
         fingers += 1
         drain, gate, source, body = nets
         fixed = tuple(sorted((key, number(value)) for key, value in parameters.items()
-                             if key not in SUMMED and key not in ("nf", "m")))
+                             if key not in SIZES))
         key = (model, gate, body, frozenset((drain, source)), fixed)
         if key not in groups:
             # a side on the body net is the source, as the schematic writes it
@@ -143,7 +142,6 @@ def merge(text):
                 nets = [source, gate, drain, body]
                 parameters = {SIDES.get(k, k): v for k, v in parameters.items()}
             groups[key] = Group(name, nets, model, parameters)
-            order.append(key)
             out.append(key)
         groups[key].add(nets, parameters)
 
