@@ -206,9 +206,9 @@ each edge, at every instant of the record, and the current of every disabled out
 crossings, each branch in turn with none disabled (``signoff sim design/crossings.toml enable
 --corner ss_cold,ff_lowv,ff_hot_lowr,ss_highr,ss_hot,ff_cold_lowr,tt_lowr,tt_highr --at
 switched=1,2,3 --samples 0 -j 4``) and branches 1 and 3 with branch 2 disabled (``--at
-switched=1,3 --at disabled=2``), both from ``make modes`` on commit 3600820 with the extracted
-core and start-up and the schematic mirror, trim, network and branches, the worst of the
-branches is:
+switched=1,3 --at disabled=2``), both from ``make modes`` on commit c1988a2 with the merged
+extractions of the core, start-up, mirror and trim and the schematic network and branches,
+the worst of the branches is:
 
 .. list-table:: Branch switching (settling in us, move of the others in %, disabled current in nA)
    :header-rows: 1
@@ -220,52 +220,51 @@ branches is:
      - The same with branch 2 disabled
    * - ss_cold
      - 1.15
-     - 0.065
-     - 0.010
-     - 1.15, 0.057, 0.010
+     - 0.081
+     - 0.012
+     - 1.15, 0.081, 0.012
    * - ff_lowv
      - 0.97
-     - 0.094
-     - 0.089
-     - 0.97, 0.086, 0.089
+     - 0.075
+     - 0.092
+     - 0.97, 0.076, 0.092
    * - ff_hot_lowr
      - 0.50
-     - 0.086
-     - 0.089
-     - 0.50, 0.085, 0.089
+     - 0.064
+     - 0.093
+     - 0.50, 0.064, 0.093
    * - ss_highr
      - 1.37
-     - 0.085
-     - 0.010
-     - 1.37, 0.091, 0.010
+     - 0.054
+     - 0.012
+     - 1.37, 0.054, 0.012
    * - ss_hot
      - 1.26
-     - 0.053
-     - 0.090
-     - 1.26, 0.053, 0.090
+     - 0.055
+     - 0.093
+     - 1.26, 0.055, 0.093
    * - ff_cold_lowr
      - 0.44
-     - 0.133
-     - 0.008
-     - 0.44, 0.133, 0.008
+     - 0.124
+     - 0.012
+     - 0.44, 0.125, 0.012
    * - tt_lowr
      - 0.71
-     - 0.092
-     - 0.011
-     - 0.71, 0.092, 0.011
+     - 0.049
+     - 0.014
+     - 0.71, 0.050, 0.014
    * - tt_highr
      - 0.84
-     - 0.070
-     - 0.011
-     - 0.84, 0.070, 0.011
+     - 0.080
+     - 0.014
+     - 0.84, 0.081, 0.014
 
-Every row holds at every crossing. The three branches read alike within 0.002%, since they
-are the same circuit and there is no mismatch. The largest move of the others, 0.133% at
-ff_cold_lowr, is the main sink within 2 ns of the enable's falling edge, and the other
-branches move by at most 0.122% there. Ten
-mismatch samples at tt, branch 2 switched (``signoff sim signoff/tilref.toml enable --corner
-tt --at switched=2 --samples 10 -j 3``, same circuits), read 0.053 to 0.107% and 0.76 to
-0.78 us.
+Every enable row holds at every crossing. The three branches read alike, since they are the
+same circuit and there is no mismatch. The largest move of the others, 0.125% at
+ff_cold_lowr, is at the enable's falling edge. Ten mismatch samples at tt, branch 2 switched
+(``signoff sim signoff/tilref.toml enable --corner tt --at switched=2 --samples 10 -j 3``,
+on commit 3600820 with the extracted core and start-up only), read 0.053 to 0.107% and 0.76
+to 0.78 us.
 
 Drift split
 -----------

@@ -373,7 +373,7 @@ the row names.
        mirror drawn before the trim.
      - tests/test_merge.py (alternating fingers, a dummy, capacitors, garbled and missing
        extractions), the pex check of each leaf's configuration on its merged file, and
-       the CI times in the README: 1098 s with the mirror drawn, 1042 to 1081 s with the
+       the CI times in the README: 1098 s with the mirror drawn, 980 to 1081 s with the
        trim drawn too, against 1938 s before the drawn leaves. The mirror's 582 live fingers
        merge into 35 devices and the trim's 414 into 80.
    * - E3

@@ -572,3 +572,17 @@ unit. Every drawn finger is 4 um wide, so the finger-by-finger figure is what th
 gives for the drawn devices, and the schematic's trim-law rows carry the same description as
 the merged netlist. The row meets with 0.06 points to
 spare at ss_cold. The trim_law rows of the whole circuit stay within their 1.95% step.
+
+A branch spike under pd at ff_cold_lowr
+---------------------------------------
+
+``make modes`` on commit c1988a2, the first on the drawn mirror and trim, read
+pd_glitch_branch at 1.130 at ff_cold_lowr with every branch on, against 1.1. The peak is a
+single time step of 12.3 uA on each branch source, 0.44 us after pd rises, within the 1 ns in
+which the output switch turns off after the dump switch has taken part of the current, and
+it carries a few femtocoulombs. With branch 2 disabled the same corner reads 1.004, the
+schematic reads 1.001, and with one drawn leaf put back to its schematic it reads 1.008
+(trim), 1.011 (core) or 1.210 (mirror). The figure thus follows where the switch edge falls
+against the solver's steps, and the cause in the branch is not established. The CI corners
+read at most 1.039. It is not mended here and stays on the open list for the branch work;
+slowing the output switch's turn-off edge under pd is the first thing to try.

@@ -413,8 +413,8 @@ times its running value.
 
 Each output's peak after pd rises is held to 1.1 times its running value by the pd_glitch
 rows, at the five corners in CI (the figures are in the datasheet). At the crossings, with
-pd swinging to the corner's supply and every branch on (``make modes`` on commit 3600820,
-extracted core and start-up, schematic mirror, trim, network and branches):
+pd swinging to the corner's supply and every branch on (``make modes`` on commit c1988a2,
+merged extractions of the core, start-up, mirror and trim, schematic network and branches):
 
 .. list-table:: Peak after pd rises over the running value
    :header-rows: 1
@@ -424,37 +424,37 @@ extracted core and start-up, schematic mirror, trim, network and branches):
      - Source
      - Worst branch output
    * - ss_cold
-     - 1.013
-     - 1.015
+     - 1.033
+     - 1.024
      - 1.002
    * - ff_lowv
-     - 1.020
-     - 1.007
-     - 1.002
+     - 1.024
+     - 1.025
+     - 1.003
    * - ff_hot_lowr
-     - 1.018
-     - 1.007
-     - 1.004
+     - 1.024
+     - 1.021
+     - 1.003
    * - ss_highr
-     - 1.017
-     - 1.016
-     - 1.006
+     - 1.037
+     - 1.027
+     - 1.003
    * - ss_hot
-     - 1.011
-     - 1.006
-     - 1.002
-   * - ff_cold_lowr
-     - 1.023
-     - 1.019
-     - 1.004
-   * - tt_lowr
-     - 1.016
-     - 1.012
-     - 1.002
-   * - tt_highr
+     - 1.021
      - 1.022
-     - 1.013
-     - 1.002
+     - 1.003
+   * - ff_cold_lowr
+     - 1.037
+     - 1.037
+     - 1.130
+   * - tt_lowr
+     - 1.028
+     - 1.020
+     - 1.014
+   * - tt_highr
+     - 1.031
+     - 1.027
+     - 1.003
 
 About 2% of what is left comes from the trim's own cascode switches and the core's clamps,
 which still turn off at the pd edge. Once MNCO is off, n1gate finishes falling with MNO's
@@ -463,16 +463,25 @@ tail out of isnk. It reads 50 to 80 nA 10 us after pd rises (58 nA at ss_cold in
 above) and decays over tens of microseconds, so a next stage that measures its bias in
 power-down must wait for it.
 
+The branch outputs miss the row at ff_cold_lowr with every branch on: 1.130. The peak is one
+time step of 12.3 uA on the branch sources, 0.44 us after pd rises, inside the 1 ns in which
+each branch's output switch turns off, after its dump switch has taken part of the current.
+It carries a few femtocoulombs. With branch 2 disabled the same corner reads 1.004, the
+schematic reads 1.001, and dropping one drawn leaf back to its schematic moves it between
+1.008 and 1.210, so the figure depends on where the switch edge falls against the solver's
+steps. The CI corners read at most 1.039 (tt). It is on the open list and in
+doc/failures.rst.
+
 Mode changes with the bias network
 ----------------------------------
 
 Every start-up bench prints the slowest branch output besides the main two, and takes a
 parameter that leaves one branch disabled for the whole record. With a branch disabled its
 sink copy draws its current from the dump until the source copy conducts, which the dump
-clamp carries (doc/network.rst). ``make modes`` on commit 3600820 (the ramps, the pd release
-and the pd glitch with no branch and with branch 2 disabled, ``--at disabled=0,2``, extracted
-core and start-up, schematic mirror, trim, network and branches) gives, in us after the
-event:
+clamp carries (doc/network.rst). ``make modes`` on commit c1988a2 (the ramps, the pd release
+and the pd glitch with no branch and with branch 2 disabled, ``--at disabled=0,2``, merged
+extractions of the core, start-up, mirror and trim, schematic network and branches) gives,
+in us after the event:
 
 .. list-table:: Settling within 1% (main sink, main source, slowest enabled branch output)
    :header-rows: 1
@@ -482,52 +491,54 @@ event:
      - 100 us ramp
      - pd release
    * - ss_cold
-     - 26.8, 26.0, 27.2
+     - 27.6, 26.7, 27.4
      - 0, 0, 0
-     - 26.2, 25.4, 28.2
+     - 28.2, 27.3, 28.4
    * - ff_lowv
-     - 29.6, 28.2, 33.9
+     - 24.3, 22.0, 33.7
      - 0, 0, 0
-     - 29.3, 27.9, 35.0
+     - 26.0, 23.7, 34.7
    * - ff_hot_lowr
-     - 21.7, 20.8, 25.5
+     - 18.3, 16.8, 26.1
      - 0, 0, 0
-     - 21.5, 20.6, 27.2
+     - 19.7, 18.3, 27.2
    * - ss_highr
-     - 34.0, 32.8, 34.5
-     - 3.8, 2.7, 4.7
-     - 32.6, 31.4, 35.5
+     - 35.1, 34.0, 34.9
+     - 5.2, 4.0, 5.1
+     - 35.3, 34.2, 35.6
    * - ss_hot
-     - 28.1, 27.1, 31.1
+     - 24.8, 22.9, 31.4
      - 0, 0, 0
-     - 28.0, 26.9, 32.5
+     - 26.8, 24.8, 32.4
    * - ff_cold_lowr
-     - 24.9, 24.0, 26.0
+     - 24.3, 23.4, 25.7
      - 0, 0, 0
-     - 23.6, 22.7, 26.3
+     - 24.6, 23.7, 26.2
    * - tt_lowr
-     - 25.0, 24.1, 25.7
+     - 24.1, 23.1, 25.4
      - 0, 0, 0
-     - 24.5, 23.6, 26.9
+     - 25.4, 24.4, 26.7
    * - tt_highr
-     - 31.4, 30.2, 32.2
+     - 30.7, 29.4, 32.0
      - 0, 0, 0
-     - 30.4, 29.2, 33.3
+     - 31.9, 30.6, 33.2
 
 With branch 2 disabled every figure reads the same within 0.1 us, and the disabled outputs
-settle at 0.0015 to 0.089 nA (the mean over the last 5 us of the record, largest at 125 C).
-Within about 1.3 us of the end of a 1 us ramp they spike once, to 19 to 230 nA for a few
-nanoseconds, and after pd falls they peak at 10 to 28 nA. Both last nanoseconds, and the
+settle at 0.0035 to 0.093 nA (the mean over the last 5 us of the record, largest at 125 C).
+Within about 1.3 us of the end of a 1 us ramp they spike once, to 11 to 142 nA for a few
+nanoseconds, and after pd falls they peak at 9 to 12 nA. Both last nanoseconds, and the
 leakage rows judge the settled current.
-Every case is within the 50 us of the start-up rows and within the plan's 40 us target. The
-peak after pd rises is 1.011 to 1.024 times the running value on the sink, 1.006 to 1.019 on
-the source and 1.002 to 1.006 on the branch outputs, with and without branch 2 disabled.
-The branch outputs settle 4.7 us after a 100 us ramp at ss_highr and before its end elsewhere.
+Every case is within the 50 us of the start-up rows, and the slowest, the pd release at
+ss_highr (35.6 us), is within the plan's 40 us target. The peak after pd rises is 1.021 to
+1.038 times the running value on the sink and 1.020 to 1.037 on the source, with and
+without branch 2 disabled, and 1.002 to 1.018 on the branch outputs except the 1.130 above.
+The outputs settle 5.2 us after a 100 us ramp at ss_highr and before its end elsewhere.
 
 ``make modes`` exits non-zero, and the status is not a miss of the circuit. signoff sim
 judges every row at every combination it is given, so the two leakage rows of a disabled
 branch report "not measured" in the runs with none disabled, and disabled_supply, a row at
-tt, 27 C, reads the untrimmed branch current at each crossing (7.6 to 11.4 uA). The enable
+tt, 27 C, reads the untrimmed branch current at each crossing (7.6 to 11.4 uA). The run of c1988a2
+also misses pd_glitch_branch at ff_cold_lowr, which is a miss of the circuit (above). The enable
 bench at the same crossings, each branch in turn and with branch 2 disabled, is in
 doc/corners.rst.
 

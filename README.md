@@ -47,13 +47,15 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the opera
 conditions, every row at each corner, the trim law and procedure, the bias network,
 start-up and power-down, the Verilog-A model and the plots.
 
-`.ci/run` on a clean clone of commit 3225cfc, with an empty HOME, exited 0 in 1042 s on 8
+`.ci/run` on a clean clone of commit c1988a2, with an empty HOME, exited 0 in 980 s on 8
 cores. signoff/tilref.toml ended `SIGNOFF OPEN` (86 of 91 rows met, the five others on the
 open list, every planted fault caught), and the configurations of the core, start-up,
-mirror and trim ended `SIGNOFF PASS`. The commits after it change only the documents.
+mirror and trim ended `SIGNOFF PASS`. The run of 3225cfc before it (1042 s) ended the same
+way, and the two commits between them leave the drawn layouts shape for shape and the
+merged netlists unchanged. The commits after c1988a2 change only the documents.
 
 The extracted figures below come from the CI run of commit 2f08275 (1081 s), whose
-values.csv is identical to that of 3225cfc, with the merged extractions of the core,
+values.csv is identical to those of 3225cfc and c1988a2, with the merged extractions of the core,
 start-up, mirror and trim and the schematic network and branches. That run ended `SIGNOFF
 FAIL` on one item only: the open list still held branch3_sink_match, which met in it
 (0.296%), and signoff requires such a row to be removed, which 3225cfc does. The schematic
@@ -65,7 +67,8 @@ The CI time was taken twice in this work. With the mirror drawn and the trim sti
 schematic, the clean-clone run of commit d6c8b40 took 1098 s and ended `SIGNOFF FAIL`: the
 source compliance bench's DC sweep landed one point in a wrong state at ss_cold, and the core
 and start-up faults did not rebuild the merged extraction, so they stopped within seconds
-(doc/failures.rst). Both are mended. With the trim drawn too, the runs of 2f08275 and 3225cfc took 1081 and 1042 s. The
+(doc/failures.rst). Both are mended. With the trim drawn too, the runs of 2f08275, 3225cfc and c1988a2 took 1081, 1042
+and 980 s. The
 run before the drawn leaves (commit 3c1ef11, extracted core and start-up finger by finger)
 took 1938 s.
 
@@ -176,7 +179,7 @@ The collapse bench starts the whole circuit from a dead core with det high (vgn 
 and det at vdd, steady supply). Each start-up bench also prints release_i1_pct, the I1 at
 which the injector lets go as a share of the running I1.
 
-The drawn blocks have their own configurations, which the CI run of 3225cfc ended with `SIGNOFF PASS`:
+The drawn blocks have their own configurations, which the CI run of c1988a2 ended with `SIGNOFF PASS`:
 
 | Block | Area (um^2) | DRC (KLayout and Magic) | LVS | Own row, extracted, at tt, ss_cold and ff_hot |
 |---|---|---|---|---|
@@ -200,8 +203,12 @@ The crossings outside CI were re-taken on the drawn mirror and trim (`make cross
 commit 0dcbb53), and every row holds at all eight of them. They are in doc/corners.rst with
 the branch switching at the crossings and the drift split. The 300-sample trim record
 (`make trim300` on 0dcbb53) is in doc/trim_mismatch.rst: the trimmed sink reads -0.65 to
-+0.70% and the source -1.19 to +1.07%. The start-up and power-down records, which predate the
-drawn leaves, are in doc/startup.rst. The leaves' areas and the macro estimate (0.21 to
++0.70% and the source -1.19 to +1.07%. `make modes` (the enable, pd and supply-ramp changes at the eight
+crossings, with none and with branch 2 disabled) was re-taken on c1988a2 and is in
+doc/startup.rst and doc/corners.rst. Every row holds there except pd_glitch_branch at
+ff_cold_lowr with every branch on, 1.130 against 1.1: a one-step spike on the branch sources
+as their output switches turn off under pd. It is on the open list, and doc/failures.rst
+gives what is known of it. The leaves' areas and the macro estimate (0.21 to
 0.24 mm² against the plan's 0.25 mm²) are in doc/area.rst.
 
 The open list, `signoff/pending`, also keeps drift_residue, a line of the drift budget that
