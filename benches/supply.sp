@@ -1,7 +1,12 @@
-* tilref supply: supply current less every delivered output, trim 000000, branches on
+* tilref supply: supply current less every delivered output, trim 000000
 .include netlist/tilref.spice
 .include benches/bench.inc
-.include benches/enables.inc
+
+* every branch enabled (1) or every branch disabled (0)
+.param enabled=1
+Ven1 ein1 0 dc {vdd*enabled}
+Ven2 ein2 0 dc {vdd*enabled}
+Ven3 ein3 0 dc {vdd*enabled}
 
 * supply, ramped through its source resistance
 Vsup vsup 0 pwl(0 0 10u {vdd})
