@@ -6,7 +6,8 @@ of the plan later added three cases (S1 to S3), and the first cut was then measu
 its plan at more corners, crossings and mismatch samples (C1 to C8), after which the revised
 plan was read once more (P1 to P5). The landed IP with its extracted core and start-up was
 then reviewed (D1 to D7), and so was the plan of the bias network and the drawn macro (B1 to
-B5). The landed network and the plan to steer its branches were reviewed last (E1 to E5).
+B5). The landed network and the plan to steer its branches were reviewed last (E1 to E5, and
+E6 after them).
 This table keeps each finding with the case that fails,
 its severity, what the design does about it, and the test or run that covers it. Figures
 quoted here come from the runs named in the README's results table or in the document that
@@ -356,9 +357,10 @@ the row names.
        branch settled in 16.4 to 21.9 us, and every um² of copy area returned more charge.
      - high
      - Each branch is switched by steering above cascodes that are never switched, with
-       make-before-break switches driven to local cascode levels and a disabled branch's
-       source current dumped into its own sink. Each branch's cascode gates are filtered
-       copies of the shared lines. The limits tighten to 5 us, 0.2% and 11 uA.
+       make-before-break switches driven to local cascode levels. Its copies are switched
+       under the cascodes only while its current is in the dump, and the other branches
+       hold their gates meanwhile (E6). Each branch's cascode gates are filtered copies of
+       the shared lines. The limits tighten to 5 us, 0.2% and 11 uA.
      - enable_settle, enable_disturbance and disabled_supply at the five corners, each
        branch in turn, and fault_branch on the steering (enable_disturbance).
        ``make modes`` runs the enable bench at the eight crossings, also with branch 2
@@ -406,3 +408,10 @@ the row names.
        stack at code 63 and ss_cold.
      - The branch matching work that follows this one (the headroom printout of ``make
        design``), and today the branch drift and trimmed rows at ss_cold.
+   * - E6
+     - Every branch disabled drew 56 to 57 uA against 40 uA: each dumped its sourced copy
+       into its sunk one.
+     - high
+     - Copies switched off under the cascodes while steered into the dump; others hold
+       their gates.
+     - supply_disabled, enable rows.

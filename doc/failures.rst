@@ -586,3 +586,46 @@ schematic reads 1.001, and with one drawn leaf put back to its schematic it read
 against the solver's steps, and the cause in the branch is not established. The CI corners
 read at most 1.039. It is not mended here and stays on the open list for the branch work;
 slowing the output switch's turn-off edge under pd is the first thing to try.
+
+Supply with every branch disabled
+---------------------------------
+
+The specification's supply limit names no enable state, and a disabled branch used to steer
+its sourced copy into its own sunk copy, so it drew one output current from vdd. The supply
+bench with every branch disabled read 55.9 to 57.0 uA over 30 samples at tt against 40 uA,
+and no row held it, since every bench ran with the branches enabled and disabled_supply
+judged one branch's increment only. A row of our own, supply_disabled, now holds the total.
+
+The mend switches the copies off under their cascodes once a disabled branch's current is in
+the dump, and on again before it is steered out. The copies' channel charge then lands on
+netin and pline, which the other branches share, so each copy got a gate of its own with a
+hold, and a timer marks a branch as active while the lines recover. Two cuts failed on the
+way, in runs of the enable, start-up and DC benches at the five corners (schematic network
+and branches, merged extractions of the other leaves):
+
+* The slow logic on a filtered supply of its own: the filter's PMOS let that supply collapse
+  during gmin stepping, and the drift and compliance sweeps at ss_cold fell back to a
+  transient op at several points. The slow logic now runs from vdd, with long devices so
+  that its edges draw little.
+* Cascode-gate capacitors four times larger, to hold the cascode gates steadier: after a
+  supply ramp or a pd release the branch sources took 42 to 59 us to settle at the five
+  corners, against 50 us. Back at 10/10, with each hold a pair on conn and connb, they settle
+  within 21 to 24 us at ff_lowv and ff_hot, the slowest before.
+
+Operating points at ss_cold
+---------------------------
+
+With the copy switches and holds, an operating point from rest at ss_cold, 1.62 V misses
+Newton, gmin and source stepping at a few temperatures between -40 and -5 C (4 of 30 in a
+scan of our own, against none for the circuit before them), and ngspice then falls back to a
+transient from rest. Its default 10 us is shorter than the part's start-up, so the drift
+sweep read 6936 ppm/C on a branch and the sink compliance sweep read a branch at zero at one
+point. No single part of the new logic carries it: tying the switch and hold gates to their
+steady levels brought the scan to 1 of 30, and each of the three groups alone did not. Longer
+iteration limits, other gmin and node-shunt values and KLU moved the failures around without
+removing them. The benches now keep such points out of their figures: the drift bench solves
+each temperature as an operating point of its own and takes a point that fell back at the
+end of a 300 us transient from it, the sink compliance bench ramps its force in a transient
+after 150 us at 0 V as the source compliance bench does, the model's knee ramp starts after
+300 us at no headroom, and the fallback runs 100 us. A user's own operating point at ss_cold
+can meet the same fallback, which the datasheet says.

@@ -406,14 +406,18 @@ When pd rises on a running part the mirror turns its output cascodes off before 
 of the mirror gates. Weak devices pull ncasc to vss and pcasc to vdd over about 0.5 us, which
 cuts MNCO and MPCO off, and only then do long devices pull ngate, n1gate and tsum to their
 rails, over about 10 us. The branches and the network follow the same order: each branch
-steers its current into its dump within about 0.2 us, and the network's line clamps wait
-about 2 us behind them. A mirror gate that moved under a running cascode would push the channel charge
+steers its current into its dump and then opens its copy switches, and the network's line
+clamps wait about 2 us behind them. The outputs take microseconds to fall under 2% of their
+running value, the sourced outputs longest at the fast, hot corners. A mirror gate that moved under a running cascode would push the channel charge
 of the 576/20 MNO into isnk. In the first design it did, and the sink peaked at 2.0 to 3.9
 times its running value.
 
 Each output's peak after pd rises is held to 1.1 times its running value by the pd_glitch
-rows, at the five corners in CI (the figures are in the datasheet). At the crossings, with
-pd swinging to the corner's supply and every branch on (``make modes`` on commit c1988a2,
+rows, at the five corners in CI (the figures are in the datasheet), with the trim at code
+000000. At other codes the sink's peak is larger, and at the highest codes it exceeds 1.1,
+which fails that bound: the trim's bit decode gates each segment's cascode with pd directly,
+so the switched segments turn off at the pd edge while the output cascodes still conduct. At
+the crossings, at code 000000, with pd swinging to the corner's supply and every branch on (``make modes`` on commit c1988a2,
 merged extractions of the core, start-up, mirror and trim, schematic network and branches):
 
 .. list-table:: Peak after pd rises over the running value

@@ -19,8 +19,9 @@ XMNCP pline nleg mnpk vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd
 * W/L 2 keeps the overdrive near 0.25 V, so the copies saturate inside their 0.26 V.
 * Masters are never stacked: a series pair read 4 to 8% off its unit, differently at each corner.
 XMPM mpmd pline vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=8.5 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
-* regular VT and density of the branch cascodes, so master and copies see the same VSD
-XMPK mpmk vss mpmd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* type and density of the branch copy switches, always on, so master and copies see the same VSD
+XMPK mpmk vss mpmd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* regular VT and density of the branch cascodes
 XMPCM pline pleg mpmk vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * branch copies, four units each, on gates of their own
@@ -35,30 +36,35 @@ XMP3 dp3 gp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=8.5 nf=4 ad=19.72 as=19.
 * A branch that turns on or off moves a third of its copies' channel charge onto
 * netin and pline. While any branch is active, every other enabled branch holds its
 * copy gates on their own capacitance, so only the active one follows the lines.
-* A hold is the device with the least overdrive at its line, a PMOS on netin and an
-* NMOS on pline, since the channel charge it leaves on the held gate is what moves
-* the held output. The strong device of each pair conducts only while its own
-* branch is active, so it never turns off under another branch's change.
+* Each hold is a minimum pair on conn and connb, so it conducts at its line whatever
+* the corner's thresholds, and a fourth device, on while the branch itself is active,
+* keeps its own gates on the lines while it switches.
 XHM1 gn1 connb1 netin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHF1 gn1 fast1 netin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHQ1 gp1 conn1 pline vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHG1 gp1 fastb1 pline vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHN1 gn1 conn1 netin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHR1 gp1 connb1 pline vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHM2 gn2 connb2 netin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHF2 gn2 fast2 netin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHQ2 gp2 conn2 pline vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHG2 gp2 fastb2 pline vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHN2 gn2 conn2 netin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHR2 gp2 connb2 pline vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHM3 gn3 connb3 netin vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHF3 gn3 fast3 netin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHQ3 gp3 conn3 pline vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHG3 gp3 fastb3 pline vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHN3 gn3 conn3 netin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHR3 gp3 connb3 pline vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * idle while no branch is active
-XQP1 qm1 act1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQP2 qm2 act2 qm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQP3 idle act3 qm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQN1 idle act1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQN2 idle act2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQN3 idle act3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQP1 qm1 act1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQP2 qm2 act2 qm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQP3 idle act3 qm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQN1 idle act1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQN2 idle act2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQN3 idle act3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cascode lines, about 0.4 uA each from vgp
 * Twice the current of the first network, so the lines settle within the holds

@@ -314,3 +314,76 @@ class OperatingPointFallback(unittest.TestCase):
         session = FallbackSession(True, self.METERS, None)
         with self.assertRaises(BenchError):
             output_currents(session)
+
+
+class TemperatureSession:
+    """A session whose op reads values of the last temperature set, falling back at one."""
+
+    def __init__(self, fallback_at, settled=True):
+        self.fallback_at = fallback_at
+        self.settled = settled
+        self.temperature = None
+        self.commands = []
+
+    def run(self, *commands):
+        self.commands.extend(commands)
+        for command in commands:
+            if command.startswith("option temp="):
+                self.temperature = float(command.split("=")[1])
+        if "op" in commands and self.temperature == self.fallback_at:
+            return ["Note: Transient op started", "Note: Transient op finished successfully"]
+        return []
+
+    def reading(self, index, settled):
+        # unequal in every vector and temperature, and the transient's apart from the op's
+        return (2e-5 if settled else 1e-5) + self.temperature * 1e-8 + index * 1e-7
+
+    def values(self, *names):
+        if all(name.startswith("settled") for name in names):
+            if not self.settled:
+                raise BenchError(f"ngspice printed no value for {names[0]}")
+            return [self.reading(int(name[len("settled"):]), True) for name in names]
+        return [self.reading(index, False) for index, _ in enumerate(names)]
+
+
+class TemperaturePoints(unittest.TestCase):
+    VECTORS = ("i(vmsnk)", "i(vmsrc)", "v(isnk)")
+
+    def test_each_temperature_is_an_op_of_its_own(self):
+        from tilref.benches import temperature_points
+        session = TemperatureSession(fallback_at=None)
+        temperatures, table = temperature_points(session, self.VECTORS)
+        np.testing.assert_allclose(temperatures, SWEEP)
+        self.assertEqual(table.shape, (SWEEP.size, 3))
+        for index in range(3):
+            np.testing.assert_allclose(table[:, index], 1e-5 + SWEEP * 1e-8 + index * 1e-7)
+        self.assertEqual(session.commands.count("op"), SWEEP.size)
+        self.assertFalse(any(command.startswith("tran") for command in session.commands))
+
+    def test_fallback_point_reads_its_transient(self):
+        from tilref.benches import temperature_points
+        session = TemperatureSession(fallback_at=-25.0)
+        temperatures, table = temperature_points(session, self.VECTORS)
+        row = list(temperatures).index(-25.0)
+        for index in range(3):
+            expected = 1e-5 + SWEEP * 1e-8 + index * 1e-7
+            expected[row] = 2e-5 - 25.0 * 1e-8 + index * 1e-7
+            np.testing.assert_allclose(table[:, index], expected)
+        self.assertEqual(sum(command.startswith("tran") for command in session.commands), 1)
+
+    def test_fallback_without_settled_values_fails(self):
+        from tilref.benches import temperature_points
+        with self.assertRaises(BenchError):
+            temperature_points(TemperatureSession(fallback_at=125.0, settled=False), self.VECTORS)
+
+    def test_table_reads_back_in_order(self):
+        from tilref.benches import read_temperature_sweep, write_temperature_table
+        table = np.column_stack([1e-5 + SWEEP * 1e-8, 2e-5 - SWEEP * 1e-8])
+        with tempfile.TemporaryDirectory() as directory:
+            path = Path(directory) / "points.txt"
+            write_temperature_table(path, SWEEP, table)
+            temperature, (first, second) = read_temperature_sweep(path, 2)
+        np.testing.assert_allclose(temperature, SWEEP)
+        np.testing.assert_allclose(first, table[:, 0], rtol=1e-9)
+        np.testing.assert_allclose(second, table[:, 1], rtol=1e-9)
+
