@@ -387,3 +387,60 @@ class TemperaturePoints(unittest.TestCase):
         np.testing.assert_allclose(first, table[:, 0], rtol=1e-9)
         np.testing.assert_allclose(second, table[:, 1], rtol=1e-9)
 
+
+class NudgedSession:
+    """A session whose op falls back until the supply is moved, reading the supply in."""
+
+    def __init__(self, converges_at):
+        self.converges_at = converges_at
+        self.supply = 1.8
+        self.commands = []
+
+    def run(self, *commands):
+        self.commands.extend(commands)
+        for command in commands:
+            if command.startswith("alter vsup dc = "):
+                self.supply = float(command.split("=")[1])
+        if "op" in commands and abs(self.supply - self.converges_at) > 1e-9:
+            return ["Note: Transient op started", "Note: Transient op finished successfully"]
+        return []
+
+    def values(self, *names):
+        if names == ("@vsup[dc]",):
+            return [self.supply]
+        if all(name.startswith("settled") for name in names):
+            return [3e-5 + index * 1e-7 for index, _ in enumerate(names)]
+        return [self.supply * 1e-5 + index * 1e-7 for index, _ in enumerate(names)]
+
+
+class SupplyNudge(unittest.TestCase):
+    VECTORS = ("i(vmsnk)", "i(vmsrc)")
+
+    def test_second_solve_above(self):
+        from tilref.benches import settled_values
+        session = NudgedSession(converges_at=1.8001)
+        values = settled_values(session, *self.VECTORS)
+        self.assertAlmostEqual(values[0], 1.8001e-5, places=15)
+        self.assertAlmostEqual(values[1], 1.8001e-5 + 1e-7, places=15)
+        self.assertAlmostEqual(session.supply, 1.8)
+        self.assertFalse(any(command.startswith("tran") for command in session.commands))
+
+    def test_third_solve_below(self):
+        from tilref.benches import settled_values
+        session = NudgedSession(converges_at=1.7999)
+        values = settled_values(session, *self.VECTORS)
+        self.assertAlmostEqual(values[0], 1.7999e-5)
+        self.assertAlmostEqual(session.supply, 1.8)
+        nudges = [command for command in session.commands if command.startswith("alter vsup")]
+        self.assertEqual(nudges, ["alter vsup dc = 1.8001", "alter vsup dc = 1.7999",
+                                  "alter vsup dc = 1.8"])
+
+    def test_transient_when_every_solve_falls_back(self):
+        from tilref.benches import settled_values
+        session = NudgedSession(converges_at=0.0)
+        values = settled_values(session, *self.VECTORS)
+        self.assertAlmostEqual(values[0], 3e-5, places=15)
+        self.assertAlmostEqual(values[1], 3e-5 + 1e-7, places=15)
+        self.assertAlmostEqual(session.supply, 1.8)
+        self.assertEqual(sum(command.startswith("tran") for command in session.commands), 1)
+

@@ -212,17 +212,37 @@ def set_supply(session, vdd):
 SETTLE_S = 300e-6
 
 
+# supply offsets of the second and third solve of an operating point that fell back
+SUPPLY_NUDGES_V = (1e-4, -1e-4)
+
+
+def fell_back(output):
+    return any("Transient op started" in line for line in output)
+
+
 def settled_values(session, *vectors):
     """Vectors at the present settings' operating point.
 
-    The fallback transient op can stop short of the mirror gates' settled values, so
-    where the op needed it the vectors are taken at the end of a transient that starts
-    from it. A run that starts in the zero-current state stays there, and the trim
-    refuses it.
+    An op that falls back to the transient op can end before the part has settled, or
+    with the core still off. Such a point is solved again with the supply 0.1 mV above
+    and then below its value, which takes Newton and gmin stepping down another path,
+    and only if both fall back too are the vectors taken at the end of a transient that
+    starts from it. A run that starts in the zero-current state stays there, and the
+    trim refuses it.
     """
-    output = session.run("destroy all", "op")
-    if not any("Transient op started" in line for line in output):
+    if not fell_back(session.run("destroy all", "op")):
         return session.values(*vectors)
+
+    (supply,) = session.values("@vsup[dc]")
+    for nudge in SUPPLY_NUDGES_V:
+        print(f"tilref.benches: note: the operating point needed a transient op, so it is "
+              f"solved again with the supply {nudge * 1e3:+g} mV off", file=sys.stderr)
+        output = session.run(f"alter vsup dc = {supply + nudge:.9g}", "destroy all", "op")
+        if not fell_back(output):
+            values = session.values(*vectors)
+            session.run(f"alter vsup dc = {supply:.9g}")
+            return values
+    session.run(f"alter vsup dc = {supply:.9g}")
 
     print("tilref.benches: note: the operating point needed a transient op, so it is "
           f"taken {SETTLE_S * 1e6:g} us into a transient from it", file=sys.stderr)
