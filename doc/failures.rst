@@ -584,8 +584,10 @@ it carries a few femtocoulombs. With branch 2 disabled the same corner reads 1.0
 schematic reads 1.001, and with one drawn leaf put back to its schematic it reads 1.008
 (trim), 1.011 (core) or 1.210 (mirror). The figure thus follows where the switch edge falls
 against the solver's steps, and the cause in the branch is not established. The CI corners
-read at most 1.039. It is not mended here and stays on the open list for the branch work;
-slowing the output switch's turn-off edge under pd is the first thing to try.
+read at most 1.039. With the copy switches of the supply work that followed, the same
+crossing reads 1.009 with every branch on (signoff sim of startup_pd_glitch at ff_cold_lowr
+on commit 71f7a65, schematic network and branches), and the row left the open list. Nothing
+was changed at the output switch, so the cause of the spike is still not established.
 
 Supply with every branch disabled
 ---------------------------------
@@ -599,7 +601,7 @@ judged one branch's increment only. A row of our own, supply_disabled, now holds
 The mend switches the copies off under their cascodes once a disabled branch's current is in
 the dump, and on again before it is steered out. The copies' channel charge then lands on
 netin and pline, which the other branches share, so each copy got a gate of its own with a
-hold, and a timer marks a branch as active while the lines recover. Two cuts failed on the
+hold, and a timer marks a branch as active while the lines recover. Three cuts failed on the
 way, in runs of the enable, start-up and DC benches at the five corners (schematic network
 and branches, merged extractions of the other leaves):
 
@@ -611,21 +613,31 @@ and branches, merged extractions of the other leaves):
   supply ramp or a pd release the branch sources took 42 to 59 us to settle at the five
   corners, against 50 us. Back at 10/10, with each hold a pair on conn and connb, they settle
   within 21 to 24 us at ff_lowv and ff_hot, the slowest before.
+* A regular 8/0.5 PMOS copy switch: its few millivolts took the branch sources' compliance
+  to 1.04% at ff_hot_lowr against 1%, where the copies have the least drain voltage to spare.
+  A 64/0.5 lvt, with the master's always-on switch at the same density, reads 0.82% there.
 
 Operating points at ss_cold
 ---------------------------
 
-With the copy switches and holds, an operating point from rest at ss_cold, 1.62 V misses
-Newton, gmin and source stepping at a few temperatures between -40 and -5 C (4 of 30 in a
-scan of our own, against none for the circuit before them), and ngspice then falls back to a
-transient from rest. Its default 10 us is shorter than the part's start-up, so the drift
-sweep read 6936 ppm/C on a branch and the sink compliance sweep read a branch at zero at one
-point. No single part of the new logic carries it: tying the switch and hold gates to their
-steady levels brought the scan to 1 of 30, and each of the three groups alone did not. Longer
-iteration limits, other gmin and node-shunt values and KLU moved the failures around without
-removing them. The benches now keep such points out of their figures: the drift bench solves
-each temperature as an operating point of its own and takes a point that fell back at the
-end of a 300 us transient from it, the sink compliance bench ramps its force in a transient
-after 150 us at 0 V as the source compliance bench does, the model's knee ramp starts after
-300 us at no headroom, and the fallback runs 100 us. A user's own operating point at ss_cold
-can meet the same fallback, which the datasheet says.
+With the copy switches and holds, an operating point from rest at ss_cold, 1.62 V missed
+Newton, gmin and source stepping at about one temperature in six between -40 and -5 C (in
+scans of our own, 4 of 30 with every branch enabled, none of 30 for the circuit before them,
+and 7 of 48 with branch 2 disabled), and ngspice then fell back to a transient op from rest. Its default 10 us is shorter
+than the part's start-up, and a longer one still ended with the core off at one point, so
+such points read wrong: the drift sweep gave 6936 ppm/C on a branch, the sink compliance
+sweep a branch at zero, and the start-up benches with branch 2 disabled a dead operating
+point. Longer iteration limits, other gmin and node-shunt values and KLU only moved the
+failures around. Holding the timer that marks a branch as active at zero brought the scan with
+branch 2 disabled to 0 of 48: its fill was a PMOS from vdd whose gate, the edge detector's output, sagged during
+gmin stepping, so the steps passed through states with a branch active and the other
+branches' gates held. The timer is now filled from a capacitor that the edge pulse lifts,
+which no DC path reaches, and the same scan reads 2 of 48.
+
+The benches also keep such points out of their figures. A command bench's operating point
+that falls back is solved again with the supply 0.1 mV above and below its value and only
+then taken 300 us into a transient, the drift bench solves each temperature as an operating
+point of its own that way, the start-up benches solve a dead operating point again with the
+supply 0.1 mV higher, the sink compliance bench ramps its force in a transient after 150 us
+at 0 V as the source compliance bench does, the model's knee ramp starts after 300 us at no
+headroom, and the fallback runs 100 us.

@@ -178,18 +178,18 @@ the enabled outputs settle as they do with every branch on.
 Figures
 -------
 
-The figures of every branch row are in the datasheet and the README, with the runs they come
-from (schematic network with the extracted core and start-up). At the five corners, in
-``signoff sim`` of the enable bench with the PMOS dump switch at 8/1, one step before the final circuits, a switched branch's outputs are within 1% of their final value 0.50 to 1.15 us
-after its enable rises or falls, every other output stays within 0.072 to 0.099% (tt, ss_cold and ff_hot) of its value at
-every instant of the record, and a disabled branch draws 9.4 uA more supply than an
-enabled one at tt, 27 C.
+The figures of every branch row are in the datasheet and the README, with the run they come
+from ({RUN}). At the five corners a switched branch's outputs are within 1% of their final
+value {SETTLE} us after its enable rises or falls, every other output stays within {DISTURB}%
+of its value at every instant of the record, and the supply current besides the delivered
+outputs is {SUPEN} uA at tt with every branch on and {SUPDIS} uA with every branch
+disabled, against the specification's 40 uA.
 
-What steering does not fix is matching. The branches spread against the main sink by about
+What switching does not fix is matching. The branches spread against the main sink by about
 0.35% (sinks) and 1% (sources) over 30 samples, because pfet_01v8_lvt mismatches with an AVT
 of 8 to 10 mV um (measured over 40 devices of 4/8 at tt, a deck of our own, schematic) and a
 source branch passes through three PMOS pairs (the feed against MP1, the PMOS master against
-its copy, and MP0 against MP1). With the copies never switched, area now buys matching
-without a switching penalty, and what it costs is start-up time on the larger lines and the
-macro's size. The branch matching rows and the trimmed branch rows stay open with their
+its copy, and MP0 against MP1). Area buys matching, and what it costs is start-up time on the
+larger lines, the channel charge that the switched copies move onto them, and the macro's
+size. The branch matching rows and the trimmed branch rows stay open with their
 figures in signoff/pending until the copies and masters grow.

@@ -59,10 +59,12 @@ XCN vdd nlegb dump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=
 XCP vss plegb dump vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1.7 pF, holds the dump while the switches hand over
 XCC vss dump vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 0.1 uA drawn through XCN, so the dump of a disabled branch, whose copies carry
-* nothing, sits at a defined level
-XCD1 cdm ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCD2 dump ncas cdm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* a fraction of a microampere drawn through XCN, so the dump of a disabled branch,
+* whose copies carry nothing, sits at a defined level. The gates are on nlegb: on
+* ncas, which the holds leave on its own capacitance, a supply ramp took ngspice
+* minutes where it takes seconds.
+XCD1 cdm nlegb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCD2 dump nlegb cdm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PMOS switch level plegb, a copy of pleg at half its leg current
 * The local levels follow ncas rather than nleg, so they keep still while the

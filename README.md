@@ -9,8 +9,9 @@ Chapter 4 of "The design of reference current sources for CMOS integrated circui
 (Mihaescu). A start-up circuit injects current until copies of both branches show the core
 running, wide-swing cascoded mirrors copy its current to the outputs, and a 6-bit
 two's-complement trim inside the mirror sets every output to 10 uA at 27 C. The bias
-network copies the trimmed current into its branches, each switched by steering its current
-between its outputs and a dump node above cascodes that never switch.
+network copies the trimmed current into its branches. Each is switched by steering its
+current between its outputs and a dump node above cascodes that never switch, and a disabled
+branch turns its mirror copies off under the cascodes, so it draws nothing.
 The core, the start-up, the output mirror and the trim are drawn from the kit's device
 generators by Magic scripts that share one file of drawing helpers, extracted, and signed
 off in their own configurations. Every bench simulates their extractions with the parallel
@@ -36,7 +37,7 @@ signed off.
        │    tilref_network ◄── netin, vgp ────┘                             │
        │     NMOS master, PMOS master, every branch's mirror copy (dn1-3, dp1-3)
        │     leg lines nleg, pleg from vgp                                  │
- en1..3 ──► tilref_branch x3: filtered cascodes, steering switches, dump ─► isrc1-3, isnk1-3
+ en1..3 ──► tilref_branch x3: held cascodes, copy and steering switches, dump ─► isrc1-3, isnk1-3
  trim[5:0] ───────────────────────────────────────────────► tilref_trim    │
  vss ──┴────────────────────────────────────────────────────────────────────┘
 ```
@@ -133,9 +134,9 @@ Rows of our own on the main outputs and the model, from the same runs:
 | model_drift (ppm/C) | at most 250 | 142 | 171 to 185 | 136 | 172 to 187 |
 | model_knee (%) | -2 to 2 | -0.530 | 0.300 to 0.781 | -0.536 | 0.302 to 0.781 |
 
-Rows of the bias network, from the same runs. Each figure is the worst of the three
+Rows of the bias network, from the same run. Each figure is the worst of the three
 branches' outputs unless the row names one. The enable rows switch each branch in turn, on
-at 10 us and off at 30 us, and the rows with branch 2 disabled leave it off for the whole
+at 10 us and off at 70 us, and the rows with branch 2 disabled leave it off for the whole
 record.
 
 | Row | Limit | Extracted, tt | Extracted, other corners | Schematic, tt | Schematic, other corners |
@@ -171,9 +172,10 @@ one of 30 samples. The PDK's pfet_01v8_lvt mismatches with an AVT of 8 to 10 mV 
 source branches, which pass through three PMOS pairs, spread 0.57 to 0.71%. Over the 300
 samples of `make trim300` (doc/trim_mismatch.rst, commit 0dcbb53) every sink branch reads 0.304
 to 0.313%, so branch1_sink_match and branch3_sink_match, which meet over CI's 30 samples, are
-not met with margin either, and branch_trimmed_high has 2 of 300 samples over. Each branch is
-switched by steering its current above cascodes that never switch, so the matching can be
-bought with area, which is the next step. doc/network.rst gives the design.
+not met with margin either, and branch_trimmed_high has 2 of 300 samples over; that record
+predates the copy switches and was not taken again. The copy
+switches sit under cascodes that never switch, so the matching can still be bought with
+area, which is the next step. doc/network.rst gives the design.
 
 The collapse bench starts the whole circuit from a dead core with det high (vgn at vss, vgp
 and det at vdd, steady supply). Each start-up bench also prints release_i1_pct, the I1 at
@@ -193,8 +195,9 @@ inverter's NMOS on vgp, and startup_collapse_sink fails at ss_cold. fault_core m
 unit segments long instead of four, in the schematic and in the layout script, and the
 model's drift row fails. fault_branch drives the PMOS dump switch of every branch from the
 NMOS dump switch's enable instead of its complement, so an enabled branch leaks part of its
-sourced current into the dump and a disabled one leaves its PMOS copy without a path, and
-enable_disturbance fails (8.0 to 14.0% at tt, ss_cold and ff_hot in a trial, schematic).
+sourced current into the dump and a branch turning on runs its PMOS copy into the dump with
+no path there, and enable_disturbance fails (0.39 to 0.62% at tt, ss_cold and ff_hot in a
+trial on commit 71f7a65, schematic network and branches).
 fault_layout leaves two R1 segments off the chain in the core's layout script, and LVS
 fails. fault_trim_layout draws the dummy beside segment 0 in the trim's array as a live
 segment 0 unit, and LVS fails.
