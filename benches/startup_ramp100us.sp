@@ -24,20 +24,9 @@ Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 * and show up as an alternating 3% error on the outputs.
 .option method=gear
 
-* supply for a second solve of the operating point
-.csparam vnudge={vdd + 1e-4}
-.csparam vtop={vdd}
-
 .control
 * started state, from the dc values of the sources
 op
-* A point that fell back to a transient op can end with the core off. It is solved
-* again with the supply 0.1 mV higher (doc/failures.rst, operating points at ss_cold).
-if abs(i(Vmsnk)) < 1e-6
-  alter vsup dc = $&vnudge
-  op
-  alter vsup dc = $&vtop
-end
 let op_sink = i(Vmsnk)
 let op_source = i(Vmsrc)
 let op_r3 = v(vdd) - v(xdut.xcore.ns3)

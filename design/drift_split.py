@@ -47,10 +47,10 @@ Vmtsum tsumtrim tsum 0
 Xcore vddcore 0 vgn vgp itotcore tilref_core
 {startup}Xmirror vdd 0 pd vgp itot ngate ncasc tsum netin isrc isnk tilref_mirror
 Xtrim vdd 0 pd ngate ncasc tsumtrim t0 t1 t2 t3 t4 t5 tilref_trim
-Xnetwork vdd 0 pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 act1 act2 act3 idle conn1 conn2 conn3 connb1 connb2 connb3 fast1 fast2 fast3 fastb1 fastb2 fastb3 tilref_network
-Xbranch1 vdd 0 pd e1 nleg pleg dn1 dp1 isrc1 isnk1 act1 idle conn1 connb1 fast1 fastb1 tilref_branch
-Xbranch2 vdd 0 pd e2 nleg pleg dn2 dp2 isrc2 isnk2 act2 idle conn2 connb2 fast2 fastb2 tilref_branch
-Xbranch3 vdd 0 pd e3 nleg pleg dn3 dp3 isrc3 isnk3 act3 idle conn3 connb3 fast3 fastb3 tilref_branch
+Xnetwork vdd 0 pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 tilref_network
+Xbranch1 vdd 0 pd e1 nleg pleg dn1 dp1 isrc1 isnk1 tilref_branch
+Xbranch2 vdd 0 pd e2 nleg pleg dn2 dp2 isrc2 isnk2 tilref_branch
+Xbranch3 vdd 0 pd e3 nleg pleg dn3 dp3 isrc3 isnk3 tilref_branch
 Xsinkloads nsnk nsnk1 nsnk2 nsnk3 vdd bench_sink_loads
 {nodeset}
 .end

@@ -357,10 +357,9 @@ the row names.
        branch settled in 16.4 to 21.9 us, and every um² of copy area returned more charge.
      - high
      - Each branch is switched by steering above cascodes that are never switched, with
-       make-before-break switches driven to local cascode levels. Its copies are switched
-       under the cascodes only while its current is in the dump, and the other branches
-       hold their gates meanwhile (E6). Each branch's cascode gates are filtered copies of
-       the shared lines. The limits tighten to 5 us, 0.2% and 11 uA.
+       make-before-break switches driven to local cascode levels and a disabled branch's
+       source current dumped into its own sink. Each branch's cascode gates are filtered
+       copies of the shared lines. The limits tighten to 5 us, 0.2% and 11 uA.
      - enable_settle, enable_disturbance and disabled_supply at the five corners, each
        branch in turn, and fault_branch on the steering (enable_disturbance).
        ``make modes`` runs the enable bench at the eight crossings, also with branch 2
@@ -409,9 +408,8 @@ the row names.
      - The branch matching work that follows this one (the headroom printout of ``make
        design``), and today the branch drift and trimmed rows at ss_cold.
    * - E6
-     - Every branch disabled drew 56 to 57 uA against 40 uA: each dumped its sourced copy
-       into its sunk one.
+     - Every branch disabled draws 55.9 to 57.0 uA against 40 uA: each dumps its sourced
+       copy into its sunk one.
      - high
-     - Copies switched off under the cascodes while steered into the dump; others hold
-       their gates.
-     - supply_disabled, enable rows.
+     - Not landed: copies switched off meet it but miss CI's time (doc/failures.rst).
+     - supply_disabled, on the open list.

@@ -584,60 +584,50 @@ it carries a few femtocoulombs. With branch 2 disabled the same corner reads 1.0
 schematic reads 1.001, and with one drawn leaf put back to its schematic it reads 1.008
 (trim), 1.011 (core) or 1.210 (mirror). The figure thus follows where the switch edge falls
 against the solver's steps, and the cause in the branch is not established. The CI corners
-read at most 1.039. With the copy switches of the supply work that followed, the same
-crossing reads 1.009 with every branch on (signoff sim of startup_pd_glitch at ff_cold_lowr
-on commit 71f7a65, schematic network and branches), and the row left the open list. Nothing
-was changed at the output switch, so the cause of the spike is still not established.
+read at most 1.039. It is not mended here and stays on the open list for the branch work;
+slowing the output switch's turn-off edge under pd is the first thing to try.
 
 Supply with every branch disabled
 ---------------------------------
 
-The specification's supply limit names no enable state, and a disabled branch used to steer
-its sourced copy into its own sunk copy, so it drew one output current from vdd. The supply
-bench with every branch disabled read 55.9 to 57.0 uA over 30 samples at tt against 40 uA,
+The specification's supply limit names no enable state, and a disabled branch steers its
+sourced copy into its own sunk copy, so it draws one output current from vdd. The supply
+bench with every branch disabled reads 55.9 to 57.0 uA over 30 samples at tt against 40 uA,
 and no row held it, since every bench ran with the branches enabled and disabled_supply
-judged one branch's increment only. A row of our own, supply_disabled, now holds the total.
+judged one branch's increment only. A row of our own, supply_disabled, now holds the total,
+and it stays on the open list: the mend below meets it but is not landed.
 
-The mend switches the copies off under their cascodes once a disabled branch's current is in
-the dump, and on again before it is steered out. The copies' channel charge then lands on
-netin and pline, which the other branches share, so each copy got a gate of its own with a
-hold, and a timer marks a branch as active while the lines recover. Three cuts failed on the
-way, in runs of the enable, start-up and DC benches at the five corners (schematic network
-and branches, merged extractions of the other leaves):
+The mend, on the local branch copy-switches (commit a51211b), switches each branch's copies
+off under their cascodes once its current is in the dump, and on again before it is steered
+out. Each copy got a gate of its own with a hold, since the copies' channel charge lands on
+netin and pline, which the other branches share, and a timer marks a branch as active while
+the lines recover. Its ``signoff run signoff/tilref.toml`` on a checkout of commit 001727a
+read 29.20 to 29.67 uA with every branch disabled and the same with every branch on, the
+enable rows at 1.84 to 3.15 us and 0.091 to 0.131%, and every start-up row within 29.4 us,
+though the collapse bench read 0 us at ss_cold from an operating point that fell back.
+Five recorded cuts failed on the way, in runs at the five corners (schematic network and
+branches, merged extractions of the other leaves):
 
-* The slow logic on a filtered supply of its own: the filter's PMOS let that supply collapse
-  during gmin stepping, and the drift and compliance sweeps at ss_cold fell back to a
-  transient op at several points. The slow logic now runs from vdd, with long devices so
-  that its edges draw little.
-* Cascode-gate capacitors four times larger, to hold the cascode gates steadier: after a
-  supply ramp or a pd release the branch sources took 42 to 59 us to settle at the five
-  corners, against 50 us. Back at 10/10, with each hold a pair on conn and connb, they settle
-  within 21 to 24 us at ff_lowv and ff_hot, the slowest before.
-* A regular 8/0.5 PMOS copy switch: its few millivolts took the branch sources' compliance
-  to 1.04% at ff_hot_lowr against 1%, where the copies have the least drain voltage to spare.
-  A 64/0.5 lvt, with the master's always-on switch at the same density, reads 0.82% there.
+* The slow logic on a filtered supply of its own: that supply collapsed during gmin
+  stepping, and the drift and compliance sweeps at ss_cold fell back to a transient op at
+  several points. The slow logic moved to vdd, with long devices so that its edges draw
+  little.
+* Cascode-gate capacitors four times larger: after a supply ramp or a pd release the branch
+  sources took 42 to 59 us to settle, against 50 us. At 10/10 they settle within 21 to 28 us.
+* A regular 8/0.5 PMOS copy switch: the branch sources' compliance read 1.04% at ff_hot_lowr
+  against 1%. A 64/0.5 lvt reads 0.82%.
+* The timer filled by a PMOS from vdd: an operating point at ss_cold from rest missed Newton,
+  gmin and source stepping at about one temperature in six (7 of 48 in a scan of our own with
+  branch 2 disabled, none of 30 for the landed circuit), and ngspice's transient fallback
+  ended with branches off or the core dead. Filled from a capacitor that the edge pulse lifts,
+  the same scan reads 0 of 24 in its last cut, but operating points at tt still fell back at
+  -35 C in the mismatch samples of the drift bench.
+* The dump's pull-down with its gates on the held ncas: every bench that ramps the supply
+  took ngspice 9 to 11 minutes a run at tt, against 15 to 40 s.
 
-Operating points at ss_cold
----------------------------
-
-With the copy switches and holds, an operating point from rest at ss_cold, 1.62 V missed
-Newton, gmin and source stepping at about one temperature in six between -40 and -5 C (in
-scans of our own, 4 of 30 with every branch enabled, none of 30 for the circuit before them,
-and 7 of 48 with branch 2 disabled), and ngspice then fell back to a transient op from rest. Its default 10 us is shorter
-than the part's start-up, and a longer one still ended with the core off at one point, so
-such points read wrong: the drift sweep gave 6936 ppm/C on a branch, the sink compliance
-sweep a branch at zero, and the start-up benches with branch 2 disabled a dead operating
-point. Longer iteration limits, other gmin and node-shunt values and KLU only moved the
-failures around. Holding the timer that marks a branch as active at zero brought the scan with
-branch 2 disabled to 0 of 48: its fill was a PMOS from vdd whose gate, the edge detector's output, sagged during
-gmin stepping, so the steps passed through states with a branch active and the other
-branches' gates held. The timer is now filled from a capacitor that the edge pulse lifts,
-which no DC path reaches, and the same scan reads 2 of 48.
-
-The benches also keep such points out of their figures. A command bench's operating point
-that falls back is solved again with the supply 0.1 mV above and below its value and only
-then taken 300 us into a transient, the drift bench solves each temperature as an operating
-point of its own that way, the start-up benches solve a dead operating point again with the
-supply 0.1 mV higher, the sink compliance bench ramps its force in a transient after 150 us
-at 0 V as the source compliance bench does, the model's knee ramp starts after 300 us at no
-headroom, and the fallback runs 100 us.
+It is not landed because of its last run: the spec check alone took 2526 s, against CI's 30
+minutes for the whole, line_sink read 3.19 %/V at one of 30 samples (a point of the DC sweep
+that fell back), and branch1_sink_match read 0.320% against 0.3%, where the landed circuit
+meets it with 0.249%. Making each operating point that falls back robust in the benches (a
+second solve with the supply 0.1 mV off, ramped compliance sweeps) and bringing the run
+within CI's time are what the branch still needs.

@@ -10,19 +10,15 @@ The branches copy tsum, so the main trim sets them too. The mirror carries one m
 MP1 (XMPNa and XMPNb with the cascode XMPCN), which feeds 5 uA into the network's NMOS
 master at netin. tilref_network holds that master, an NMOS copy that feeds the PMOS master
 at pline, every branch's NMOS and PMOS mirror copy, and the two cascode lines nleg and pleg.
-tilref_branch holds a branch's cascodes, its copy switches, its steering switches, its dump
-node with its clamp, and its enable logic. Keeping the mirror copies of all branches in one leaf lets the
+tilref_branch holds a branch's cascodes, its steering switches, its dump node with its
+clamp, and its enable logic. Keeping the mirror copies of all branches in one leaf lets the
 layout place each polarity in one common-centroid array with its master.
 
-A branch is switched in two steps. A pair of switches above its cascodes steers the current
-either to the branch's outputs or into the branch's dump node, where the sourced current
-flows straight into the sunk copy, and switches under the cascodes cut the copies off once
-the current is in the dump, so a disabled branch draws nothing. On enable the copies are
-closed first and run into the dump for about 2.5 us, and only then is the current steered
-out, so an output never carries a copy that is still settling. Closing or opening a copy
-moves its channel charge onto netin and pline, which every branch shares, so while a branch
-switches every other enabled branch holds its copy and cascode gates on their own
-capacitance.
+A branch is switched by steering its current. Its copies conduct whenever pd is low, and a
+pair of switches above its cascodes sends the current either to the branch's outputs or into
+the branch's dump node, where the sourced current flows straight into the sunk copy. The
+copies and their cascodes see the same voltages in both states, so switching a branch moves
+no channel charge onto netin or pline, and the other outputs barely notice it.
 
 .. list-table:: Network and branch devices
    :header-rows: 1
@@ -61,18 +57,7 @@ capacitance.
    * - dump clamp
      - nfet_01v8_lvt 8/0.5 and pfet_01v8_lvt 1/1 followers, 1.7 pF
      - the mismatch, or a whole branch at start-up
-     - followers on nlegb and plegb, both off while the branch's source and sink balance;
-       0.1 uA drawn through XCN, so a disabled branch's dump sits at a defined level
-   * - copy switches
-     - nfet_01v8 4/0.5 and pfet_01v8 8/0.5, under the cascodes
-     - 10 uA
-     - a few millivolts at 10 uA; gates ramped over about 1 us; the masters carry an
-       always-on switch of the same density, so master and copies see the same drain voltage
-   * - gate holds
-     - a pair of nfet_01v8_lvt 0.42/0.15 and pfet_01v8_lvt 0.42/0.35 on each copy gate and
-       each cascode gate
-     - none
-     - open while another branch is active, about 15 us after each edge of its enable
+     - followers on nlegb and plegb, both off while the branch's source and sink balance
 
 The cascode lines come from a copy on vgp and never from the network's masters. A bias fed
 from the masters would have a zero-current state of its own, which the start-up cannot see.
@@ -83,9 +68,8 @@ Steering a branch
 Each branch's NMOS copy drives the source of its cascode XNC, and above XNC two NMOS
 switches share the node nsd: XSNO to isnk and XSND to the dump. The PMOS side is the mirror
 image, with XPC and the switches XSPO to isrc and XSPD to the dump at psd. An enabled branch
-has XSNO and XSPO on. A disabled one has XSND and XSPD on, and while it turns on or off its
-10 uA runs from vdd through the PMOS copy, the dump and the NMOS copy to vss; once it is off
-the copy switches cut that path.
+has XSNO and XSPO on. A disabled one has XSND and XSPD on, so its 10 uA runs from vdd
+through the PMOS copy, the dump and the NMOS copy to vss.
 
 The switches are not driven to the rails. An NMOS switch gate swings from vss to nlegb,
 about 0.2 V above nleg, and a PMOS switch gate from vdd to plegb, a copy of pleg. Each
@@ -125,71 +109,39 @@ channel charge to netin when the source arrives.
 The switch levels come from small local generators, so their gate charge never lands on the
 shared lines. plegb is a PMOS diode fed by 0.1 uA from nleg, and nlegb is nleg less the VGS
 of a wide follower plus the VGS of a narrow diode, which adds n kT/q ln(160), about 0.2 V,
-at every process corner. The steering logic runs from vddl, vdd filtered by a long PMOS into
-0.85 pF, so its edges do not show up on vdd. The slower logic of the copy switches and the
-holds runs from vdd itself with long devices, which draw little on their edges: on a
-filtered supply of its own it collapsed during the operating point's gmin stepping.
-
-Switching the copies
---------------------
-
-XNK and XPK sit between each copy's drain and its cascode's source. They close while late or
-ond is high, so on enable they close about 0.4 us after on, and son, which steers the current
-out, follows about 2.5 us after on, once the copies have settled into the dump. On disable
-the outputs are steered into the dump as before, and the copy switches open about 0.4 us
-after on falls. Their gates are ramped over about a microsecond through long devices into
-MIM capacitors, so their channel charge reaches the lines slowly. While open, XNT and XPT
-tie the cascodes' sources to the dump, so no node of the stack floats, and 0.1 uA drawn
-from the dump keeps it at a defined level.
-
-Each copy has a gate of its own, gn1 to gn3 and gp1 to gp3, joined to netin and pline by a
-hold, and each branch's cascode gates are joined to their filters the same way. Every edge
-of a branch's enable fills a small timer that about 10 nA drains in some 15 us, and while it
-runs the branch is active. A branch holds its gates while another branch is active: conn
-falls within about 0.1 us of the other's act, and rises over a few microseconds after the
-lines have recovered, so the hold switches take their channel back mostly from the line side.
-The network's idle, high while no branch is active, keeps every hold closed in the steady
-state. The holds cover one branch's change at a time: a branch's own gates follow the lines
-while it is active, so a second branch switched within about 15 us of the first moves the
-first one's outputs as unheld lines would. The masters carry an always-on switch of the
-copies' density under their cascodes, so master and copies see the same drain voltage.
-
-The holds draw nothing, and each is a pair of minimum devices on conn and connb, so that it
-conducts at its line whatever the corner's thresholds. Each branch's cascode-gate filters
-keep their 10/10 capacitors: four times larger, they held the cascode gates steadier, but
-after a supply ramp or a pd release the branch sources then took up to 62 us to settle.
+at every process corner. The logic runs from vddl, vdd filtered by a long PMOS into 0.85 pF,
+so its edges do not show up on vdd.
 
 Power-down and start-up
 -----------------------
 
-pd high takes on low, and with it every switch pair to the dump, and the copy switches open
-behind them. The branch outputs go to zero within about a microsecond, before the network's
-line clamps start about 2 us after pd rises, so no mirror gate moves while a branch still
-drives its output. The clamps then pull
+pd high takes on low, and with it every switch pair to the dump. The branch outputs go to
+zero within about a microsecond, before the network's line clamps start about 2 us after pd
+rises, so no mirror gate moves while a branch still drives its output. The clamps then pull
 netin, nleg, pline and pleg to their rails, every copy turns off, and the followers of the
 dump clamp turn off with their levels. With pd high the network draws nothing.
 
 After a supply ramp or the release of pd the lines come up with vgp. nleg and the local
 levels follow within about 15 us, before the copies carry current, and each branch's outputs
 settle with the PMOS cascode line, a few microseconds after the main outputs. A disabled
-branch keeps its copy switches open from the start, so its outputs stay at their leakage and
-the enabled outputs settle as they do with every branch on.
+branch dumps its current from the start, so its outputs stay at their leakage and the
+enabled outputs settle as they do with every branch on.
 
 Figures
 -------
 
-The figures of every branch row are in the datasheet and the README, with the run they come
-from ({RUN}). At the five corners a switched branch's outputs are within 1% of their final
-value {SETTLE} us after its enable rises or falls, every other output stays within {DISTURB}%
-of its value at every instant of the record, and the supply current besides the delivered
-outputs is {SUPEN} uA at tt with every branch on and {SUPDIS} uA with every branch
-disabled, against the specification's 40 uA.
+The figures of every branch row are in the datasheet and the README, with the runs they come
+from (schematic network with the extracted core and start-up). At the five corners, in
+``signoff sim`` of the enable bench with the PMOS dump switch at 8/1, one step before the final circuits, a switched branch's outputs are within 1% of their final value 0.50 to 1.15 us
+after its enable rises or falls, every other output stays within 0.072 to 0.099% (tt, ss_cold and ff_hot) of its value at
+every instant of the record, and a disabled branch draws 9.4 uA more supply than an
+enabled one at tt, 27 C.
 
-What switching does not fix is matching. The branches spread against the main sink by about
+What steering does not fix is matching. The branches spread against the main sink by about
 0.35% (sinks) and 1% (sources) over 30 samples, because pfet_01v8_lvt mismatches with an AVT
 of 8 to 10 mV um (measured over 40 devices of 4/8 at tt, a deck of our own, schematic) and a
 source branch passes through three PMOS pairs (the feed against MP1, the PMOS master against
-its copy, and MP0 against MP1). Area buys matching, and what it costs is start-up time on the
-larger lines, the channel charge that the switched copies move onto them, and the macro's
-size. The branch matching rows and the trimmed branch rows stay open with their
+its copy, and MP0 against MP1). With the copies never switched, area now buys matching
+without a switching penalty, and what it costs is start-up time on the larger lines and the
+macro's size. The branch matching rows and the trimmed branch rows stay open with their
 figures in signoff/pending until the copies and masters grow.

@@ -406,9 +406,9 @@ When pd rises on a running part the mirror turns its output cascodes off before 
 of the mirror gates. Weak devices pull ncasc to vss and pcasc to vdd over about 0.5 us, which
 cuts MNCO and MPCO off, and only then do long devices pull ngate, n1gate and tsum to their
 rails, over about 10 us. The branches and the network follow the same order: each branch
-steers its current into its dump and then opens its copy switches, and the network's line
-clamps wait about 2 us behind them. The outputs take microseconds to fall under 2% of their
-running value, the sourced outputs longest at the fast, hot corners. A mirror gate that moved under a running cascode would push the channel charge
+steers its current into its dump, and the network's line clamps wait about 2 us behind them.
+The outputs take microseconds to fall under 2% of their running value, the sourced outputs
+longest at the fast, hot corners. A mirror gate that moved under a running cascode would push the channel charge
 of the 576/20 MNO into isnk. In the first design it did, and the sink peaked at 2.0 to 3.9
 times its running value.
 

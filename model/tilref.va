@@ -42,10 +42,10 @@ module tilref_model(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, trim5, en1,
     parameter real e0 = 32.0 from [0:63];
 
     // supply draw besides the outputs, as shares of the law current
-    // Each disabled branch changes the draw with every branch enabled by
-    // disabled_share, of either sign: it switches its mirror copies off.
+    // A disabled branch steers its sourced copy into its own sunk copy, so it draws
+    // dump_share from vdd on top of the draw with every branch enabled.
     parameter real supply_share = 4.0 from [0:inf);
-    parameter real disabled_share = 0.0;
+    parameter real dump_share = 2.0 from [0:inf);
 
     // pin thresholds at half the supply, with a smooth edge this wide
     parameter real pin_edge = 0.02 from (0:inf);
@@ -136,6 +136,6 @@ module tilref_model(vdd, vss, pd, trim0, trim1, trim2, trim3, trim4, trim5, en1,
 
         // supply draw
         I(vdd, vss) <+ law * (1.0 + g_isnk * supply)
-                     * (supply_share * on + disabled_share * ((on - on1) + (on - on2) + (on - on3)));
+                     * (supply_share * on + dump_share * ((on - on1) + (on - on2) + (on - on3)));
     end
 endmodule

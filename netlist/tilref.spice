@@ -5,8 +5,8 @@ Xcore vdd vss vgn vgp itot tilref_core
 Xstartup vdd vss vgn vgp pd tilref_startup
 Xmirror vdd vss pd vgp itot ngate ncasc tsum netin isrc isnk tilref_mirror
 Xtrim vdd vss pd ngate ncasc tsum trim0 trim1 trim2 trim3 trim4 trim5 tilref_trim
-Xnetwork vdd vss pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 act1 act2 act3 idle conn1 conn2 conn3 connb1 connb2 connb3 fast1 fast2 fast3 fastb1 fastb2 fastb3 tilref_network
-Xbranch1 vdd vss pd en1 nleg pleg dn1 dp1 isrc1 isnk1 act1 idle conn1 connb1 fast1 fastb1 tilref_branch
-Xbranch2 vdd vss pd en2 nleg pleg dn2 dp2 isrc2 isnk2 act2 idle conn2 connb2 fast2 fastb2 tilref_branch
-Xbranch3 vdd vss pd en3 nleg pleg dn3 dp3 isrc3 isnk3 act3 idle conn3 connb3 fast3 fastb3 tilref_branch
+Xnetwork vdd vss pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 tilref_network
+Xbranch1 vdd vss pd en1 nleg pleg dn1 dp1 isrc1 isnk1 tilref_branch
+Xbranch2 vdd vss pd en2 nleg pleg dn2 dp2 isrc2 isnk2 tilref_branch
+Xbranch3 vdd vss pd en3 nleg pleg dn3 dp3 isrc3 isnk3 tilref_branch
 .ends tilref

@@ -133,24 +133,19 @@ class Fits(unittest.TestCase):
 
     def test_draw_shares_known(self):
         # 30 uA with every branch enabled and 12 uA more with all three disabled, on 5 uA
-        supply_share, disabled_share = draw_shares(30e-6, 42e-6, 5e-6)
+        supply_share, dump_share = draw_shares(30e-6, 42e-6, 5e-6)
         self.assertAlmostEqual(supply_share, 6.0, places=9)
-        self.assertAlmostEqual(disabled_share, 0.8, places=9)
+        self.assertAlmostEqual(dump_share, 0.8, places=9)
 
-        # 3 uA less with all three disabled is a negative share, in either order
-        supply_share, disabled_share = draw_shares(30e-6, 27e-6, 5e-6)
-        self.assertAlmostEqual(supply_share, 6.0, places=9)
-        self.assertAlmostEqual(disabled_share, -0.2, places=9)
-
-        # no change at all is a share of zero, not a failure
+        # no dump at all is a share of zero, not a failure
         self.assertEqual(draw_shares(30e-6, 30e-6, 5e-6)[1], 0.0)
 
     def test_draw_shares_refused(self):
-        # a draw below zero with its branches disabled
+        # a circuit that draws less with its branches disabled
         with self.assertRaises(FitError) as caught:
-            draw_shares(42e-6, -3e-6, 5e-6)
+            draw_shares(42e-6, 30e-6, 5e-6)
         self.assertIn("42 uA with every branch enabled", str(caught.exception))
-        self.assertIn("-3 uA with every branch disabled", str(caught.exception))
+        self.assertIn("30 uA with every branch disabled", str(caught.exception))
 
         cases = {
             "negative draw": (-1e-6, 5e-6, 5e-6),
@@ -300,13 +295,13 @@ class ModelBench(FolderTest):
                                        delta=0.1, msg=f"{kind} at {check} mV")
 
         # Against 4.25 uA * (40 + 44)/72 of law current, every branch enabled draws the
-        # core, the trim (2 law currents), netin (1), the vgp divider (3.6 uA), three
-        # cascode biases (0.3 uA each) and three switch levels (0.2 uA each). Each
-        # disabled branch draws its switch level less.
+        # core, the trim (2 law currents), netin (1), the vgp divider (3.6 uA) and three
+        # cascode biases (0.3 uA each). Each disabled branch dumps its source current,
+        # 1.98, 2.03 and 2.00 law currents.
         base = 4.25 * 84 / 72
-        self.assertAlmostEqual(values["supply_share"],
-                               3 + (4.25 + 3.6 + 3 * 0.3 + 3 * 0.2) / base, delta=1e-3)
-        self.assertAlmostEqual(values["disabled_share"], -0.2 / base, delta=1e-4)
+        self.assertAlmostEqual(values["supply_share"], 3 + (4.25 + 3.6 + 3 * 0.3) / base,
+                               delta=1e-3)
+        self.assertAlmostEqual(values["dump_share"], (1.98 + 2.03 + 2.00) / 3, delta=1e-3)
 
     def test_mirror_drift_is_an_error(self):
         # the model has no temperature term of the mirror, so it reads low when hot
@@ -338,25 +333,13 @@ class ModelBench(FolderTest):
         self.assertIn("source knee", result.stderr)
         self.assertEqual(result.stdout.strip(), "")
 
-    def test_dumping_branch_draws_more(self):
-        # a disabled branch that steers its sourced copy into its sunk one draws its
-        # source current, 1.98, 2.03 and 2.00 law currents, besides the level it saves
-        dumping = self.folder / "dumping_cells.spice"
-        dumping.write_text(CELLS.read_text().replace(
-            "Blevel vdd vss i = 0.2u * v(on)",
-            "Blevel vdd vss i = 0.2u * v(on)\nBdump vdd vss i = 1e-5 * v(dp) * (v(run) - v(on))"))
-        result = run_model_bench(self.folder, cells=dumping)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        base = 4.25 * 84 / 72
-        self.assertAlmostEqual(figures(result.stdout)["disabled_share"],
-                               (1.98 + 2.03 + 2.00) / 3 - 0.2 / base, delta=1e-3)
-
-    def test_negative_draw_fails(self):
-        # a circuit that reads a draw below zero with its branches disabled
-        negative = self.folder / "negative_cells.spice"
-        negative.write_text(CELLS.read_text().replace(
-            "i = 0.2u * v(on)", "i = 0.2u * v(on) - 100u * (v(run) - v(on))"))
-        result = run_model_bench(self.folder, cells=negative)
+    def test_draw_falls_when_disabled(self):
+        # branches switched off at their mirror copies draw less when disabled
+        switched = self.folder / "switched_cells.spice"
+        switched.write_text(CELLS.read_text()
+                            .replace("0.3u * v(run)", "0.3u * v(on)")
+                            .replace("1e-5 * v(dp) * (v(run) - v(on))", "0"))
+        result = run_model_bench(self.folder, cells=switched)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("with every branch enabled and", result.stderr)
         self.assertIn("with every branch disabled", result.stderr)
@@ -398,7 +381,7 @@ class ModelBench(FolderTest):
 
 
 PINS = ("isnk", "isrc", "isnk1", "isrc1", "isnk2", "isrc2", "isnk3", "isrc3")
-CARD = {"i27": 5e-6, "a": 1e-3, "b": -1e-5, "c": 0, "supply_share": 4.0, "disabled_share": -0.3}
+CARD = {"i27": 5e-6, "a": 1e-3, "b": -1e-5, "c": 0, "supply_share": 4.0, "dump_share": 1.7}
 CARD.update({f"g_{pin}": 0.05 - 0.01 * index for index, pin in enumerate(PINS)})
 CARD.update({f"ratio_{pin}": 2.0 - 0.05 * index for index, pin in enumerate(PINS)})
 CARD.update({f"knee_{pin}": 0.02 + 0.005 * index for index, pin in enumerate(PINS)})
@@ -491,7 +474,7 @@ class CompiledModel(unittest.TestCase):
                                        1 + CARD[f"g_{pin}"] * 0.18, places=6)
         self.assertAlmostEqual(draw, 5e-6 * 4.0 * (1 + 0.05 * 0.18), places=10)
         _, draw = self.point(vdd=1.98, enables=(1, 0, 1))
-        self.assertAlmostEqual(draw, 5e-6 * 3.7 * (1 + 0.05 * 0.18), places=10)
+        self.assertAlmostEqual(draw, 5e-6 * 5.7 * (1 + 0.05 * 0.18), places=10)
 
     def test_output_knee(self):
         # the compiled knee is the one the bench fits
@@ -519,18 +502,18 @@ class CompiledModel(unittest.TestCase):
                         self.assertLess(abs(currents[pin]), 1e-15, pin)
                     else:
                         self.assertAlmostEqual(currents[pin], self.law(pin), places=10)
-                # the disabled branch draws 0.3 law currents less
-                self.assertAlmostEqual(draw, 5e-6 * (4.0 - 0.3), places=10)
+                # the disabled branch dumps 1.7 law currents
+                self.assertAlmostEqual(draw, 5e-6 * (4.0 + 1.7), places=10)
 
-        # every branch disabled leaves the main outputs and three times the change
+        # every branch disabled leaves the main outputs and three dumps
         currents, draw = self.point(enables=(0, 0, 0))
         self.assertAlmostEqual(currents["isnk"], self.law("isnk"), places=10)
         self.assertLess(max(abs(currents[pin]) for pin in PINS[2:]), 1e-15)
-        self.assertAlmostEqual(draw, 5e-6 * (4.0 - 3 * 0.3), places=10)
+        self.assertAlmostEqual(draw, 5e-6 * (4.0 + 3 * 1.7), places=10)
 
-        # the change follows the trim law like the outputs
+        # the dump follows the trim law like the outputs
         _, draw = self.point(word=0b100000, enables=(0, 1, 1))
-        self.assertAlmostEqual(draw, 5e-6 * 3.7 * 40 / 72, places=10)
+        self.assertAlmostEqual(draw, 5e-6 * 5.7 * 40 / 72, places=10)
 
     def test_power_down(self):
         # pd turns every output off, enabled branches too
@@ -539,7 +522,7 @@ class CompiledModel(unittest.TestCase):
             self.assertLess(abs(currents[pin]), 1e-15, pin)
         self.assertLess(abs(draw), 1e-15)
 
-        # and a disabled branch changes nothing while pd is high
+        # and a disabled branch dumps nothing while pd is high
         for enables in ((1, 0, 1), (0, 0, 0)):
             with self.subTest(enables=enables):
                 _, draw = self.point(pd=1.8, enables=enables)

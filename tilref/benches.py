@@ -212,49 +212,21 @@ def set_supply(session, vdd):
 SETTLE_S = 300e-6
 
 
-# supply offsets of the second and third solve of an operating point that fell back
-SUPPLY_NUDGES_V = (1e-4, -1e-4)
+def output_currents(session):
+    """Every output current in amperes at the present settings, by name."""
+    output = session.run("destroy all", "op")
+    if not any("Transient op started" in line for line in output):
+        return dict(zip(OUTPUTS, session.values(*(METERS[name] for name in OUTPUTS))))
 
-
-def fell_back(output):
-    return any("Transient op started" in line for line in output)
-
-
-def settled_values(session, *vectors):
-    """Vectors at the present settings' operating point.
-
-    An op that falls back to the transient op can end before the part has settled, or
-    with the core still off. Such a point is solved again with the supply 0.1 mV above
-    and then below its value, which takes Newton and gmin stepping down another path,
-    and only if both fall back too are the vectors taken at the end of a transient that
-    starts from it. A run that starts in the zero-current state stays there, and the
-    trim refuses it.
-    """
-    if not fell_back(session.run("destroy all", "op")):
-        return session.values(*vectors)
-
-    (supply,) = session.values("@vsup[dc]")
-    for nudge in SUPPLY_NUDGES_V:
-        print(f"tilref.benches: note: the operating point needed a transient op, so it is "
-              f"solved again with the supply {nudge * 1e3:+g} mV off", file=sys.stderr)
-        output = session.run(f"alter vsup dc = {supply + nudge:.9g}", "destroy all", "op")
-        if not fell_back(output):
-            values = session.values(*vectors)
-            session.run(f"alter vsup dc = {supply:.9g}")
-            return values
-    session.run(f"alter vsup dc = {supply:.9g}")
-
+    # The fallback transient op can stop short of the mirror gates' settled values, so
+    # the point is taken at the end of a transient that starts from it. A run that
+    # starts in the zero-current state stays there, and the trim refuses it.
     print("tilref.benches: note: the operating point needed a transient op, so it is "
           f"taken {SETTLE_S * 1e6:g} us into a transient from it", file=sys.stderr)
     session.run("destroy all", f"tran {SETTLE_S / 100:g} {SETTLE_S:g}",
-                *(f"let settled{index} = {vector}[length(time) - 1]"
-                  for index, vector in enumerate(vectors)))
-    return session.values(*(f"settled{index}" for index in range(len(vectors))))
-
-
-def output_currents(session):
-    """Every output current in amperes at the present settings, by name."""
-    return dict(zip(OUTPUTS, settled_values(session, *(METERS[name] for name in OUTPUTS))))
+                *(f"let settled{index} = {METERS[name]}[length(time) - 1]"
+                  for index, name in enumerate(OUTPUTS)))
+    return dict(zip(OUTPUTS, session.values(*(f"settled{index}" for index in range(len(OUTPUTS))))))
 
 
 def operating_point(session):
@@ -313,37 +285,18 @@ def read_sweep(path):
     return temperature, sink, source, isnk_v
 
 
-def temperature_points(session, vectors, step=SWEEP_STEP):
-    """Temperatures of the sweep, and every vector at each, one operating point apiece.
-
-    ngspice's DC sweep over temperature solves each point by gmin stepping, and at
-    ss_cold a few points fell back to a transient op that stopped before the part had
-    settled, with nothing to tell which. Here each point is an op of its own, taken
-    from a transient where it fell back, as settled_values does.
-    """
-    temperatures = np.arange(SWEEP_START, SWEEP_STOP + step / 2, step)
-    table = []
-    for temperature in temperatures:
-        session.run(f"option temp={temperature:.6g}")
-        table.append(settled_values(session, *vectors))
-    return temperatures, np.array(table)
-
-
-def write_temperature_table(path, temperatures, table):
-    """Columns in wrdata's layout, each vector after a copy of the temperature."""
-    columns = []
-    for column in np.asarray(table).T:
-        columns.extend([temperatures, column])
+def write_sweep(session, folder, name, *vectors, step=SWEEP_STEP):
+    """Write vectors of the last temperature sweep to name and read them back."""
+    path = folder / name
     path.unlink(missing_ok=True)
-    np.savetxt(path, np.column_stack(columns), fmt="%.10e")
+    session.run(f"wrdata {name} {' '.join(vectors)}")
+    return read_temperature_sweep(path, len(vectors), step)
 
 
 def temperature_sweep(session, folder, name, *vectors, step=SWEEP_STEP):
-    """Every vector over the sweep, written to name and read back."""
-    temperatures, table = temperature_points(session, vectors, step)
-    path = folder / name
-    write_temperature_table(path, temperatures, table)
-    return read_temperature_sweep(path, len(vectors), step)
+    """Sweep the temperature, write the vectors to name and read them back."""
+    session.run("destroy all", f"dc temp {SWEEP_START} {SWEEP_STOP} {step}")
+    return write_sweep(session, folder, name, *vectors, step=step)
 
 
 def drift(session, folder):
@@ -353,13 +306,11 @@ def drift(session, folder):
 
     set_supply(session, vdd)
     set_trim(session, offset, vdd)
-    main = ("i(vmsnk)", "i(vmsrc)", "v(isnk)")
-    branches = (*(METERS[name] for name in BRANCH_OUTPUTS), *BRANCH_SINK_NODES)
-    temperatures, table = temperature_points(session, main + branches)
-    write_temperature_table(folder / SWEEP_FILE, temperatures, table[:, :len(main)])
-    write_temperature_table(folder / BRANCH_SWEEP_FILE, temperatures, table[:, len(main):])
-    temperature, sink, source, isnk_v = read_sweep(folder / SWEEP_FILE)
-    _, columns = read_temperature_sweep(folder / BRANCH_SWEEP_FILE, len(branches))
+    temperature, (sink, source, isnk_v) = temperature_sweep(
+        session, folder, SWEEP_FILE, "i(vmsnk)", "i(vmsrc)", "v(isnk)")
+    _, columns = write_sweep(
+        session, folder, BRANCH_SWEEP_FILE,
+        *(METERS[name] for name in BRANCH_OUTPUTS), *BRANCH_SINK_NODES)
     currents, nodes = columns[:len(BRANCH_OUTPUTS)], [isnk_v] + columns[len(BRANCH_OUTPUTS):]
     branch_drift = [box_drift_ppm_per_c(temperature, current) for current in currents]
     return {

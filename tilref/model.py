@@ -45,9 +45,6 @@ KNEE_RAIL_V = 0.005
 # below 0.4 V, where the knee is.
 KNEE_RAMP_S = 10e-3
 KNEE_SLOW_SHARE = 0.6
-# The ramp starts after a hold at no headroom, so that an initial op that fell back to
-# a transient op (at ss_cold on the block deck) has settled before the record starts.
-KNEE_SETTLE_S = 300e-6
 KNEE_POINTS = 150
 # Knee residuals are in points of the current at 0.4 V. The main sink, two stacked
 # devices in weak inversion against the one-device shape, leaves up to 1 point.
@@ -110,10 +107,10 @@ Vvgp vdd vgp dc {vsg}
 
 Xmirror vdd 0 pd vgp itot ngate ncasc tsum netin isrc isnk tilref_mirror
 Xtrim vdd 0 pd ngate ncasc tsum t0 t1 t2 t3 t4 t5 tilref_trim
-Xnetwork vdd 0 pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 act1 act2 act3 idle conn1 conn2 conn3 connb1 connb2 connb3 fast1 fast2 fast3 fastb1 fastb2 fastb3 tilref_network
-Xbranch1 vdd 0 pd e1 nleg pleg dn1 dp1 isrc1 isnk1 act1 idle conn1 connb1 fast1 fastb1 tilref_branch
-Xbranch2 vdd 0 pd e2 nleg pleg dn2 dp2 isrc2 isnk2 act2 idle conn2 connb2 fast2 fastb2 tilref_branch
-Xbranch3 vdd 0 pd e3 nleg pleg dn3 dp3 isrc3 isnk3 act3 idle conn3 connb3 fast3 fastb3 tilref_branch
+Xnetwork vdd 0 pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 tilref_network
+Xbranch1 vdd 0 pd e1 nleg pleg dn1 dp1 isrc1 isnk1 tilref_branch
+Xbranch2 vdd 0 pd e2 nleg pleg dn2 dp2 isrc2 isnk2 tilref_branch
+Xbranch3 vdd 0 pd e3 nleg pleg dn3 dp3 isrc3 isnk3 tilref_branch
 
 {forcing}
 .end
@@ -351,10 +348,10 @@ def knee_ramp(supply):
     """
     slow = KNEE_RAMP_S * KNEE_SLOW_SHARE
     headroom = np.array([0.0, *KNEE_CHECKS, KNEE_REFERENCE_V, supply])
-    time = KNEE_SETTLE_S + np.where(
-        headroom <= KNEE_REFERENCE_V, slow * headroom / KNEE_REFERENCE_V,
-        slow + (KNEE_RAMP_S - slow) * (headroom - KNEE_REFERENCE_V) / (supply - KNEE_REFERENCE_V))
-    return np.concatenate([[0.0], time]), np.concatenate([[0.0], headroom])
+    time = np.where(headroom <= KNEE_REFERENCE_V, slow * headroom / KNEE_REFERENCE_V,
+                    slow + (KNEE_RAMP_S - slow) * (headroom - KNEE_REFERENCE_V)
+                    / (supply - KNEE_REFERENCE_V))
+    return time, headroom
 
 
 def _session(folder, name, template, supply, **fields):
@@ -415,8 +412,7 @@ def knee_sweep(session, folder, name, temperature, vdd, code):
     _at(session, temperature, vdd, code)
     step = KNEE_RAMP_S / KNEE_POINTS
     session.run(*(f"alter rf{METERS[output][4:-1]} = {KNEE_CLOSED_OHM}" for output in OUTPUTS),
-                "destroy all",
-                f"tran {step} {KNEE_SETTLE_S + KNEE_RAMP_S} {KNEE_SETTLE_S} {step}")
+                "destroy all", f"tran {step} {KNEE_RAMP_S} 0 {step}")
     path = folder / name
     path.unlink(missing_ok=True)
     session.run(f"wrdata {name} v(head) {' '.join(METERS[output] for output in OUTPUTS)}")
@@ -504,21 +500,20 @@ def supply_draw(session, code):
 
 
 def draw_shares(enabled, disabled, base):
-    """supply_share and disabled_share of the draws with every branch enabled and disabled.
+    """supply_share and dump_share of the draws with every branch enabled and disabled.
 
-    Both are shares of base, the law current the draws were read at. disabled_share is
-    what one disabled branch changes the draw with every branch enabled by, of either
-    sign; only a draw below zero is refused.
+    Both are shares of base, the law current the draws were read at. dump_share is
+    what one disabled branch adds to the draw with every branch enabled.
     """
     enabled, disabled, base = _finite([enabled, disabled, base], "the supply draw")
     if base <= 0:
         raise FitError(f"the law current {base:.4g} A is not positive")
-    if enabled < 0 or disabled < 0:
+    supply_share = enabled / base
+    dump_share = (disabled - enabled) / len(BRANCHES) / base
+    if supply_share < 0 or dump_share < 0:
         raise FitError(f"the supply draw reads {enabled * 1e6:.4g} uA with every branch "
                        f"enabled and {disabled * 1e6:.4g} uA with every branch disabled")
-    supply_share = enabled / base
-    disabled_share = (disabled - enabled) / len(BRANCHES) / base
-    return float(supply_share), float(disabled_share)
+    return float(supply_share), float(dump_share)
 
 
 def fit(points, temperature, itot, vdd, law, ends, knees, code, draw):
@@ -564,12 +559,12 @@ def fit(points, temperature, itot, vdd, law, ends, knees, code, draw):
 
     # draw as shares of the law current at the code it was read at
     base = reference * (trim_a + code) / (trim_a + MID_SCALE)
-    supply_share, disabled_share = draw_shares(draw["enabled"], draw["disabled"], base)
+    supply_share, dump_share = draw_shares(draw["enabled"], draw["disabled"], base)
 
     parameters = {
         "i27": reference, "a": a, "b": b, "c": c,
         "trim_a": trim_a, "e0": float(MID_SCALE),
-        "supply_share": supply_share, "disabled_share": disabled_share,
+        "supply_share": supply_share, "dump_share": dump_share,
     }
     for name in OUTPUTS:
         pin = PINS[name]
@@ -713,7 +708,7 @@ def model_bench(folder):
                                - min(parameters[f"g_{pin}"] for pin in PINS.values())) * 100,
         "trim_a": parameters["trim_a"],
         "supply_share": parameters["supply_share"],
-        "disabled_share": parameters["disabled_share"],
+        "dump_share": parameters["dump_share"],
     })
     figures.update(residuals)
     return figures

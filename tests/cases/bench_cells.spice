@@ -14,9 +14,7 @@ Bword word vss v = (v(trim0)>0.8) + 2*(v(trim1)>0.8) + 4*(v(trim2)>0.8) + 8*(v(t
 Rword word vss 1meg
 Btrim vdd tsum i = 8.5u * (40 + (v(word) < 31.5 ? v(word) + 32 : v(word) - 32)) / 72 * (1 + 1e-3*(temper - 27))
 .ends tilref_trim
-.subckt tilref_network vdd vss pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 act1 act2 act3 idle conn1 conn2 conn3 connb1 connb2 connb3 fast1 fast2 fast3 fastb1 fastb2 fastb3
-* the branches' hold controls end here
-Ridle idle vss 1meg
+.subckt tilref_network vdd vss pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3
 * branch 1 sink high and source low, branch 2 the other way round
 Vin netin vss 0
 Fdn1 dn1 vss Vin 4.08
@@ -27,13 +25,7 @@ Fdn3 dn3 vss Vin 4.04
 Fdp3 vdd dp3 Vin 4.0
 Rleg nleg pleg 1meg
 .ends tilref_network
-.subckt tilref_branch vdd vss pd en nleg pleg dn dp isrc isnk act idle conn connb fast fastb
-* hold controls, which the network's copies do not use here
-Ract act vss 1meg
-Rconn conn vss 1meg
-Rconnb connb vss 1meg
-Rfast fast vss 1meg
-Rfastb fastb vss 1meg
+.subckt tilref_branch vdd vss pd en nleg pleg dn dp isrc isnk
 Vsnk isnk dn 0
 Vsrc dp isrc 0
 .ends tilref_branch

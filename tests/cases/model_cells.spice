@@ -24,9 +24,7 @@ Rword word vss 1meg
 Btrim vdd tsum i = 2e-5 * v(ngate) * (40 + (v(word) < 31.5 ? v(word) + 32 : v(word) - 32)) / 72
 .ends tilref_trim
 * Each line's voltage carries its branch output's current at 10 uA/V.
-.subckt tilref_network vdd vss pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3 act1 act2 act3 idle conn1 conn2 conn3 connb1 connb2 connb3 fast1 fast2 fast3 fastb1 fastb2 fastb3
-* the branches' hold controls end here
-Ridle idle vss 1meg
+.subckt tilref_network vdd vss pd vgp netin nleg pleg dn1 dn2 dn3 dp1 dp2 dp3
 Vnet netin vss 0
 Bdn1 dn1 vss v = 1e5 * 2.04 * i(Vnet)
 Bdp1 dp1 vss v = 1e5 * 1.98 * i(Vnet)
@@ -37,13 +35,7 @@ Bdp3 dp3 vss v = 1e5 * 2.00 * i(Vnet)
 Rnleg nleg vss 1meg
 Rpleg pleg vss 1meg
 .ends tilref_network
-.subckt tilref_branch vdd vss pd en nleg pleg dn dp isrc isnk act idle conn connb fast fastb
-* hold controls, which the network's copies do not use here
-Ract act vss 1meg
-Rconn conn vss 1meg
-Rconnb connb vss 1meg
-Rfast fast vss 1meg
-Rfastb fastb vss 1meg
+.subckt tilref_branch vdd vss pd en nleg pleg dn dp isrc isnk
 Brun run vss v = v(pd,vss) < 0.5*v(vdd,vss)
 Rrun run vss 1meg
 Bon on vss v = (v(en,vss) > 0.5*v(vdd,vss)) * v(run)
@@ -52,7 +44,7 @@ Bsnk isnk vss i = 1e-5 * v(dn) * v(on) * keep(v(isnk,vss), 0.025, 0.15)
 Bsrc vdd isrc i = 1e-5 * v(dp) * v(on) * keep(v(vdd,isrc), 0.03, 0.3)
 * cascode bias, drawn whenever pd is low
 Bleg vdd vss i = 0.3u * v(run)
-* switch levels, drawn while the branch is on, so a disabled branch, whose copies
-* are off, draws 0.2 uA less
-Blevel vdd vss i = 0.2u * v(on)
+* A disabled branch steers its sourced copy into its own sunk copy, so it draws
+* its source current from vdd instead of delivering it.
+Bdump vdd vss i = 1e-5 * v(dp) * (v(run) - v(on))
 .ends tilref_branch

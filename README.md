@@ -9,9 +9,8 @@ Chapter 4 of "The design of reference current sources for CMOS integrated circui
 (Mihaescu). A start-up circuit injects current until copies of both branches show the core
 running, wide-swing cascoded mirrors copy its current to the outputs, and a 6-bit
 two's-complement trim inside the mirror sets every output to 10 uA at 27 C. The bias
-network copies the trimmed current into its branches. Each is switched by steering its
-current between its outputs and a dump node above cascodes that never switch, and a disabled
-branch turns its mirror copies off under the cascodes, so it draws nothing.
+network copies the trimmed current into its branches, each switched by steering its current
+between its outputs and a dump node above cascodes that never switch.
 The core, the start-up, the output mirror and the trim are drawn from the kit's device
 generators by Magic scripts that share one file of drawing helpers, extracted, and signed
 off in their own configurations. Every bench simulates their extractions with the parallel
@@ -37,7 +36,7 @@ signed off.
        │    tilref_network ◄── netin, vgp ────┘                             │
        │     NMOS master, PMOS master, every branch's mirror copy (dn1-3, dp1-3)
        │     leg lines nleg, pleg from vgp                                  │
- en1..3 ──► tilref_branch x3: held cascodes, copy and steering switches, dump ─► isrc1-3, isnk1-3
+ en1..3 ──► tilref_branch x3: filtered cascodes, steering switches, dump ─► isrc1-3, isnk1-3
  trim[5:0] ───────────────────────────────────────────────► tilref_trim    │
  vss ──┴────────────────────────────────────────────────────────────────────┘
 ```
@@ -53,7 +52,8 @@ cores. signoff/tilref.toml ended `SIGNOFF OPEN` (86 of 91 rows met, the five oth
 open list, every planted fault caught), and the configurations of the core, start-up,
 mirror and trim ended `SIGNOFF PASS`. The run of 3225cfc before it (1042 s) ended the same
 way, and the two commits between them leave the drawn layouts shape for shape and the
-merged netlists unchanged. The commits after c1988a2 change only the documents.
+merged netlists unchanged. The commits after c1988a2 change the documents and add the supply_disabled row, with an
+enabled parameter on the supply bench; the circuits are those of c1988a2.
 
 The extracted figures below come from the CI run of commit 2f08275 (1081 s), whose
 values.csv is identical to those of 3225cfc and c1988a2, with the merged extractions of the core,
@@ -134,9 +134,9 @@ Rows of our own on the main outputs and the model, from the same runs:
 | model_drift (ppm/C) | at most 250 | 142 | 171 to 185 | 136 | 172 to 187 |
 | model_knee (%) | -2 to 2 | -0.530 | 0.300 to 0.781 | -0.536 | 0.302 to 0.781 |
 
-Rows of the bias network, from the same run. Each figure is the worst of the three
+Rows of the bias network, from the same runs. Each figure is the worst of the three
 branches' outputs unless the row names one. The enable rows switch each branch in turn, on
-at 10 us and off at 70 us, and the rows with branch 2 disabled leave it off for the whole
+at 10 us and off at 30 us, and the rows with branch 2 disabled leave it off for the whole
 record.
 
 | Row | Limit | Extracted, tt | Extracted, other corners | Schematic, tt | Schematic, other corners |
@@ -166,16 +166,16 @@ record.
 | branch_source_compliance (%) | at most 1 | 0.06 | 0.032 to 0.652 | 0.06 | 0.032 to 0.664 |
 | pd_glitch_branch (x) | at most 1.1 | 1.04 | 1.00 | 1.00 | 1.00 |
 | supply_network (uA) | at most 30 | 28.0 to 28.3 | n/a | 28.1 to 28.6 | n/a |
+| supply_disabled (uA) | at most 40 | 55.9 to 57.0 | n/a | not run | n/a |
 
 The branches miss their matching against the main sink, and with it the trimmed accuracy at
 one of 30 samples. The PDK's pfet_01v8_lvt mismatches with an AVT of 8 to 10 mV um, so the
 source branches, which pass through three PMOS pairs, spread 0.57 to 0.71%. Over the 300
 samples of `make trim300` (doc/trim_mismatch.rst, commit 0dcbb53) every sink branch reads 0.304
 to 0.313%, so branch1_sink_match and branch3_sink_match, which meet over CI's 30 samples, are
-not met with margin either, and branch_trimmed_high has 2 of 300 samples over; that record
-predates the copy switches and was not taken again. The copy
-switches sit under cascodes that never switch, so the matching can still be bought with
-area, which is the next step. doc/network.rst gives the design.
+not met with margin either, and branch_trimmed_high has 2 of 300 samples over. Each branch is
+switched by steering its current above cascodes that never switch, so the matching can be
+bought with area, which is the next step. doc/network.rst gives the design.
 
 The collapse bench starts the whole circuit from a dead core with det high (vgn at vss, vgp
 and det at vdd, steady supply). Each start-up bench also prints release_i1_pct, the I1 at
@@ -195,9 +195,8 @@ inverter's NMOS on vgp, and startup_collapse_sink fails at ss_cold. fault_core m
 unit segments long instead of four, in the schematic and in the layout script, and the
 model's drift row fails. fault_branch drives the PMOS dump switch of every branch from the
 NMOS dump switch's enable instead of its complement, so an enabled branch leaks part of its
-sourced current into the dump and a branch turning on runs its PMOS copy into the dump with
-no path there, and enable_disturbance fails (0.39 to 0.62% at tt, ss_cold and ff_hot in a
-trial on commit 71f7a65, schematic network and branches).
+sourced current into the dump and a disabled one leaves its PMOS copy without a path, and
+enable_disturbance fails (8.0 to 14.0% at tt, ss_cold and ff_hot in a trial, schematic).
 fault_layout leaves two R1 segments off the chain in the core's layout script, and LVS
 fails. fault_trim_layout draws the dummy beside segment 0 in the trim's array as a live
 segment 0 unit, and LVS fails.
@@ -213,6 +212,14 @@ ff_cold_lowr with every branch on, 1.130 against 1.1: a one-step spike on the br
 as their output switches turn off under pd. It is on the open list, and doc/failures.rst
 gives what is known of it. The leaves' areas and the macro estimate (0.21 to
 0.24 mm² against the plan's 0.25 mm²) are in doc/area.rst.
+
+The supply with branches disabled misses the specification's 40 uA: supply_disabled, a row of
+our own with every branch disabled, reads 55.9 to 57.0 uA over 30 samples at tt (`signoff
+sim` of the supply bench with enabled=0 on commit 6c2ec75, whose circuits this commit keeps),
+since each disabled branch dumps its sourced copy into its sunk one. It is on the open list. A
+mend that switches a disabled branch's copies off reads 29.2 to 29.7 uA, but it is not landed:
+its run took past CI's 30 minutes and missed line_sink and branch1_sink_match, and
+doc/failures.rst gives its five recorded cuts.
 
 The open list, `signoff/pending`, also keeps drift_residue, a line of the drift budget that
 the technique cannot reach on this kit (the analysis is in doc/core_design.rst),
