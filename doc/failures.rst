@@ -618,7 +618,8 @@ branches, merged extractions of the other leaves):
   against 1%. A 64/0.5 lvt reads 0.82%.
 * The timer filled by a PMOS from vdd: an operating point at ss_cold from rest missed Newton,
   gmin and source stepping at about one temperature in six (7 of 48 in a scan of our own with
-  branch 2 disabled, none of 30 for the landed circuit), and ngspice's transient fallback
+  branch 2 disabled; 4 of 30 in a scan with every branch enabled, where the landed circuit
+  misses none of 30), and ngspice's transient fallback
   ended with branches off or the core dead. Filled from a capacitor that the edge pulse lifts,
   the same scan reads 0 of 24 in its last cut, but operating points at tt still fell back at
   -35 C in the mismatch samples of the drift bench.
@@ -626,8 +627,9 @@ branches, merged extractions of the other leaves):
   took ngspice 9 to 11 minutes a run at tt, against 15 to 40 s.
 
 It is not landed because of its last run: the spec check alone took 2526 s, against CI's 30
-minutes for the whole, line_sink read 3.19 %/V at one of 30 samples (a point of the DC sweep
-that fell back), and branch1_sink_match read 0.320% against 0.3%, where the landed circuit
-meets it with 0.249%. Making each operating point that falls back robust in the benches (a
+minutes for the whole (for its first 17 minutes it shared the 8 cores with four jobs of the
+crossing runs), line_sink read 3.19 %/V at one of 30 samples, in a line bench where signoff
+noted an operating point that converged only by ngspice's transient fallback, and
+branch1_sink_match read 0.320% against 0.3%, where the landed circuit meets it with 0.249%. Making each operating point that falls back robust in the benches (a
 second solve with the supply 0.1 mV off, ramped compliance sweeps) and bringing the run
 within CI's time are what the branch still needs.

@@ -217,8 +217,10 @@ The supply with branches disabled misses the specification's 40 uA: supply_disab
 our own with every branch disabled, reads 55.9 to 57.0 uA over 30 samples at tt (`signoff
 sim` of the supply bench with enabled=0 on commit 6c2ec75, whose circuits this commit keeps),
 since each disabled branch dumps its sourced copy into its sunk one. It is on the open list. A
-mend that switches a disabled branch's copies off reads 29.2 to 29.7 uA, but it is not landed:
-its run took past CI's 30 minutes and missed line_sink and branch1_sink_match, and
+mend that switches a disabled branch's copies off reads 29.2 to 29.7 uA (`signoff run
+signoff/tilref.toml` on a checkout of commit 001727a, schematic network and branches, merged
+extractions of the other leaves), but it is not landed: that run's spec check took 2526 s,
+partly sharing the cores with other runs, and it missed line_sink and branch1_sink_match.
 doc/failures.rst gives its five recorded cuts.
 
 The open list, `signoff/pending`, also keeps drift_residue, a line of the drift budget that
